@@ -12,9 +12,15 @@ CODE       ?= tests/cases/crc16.hex
 LEAVES     := $(basename $(notdir $(wildcard cells/xschem/*.sch)))
 LEAF_SPICE := $(addprefix build/spice/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist clean
+.PHONY: all netlist ctrl gen test signoff clean
 
-all: netlist
+all: netlist ctrl gen
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/rom.toml
 
 # -----------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -33,6 +39,29 @@ build/spice/%.spice: cells/xschem/%.sch cells/sym/rom_nmos.sym cells/sym/rom_pmo
 	  -e '/^\*\*.*sch_path/d' build/spice/raw/$*.spice > $@
 	grep -q '^\.subckt $* ' $@
 	! grep -q 'IS MISSING' $@
+
+# -----------------------------------------------------------------------------
+# Read control: yosys to kit cells, then SPICE
+# -----------------------------------------------------------------------------
+
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+ctrl: build/ctrl/rom_ctrl.spice
+
+build/ctrl/rom_ctrl.spice: rtl/rom_ctrl.sv rtl/rom_delay.sv flow/synth.tcl flow/yosys2spice.py
+	@mkdir -p build/ctrl
+	TMPDIR=/tmp yosys -q -c flow/synth.tcl > build/ctrl/yosys.log
+	$(PYTHON) flow/yosys2spice.py build/ctrl/rom_ctrl.json --top rom_ctrl \
+	  --cells $(STDCELL_SPICE) --ports "CLK CEN TEST A WLB PRE_B CLMP_B_E CLMP_B_O Y YB RDENB" -o $@
+
+# -----------------------------------------------------------------------------
+# Generated array and tile
+# -----------------------------------------------------------------------------
+
+gen: build/gen/rom_tile16x8.spice
+
+build/gen/rom_tile16x8.spice: $(CODE) rom/gen.py
+	$(PYTHON) -m rom.gen $(CODE) build/gen --tile 0
 
 clean:
 	rm -rf build

@@ -1,0 +1,172 @@
+# =============================================================================
+# spice.py  ngspice runs and result parsing for command benches
+# =============================================================================
+
+import glob
+import os
+import re
+import subprocess
+import sys
+
+OSDI = ('psp103.osdi', 'psp103_nqs.osdi', 'r3_cmc.osdi', 'mosvar.osdi')
+STDCELL_SPICE = 'ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'
+BUILD = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), 'build')
+PULSE_EDGE = 50e-12
+SOURCE_OHMS = 50
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Environment from signoff
+# -----------------------------------------------------------------------------
+
+class Setting:
+    """Corner, files and folder that signoff hands a command bench."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        missing = [key for key in ('SIGNOFF_HEADER', 'SIGNOFF_NETLIST', 'SIGNOFF_DIR',
+                                   'SIGNOFF_CORNER', 'SIGNOFF_VDD', 'SIGNOFF_TEMP')
+                   if not environ.get(key)]
+        if missing:
+            raise BenchError('not run by signoff: ' + ', '.join(missing) + ' unset')
+        self.header = environ['SIGNOFF_HEADER']
+        self.netlist = environ['SIGNOFF_NETLIST']
+        self.folder = environ['SIGNOFF_DIR']
+        self.corner = environ['SIGNOFF_CORNER']
+        self.vdd = float(environ['SIGNOFF_VDD'])
+        self.temp = float(environ['SIGNOFF_TEMP'])
+        self.seed = int(environ.get('SIGNOFF_SEED', '1') or 1)
+        self.vdd_min = float(environ.get('SIGNOFF_VDD_MIN', self.vdd))
+        self.vdd_max = float(environ.get('SIGNOFF_VDD_MAX', self.vdd))
+        self.pdk_root = environ.get('PDK_ROOT', '/opt/pdk')
+
+
+# -----------------------------------------------------------------------------
+# Deck pieces
+# -----------------------------------------------------------------------------
+
+def pwl_source(name, node, points):
+    """Voltage source through 50 ohm, points as (time, volts) pairs."""
+    body = ' '.join(f'{t:.5g} {v:.5g}' for t, v in points)
+    return [f'V{name} {node}_src 0 PWL({body})', f'R{name} {node}_src {node} {SOURCE_OHMS}']
+
+
+def logic_points(levels, times, vdd, start=0.0):
+    """PWL corners of a logic signal: levels[i] holds from times[i], 50 ps edges."""
+    points = [(start, vdd * levels[0])]
+    for level, time in zip(levels[1:], times[1:]):
+        previous = points[-1][1]
+        value = vdd * level
+        if value != previous:
+            points.append((time, previous))
+            points.append((time + PULSE_EDGE, value))
+    return points
+
+
+def clock_points(first_rise, period, cycles, vdd, high=None):
+    high = period / 2 if high is None else high
+    points = [(0.0, 0.0)]
+    for cycle in range(cycles):
+        rise = first_rise + cycle * period
+        points += [(rise, 0.0), (rise + PULSE_EDGE, vdd),
+                   (rise + high, vdd), (rise + high + PULSE_EDGE, 0.0)]
+    return points
+
+
+# -----------------------------------------------------------------------------
+# Run
+# -----------------------------------------------------------------------------
+
+def write_spiceinit(folder, pdk_root):
+    models = f'{pdk_root}/ihp-sg13g2/libs.tech/ngspice/osdi'
+    lines = [f"osdi '{models}/{name}'" for name in OSDI]
+    lines.append('set num_threads=1')
+    lines.append('set ngbehavior=hsa')
+    with open(os.path.join(folder, '.spiceinit'), 'w') as handle:
+        handle.write('\n'.join(lines) + '\n')
+
+
+def defined_subckts(path, seen=None):
+    """Subcircuit names that a netlist file defines, its includes followed."""
+    seen = set() if seen is None else seen
+    names = set()
+    if path in seen:
+        return names
+    seen.add(path)
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) >= 2 and words[0].lower() == '.subckt':
+                names.add(words[1].lower())
+            elif len(words) >= 2 and words[0].lower() == '.include':
+                included = words[1].strip('"\'')
+                if os.path.isfile(included):
+                    names |= defined_subckts(included, seen)
+    return names
+
+
+def project_netlists(setting):
+    """Leaf and control netlists of the build, less those that signoff supplies."""
+    supplied = defined_subckts(setting.netlist)
+    paths = sorted(glob.glob(os.path.join(BUILD, 'spice', '*.spice')))
+    paths.append(os.path.join(BUILD, 'ctrl', 'rom_ctrl.spice'))
+    chosen = []
+    for path in paths:
+        cell = os.path.basename(path)[:-len('.spice')]
+        if not os.path.isfile(path):
+            raise BenchError(f'{path} is missing; run make first')
+        if cell.lower() not in supplied:
+            chosen.append(path)
+    return chosen
+
+
+def run(setting, name, body):
+    """Write NAME.sp around body (list of lines), run ngspice, return the log text."""
+    deck = os.path.join(setting.folder, f'{name}.sp')
+    log = os.path.join(setting.folder, f'{name}.log')
+    text = [f'{name} bench of rom256x16',
+            f'.include {setting.header}',
+            f'.include {setting.netlist}']
+    text += [f'.include {path}' for path in project_netlists(setting)]
+    text += body + ['.end']
+    with open(deck, 'w') as handle:
+        handle.write('\n'.join(text) + '\n')
+    write_spiceinit(setting.folder, setting.pdk_root)
+    result = subprocess.run(['ngspice', '-b', '-o', log, deck], cwd=setting.folder,
+                            stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+    try:
+        with open(log) as handle:
+            output = handle.read()
+    except OSError:
+        raise BenchError(f'{name}: ngspice wrote no log (exit {result.returncode})')
+    if result.returncode != 0:
+        raise BenchError(f'{name}: ngspice exit {result.returncode}, see {log}')
+    for pattern in (r'^\s*Error', r'[Tt]imestep too small', r'simulation\(s\) aborted',
+                    r'no such vector', r'failed'):
+        found = re.search(pattern, output, re.MULTILINE)
+        if found:
+            line = output[output.rfind('\n', 0, found.start()) + 1:output.find('\n', found.end())]
+            raise BenchError(f'{name}: {line.strip()} (see {log})')
+    return output
+
+
+_MEASURE = re.compile(r'^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)', re.MULTILINE)
+
+
+def measures(log_text, names):
+    """Values of the named measures; a missing one is an error."""
+    found = {key.lower(): float(value) for key, value in _MEASURE.findall(log_text)}
+    missing = [name for name in names if name.lower() not in found]
+    if missing:
+        raise BenchError(f'measures missing from the log: {", ".join(missing[:5])}'
+                         + (f' and {len(missing) - 5} more' if len(missing) > 5 else ''))
+    return {name: found[name.lower()] for name in names}
+
+
+def figure(name, value):
+    print(f'{name} = {value:.6g}')
+    sys.stdout.flush()
