@@ -28,9 +28,9 @@ The table lists each row of the specification with its present figure and the ru
 | Row | Limit | Figure | Run |
 |-----|-------|--------|-----|
 | function_typical | 0 bits | 0 bits | `signoff sim signoff/rom.toml whole --corner tt`, schematic |
-| function | 0 bits | 0 bits at tt, other corners not yet run | as above |
-| trim_step_min | 25 mV or more | 30 (tt), 27 (ss), 32.99 (ff) mV | `signoff sim signoff/rom.toml vref --corner X`, schematic |
-| trim_step_max | 35 mV or less | 30 (tt), 27 (ss), 33.00 (ff) mV | as above |
+| function | 0 bits | 0 bits at tt, ff, sf, fs; ss did not finish within 60 min | `signoff run signoff/rom.toml`, schematic |
+| trim_step_min | 25 mV or more | 27.00 mV (sf, worst of 5 corners) | `signoff run signoff/rom.toml`, schematic |
+| trim_step_max | 35 mV or less | 33.00 mV (ff, worst of 5 corners) | as above |
 | every other row | | not yet measured | listed in signoff/pending |
 
 ## 3. Use
