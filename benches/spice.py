@@ -9,7 +9,6 @@ import subprocess
 import sys
 
 OSDI = ('psp103.osdi', 'psp103_nqs.osdi', 'r3_cmc.osdi', 'mosvar.osdi')
-STDCELL_SPICE = 'ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'
 BUILD = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), 'build')
 PULSE_EDGE = 50e-12
 SOURCE_OHMS = 50

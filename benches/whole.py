@@ -32,12 +32,12 @@ def deck(setting, macro_path):
     idle_rise = RAMP + WAKE
     rises = [idle_rise + PERIOD * (n + 1) for n in range(len(READS))]
     stop = rises[-1] + PERIOD
-    changes = [0.0, idle_rise - PERIOD / 2] + [r + HOLD_AFTER for r in [idle_rise] + rises[:-1]]
+    changes = [0.0] + [r + HOLD_AFTER for r in [idle_rise] + rises[:-1]]
 
     # inputs: CEN high through the wake-up and the idle cycle, then ten reads
-    cen = [1, 1] + [0] * len(READS)
-    test = [0, 0] + [t for t, _ in READS]
-    address = [0, 0] + [a for _, a in READS]
+    cen = [1] + [0] * len(READS)
+    test = [0] + [t for t, _ in READS]
+    address = [0] + [a for _, a in READS]
 
     lines = [f'.include {macro_path}',
              f'VSUP VDD 0 PWL(0 0 {RAMP:.4g} {vdd})',
