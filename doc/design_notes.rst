@@ -36,7 +36,7 @@ The table gives the CPU time of one run at one corner against the plan's budget 
      - CPU time
      - Budget per run
    * - whole
-     - ``signoff sim signoff/rom.toml whole --corner tt``, schematic, 398 ns simulated
+     - ``signoff sim signoff/rom.toml whole --corner tt``, schematic, 298 ns simulated (200 ns wait)
      - 28.5 min
      - 6 min (30 core-minutes for 5 runs)
    * - vref
@@ -44,4 +44,4 @@ The table gives the CPU time of one run at one corner against the plan's budget 
      - about 2 s
      - 24 s
 
-The whole bench is 4.75 times over its budget. It was run with a 200 ns wait, and now waits 300 ns for VREF, so it will cost more. Nothing has been cut yet. The idle wait and the 66 x 64 flat array are the first candidates.
+The whole bench is 4.75 times over its budget at tt. With the 300 ns wait, the run at ss (``signoff run signoff/rom.toml``, schematic) did not finish within its 60-minute time-out, while tt, ff, sf and fs finished inside it. Nothing has been cut yet. The idle wait and the 66 x 64 flat array are the first candidates.
