@@ -95,3 +95,5 @@ Both cases hold for the plan as written.
 The plan's column mux passes DL precharge through the selected bit line. In the design, rom_colmux4 holds its own DL precharge PMOS, so DL starts every read at VDD whichever line was selected before.
 
 The plan's VREF budget of 200 ns for wake-up cannot be met together with 80 uA of string current and 3 mV of kickback. The string current and the kickback were kept, and wake-up is 220 ns at tt and 266 ns at ss (vref bench, schematic). The whole bench waits 300 ns.
+
+The plan names a transmission-gate tap mux for rom_vref. The taps sit between 0.625 and 0.8 of VDD, where an NMOS has under 0.45 V of gate drive, so rom_vref uses one level of eight PMOS switches.
