@@ -7,20 +7,28 @@ PYTHON     ?= python3
 PDK_ROOT   ?= /opt/pdk
 XSCHEMRC   := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 BUILD      := $(CURDIR)/build
-CODE       ?= tests/cases/crc16.hex
+TILE_CODE  ?= tests/cases/loadcases.hex
 
 LEAVES     := $(basename $(notdir $(wildcard cells/xschem/*.sch)))
 LEAF_SPICE := $(addprefix build/spice/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all netlist ctrl gen test signoff clean
+.PHONY: all deps netlist ctrl gen test signoff clean
 
 all: netlist ctrl gen
 
-test: all
+test: deps all
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: deps all
 	signoff run signoff/rom.toml
+
+# -----------------------------------------------------------------------------
+# Python packages of the benches and tests
+# -----------------------------------------------------------------------------
+
+deps:
+	@$(PYTHON) -c 'import numpy, pytest, matplotlib' 2>/dev/null || \
+	  $(PYTHON) -m pip install -q numpy pytest matplotlib
 
 # -----------------------------------------------------------------------------
 # Leaf netlists from xschem
@@ -60,8 +68,10 @@ build/ctrl/rom_ctrl.spice: rtl/rom_ctrl.sv rtl/rom_delay.sv flow/synth.tcl flow/
 
 gen: build/gen/rom_tile16x8.spice
 
-build/gen/rom_tile16x8.spice: $(CODE) rom/gen.py
-	$(PYTHON) -m rom.gen $(CODE) build/gen --tile 0
+# The drawn tile holds columns 48 to 55 of the load-case code, around the
+# read bench's victims.
+build/gen/rom_tile16x8.spice: $(TILE_CODE) rom/gen.py
+	$(PYTHON) -m rom.gen $(TILE_CODE) build/gen --tile 6
 
 clean:
 	rm -rf build

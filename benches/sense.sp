@@ -1,185 +1,286 @@
-* sense.sp  sense amplifiers and sense-enable driver
+sense bench: rom_sedrv and sixteen rom_sense on a real data line
 * =============================================================================
-* sense.sp  rom_sedrv driving sixteen rom_sense
+* sense.sp  rom_sedrv and sixteen rom_sense on a real data line
 * =============================================================================
 
-.param ratio  = 0.70
-.param vref0  = {ratio*vdd}
-.param step   = 0.10
-.param dlhi   = {vref0+step}
-.param dllo   = {vref0-step}
-.param dlzero = 0.30
+.options klu method=gear reltol=1e-4
 
-* supply
-Vdd  vdd 0 {vdd}
-Vss  vss 0 0
+* -----------------------------------------------------------------------------
+* Supply, clock and read enable
+* -----------------------------------------------------------------------------
+* CLK is high for 4.4 ns, the longest high time. RDENB is low from 0.66 ns
+* after each CLK edge, as rom_ctrl makes it from the delayed clock.
 
-* clock pin and read enable
-* CLK falls at 4 ns in every 8 ns cycle. RDENB is a stdcell output, so its
-* edges are 100 ps, and it rises 0.8 ns after the clock falls (td).
-Vclk  clk_pin 0   PULSE(0 {vdd} 0 50p 50p 3.95n 8n)
-Rclk  clk_pin clk 50
-Vrd   rd_pin  0   PULSE({vdd} 0 0.6n 100p 100p 4.1n 8n)
-Rrd   rd_pin  rdenb 50
+VSUP   VDD   0     dc {vdd}
+VGND   VSS   0     dc 0
 
-* sense-enable driver and wire
-Xdrv  clk rdenb se vdd vss rom_sedrv
-Xcse  se vss cparasitic C=40f
+VCLK   CLKS  0     pulse(0 {vdd} 0.475n 50p 50p 4.35n 8n)
+RCLK   CLKS  CLK   50
+VRD    RDS   0     pulse({vdd} 0 1.11n 100p 100p 4.3n 8n)
+RRD    RDS   RDENB 50
 
-* reference: 3 kohm string tap with 5 pF decoupling
-Vvr   vref_src 0 {vref0}
-Xrvr  vref_src vref vss rppd w=0.5u l=5.57u m=1 b=0
-Xcvr  vref vss cap_cmim w=57.7u l=57.7u m=1
+XDRV   CLK RDENB SE VDD VSS rom_sedrv
+XCSE   SE VSS cparasitic c=10f
 
-* data lines
-* Every line returns to VDD while SE is low, as DL does through the mux.
-* DL1 reads +-+- at 100 mV, DL2 the inverse, DL3 full levels ++--.
-Vdl1  dl1_src 0 PWL(0 {vdd} 0.3n {vdd} 0.35n {dlhi} 6n {dlhi} 6.05n {vdd}
-+                  8.3n {vdd} 8.35n {dllo} 14n {dllo} 14.05n {vdd}
-+                  16.3n {vdd} 16.35n {dlhi} 22n {dlhi} 22.05n {vdd}
-+                  24.3n {vdd} 24.35n {dllo} 30n {dllo} 30.05n {vdd})
-Vdl2  dl2_src 0 PWL(0 {vdd} 0.3n {vdd} 0.35n {dllo} 6n {dllo} 6.05n {vdd}
-+                  8.3n {vdd} 8.35n {dlhi} 14n {dlhi} 14.05n {vdd}
-+                  16.3n {vdd} 16.35n {dllo} 22n {dllo} 22.05n {vdd}
-+                  24.3n {vdd} 24.35n {dlhi} 30n {dlhi} 30.05n {vdd})
-Vdl3  dl3_src 0 PWL(0 {vdd} 16.3n {vdd} 16.35n {dlzero} 22n {dlzero} 22.05n {vdd}
-+                  24.3n {vdd} 24.35n {dlzero} 30n {dlzero} 30.05n {vdd})
-Rdl1  dl1_src dl1 50
-Rdl2  dl2_src dl2 50
-Rdl3  dl3_src dl3 50
+* -----------------------------------------------------------------------------
+* Precharge and word lines
+* -----------------------------------------------------------------------------
+* Row A holds the victim's 1-cell (first cycle), row B its 0-cell (second
+* cycle). Row B rises late, so DL is near 0.35 V at SE as on the heaviest line.
 
-* sense amplifiers
-Xsa1   dl1 vref se q1  vdd vss rom_sense
-Xsa2   dl2 vref se q2  vdd vss rom_sense
-Xsa3   dl3 vref se q3  vdd vss rom_sense
-Xsa4   dl3 vref se q4  vdd vss rom_sense
-Xsa5   dl3 vref se q5  vdd vss rom_sense
-Xsa6   dl3 vref se q6  vdd vss rom_sense
-Xsa7   dl3 vref se q7  vdd vss rom_sense
-Xsa8   dl3 vref se q8  vdd vss rom_sense
-Xsa9   dl3 vref se q9  vdd vss rom_sense
-Xsa10  dl3 vref se q10 vdd vss rom_sense
-Xsa11  dl3 vref se q11 vdd vss rom_sense
-Xsa12  dl3 vref se q12 vdd vss rom_sense
-Xsa13  dl3 vref se q13 vdd vss rom_sense
-Xsa14  dl3 vref se q14 vdd vss rom_sense
-Xsa15  dl3 vref se q15 vdd vss rom_sense
-Xsa16  dl3 vref se q16 vdd vss rom_sense
+VPRE   PRES  0     pulse(0 {vdd} 0.75n 50p 50p 5.2n 8n)
+RPRE   PRES  PRE_B 50
+VWLA   WLAS  0     pwl(0 0 1.4n 0 1.45n {vdd} 5.8n {vdd} 5.85n 0)
+RWLA   WLAS  WLA   50
+VWLB   WLBS  0     pwl(0 0 11.3n 0 11.35n {vdd} 13.8n {vdd} 13.85n 0)
+RWLB   WLBS  WLB   50
 
-* output loads
-Xcq1   q1  vss cparasitic C=20f
-Xcq2   q2  vss cparasitic C=20f
-Xcq3   q3  vss cparasitic C=20f
-Xcq4   q4  vss cparasitic C=20f
-Xcq5   q5  vss cparasitic C=20f
-Xcq6   q6  vss cparasitic C=20f
-Xcq7   q7  vss cparasitic C=20f
-Xcq8   q8  vss cparasitic C=20f
-Xcq9   q9  vss cparasitic C=20f
-Xcq10  q10 vss cparasitic C=20f
-Xcq11  q11 vss cparasitic C=20f
-Xcq12  q12 vss cparasitic C=20f
-Xcq13  q13 vss cparasitic C=20f
-Xcq14  q14 vss cparasitic C=20f
-Xcq15  q15 vss cparasitic C=20f
-Xcq16  q16 vss cparasitic C=20f
+* -----------------------------------------------------------------------------
+* Victim line and its neighbours
+* -----------------------------------------------------------------------------
+* Per-row loads of 66 rows, 32 0-cells on the victim. BL1 and BLL are the
+* clamped neighbours, BL2 and BLL2 the next-but-one lines, which discharge.
 
-* latch start
-* Each SR latch starts opposite to its first result, so the first decision
-* must flip it, and none starts from the metastable point.
-.ic v(xsa1.qi)=0  v(xsa1.qb)=1  v(xsa2.qi)=1  v(xsa2.qb)=0
-.ic v(xsa3.qi)=0  v(xsa3.qb)=1  v(xsa4.qi)=0  v(xsa4.qb)=1
-.ic v(xsa5.qi)=0  v(xsa5.qb)=1  v(xsa6.qi)=0  v(xsa6.qb)=1
-.ic v(xsa7.qi)=0  v(xsa7.qb)=1  v(xsa8.qi)=0  v(xsa8.qb)=1
-.ic v(xsa9.qi)=0  v(xsa9.qb)=1  v(xsa10.qi)=0 v(xsa10.qb)=1
-.ic v(xsa11.qi)=0 v(xsa11.qb)=1 v(xsa12.qi)=0 v(xsa12.qb)=1
-.ic v(xsa13.qi)=0 v(xsa13.qb)=1 v(xsa14.qi)=0 v(xsa14.qb)=1
-.ic v(xsa15.qi)=0 v(xsa15.qb)=1 v(xsa16.qi)=0 v(xsa16.qb)=1
+XPV    BL0  PRE_B PRE_B VDD rom_pchclamp
+XA0    BL0  WLA VSS rom_cell1
+XB0    BL0  WLB VSS rom_cell0
+XOFF0  BL0  VSS VSS VSS sg13_lv_nmos w=0.15u l=0.2u ad=0.026p as=0.026p pd=0.34u ps=0.34u m=31
+XCG0   BL0  VSS  cparasitic c=7.8f
+XCN0   BL0  BL1  cparasitic c=3.96f
+XCN1   BL0  BLL  cparasitic c=3.96f
+XCF0   BL0  BL2  cparasitic c=0.79f
+XCF1   BL0  BLL2 cparasitic c=0.79f
 
-.option method=gear reltol=1e-4
-.tran 5p 36n
+XPN0   BL1  PRE_B VSS VDD rom_pchclamp
+XPN1   BLL  PRE_B VSS VDD rom_pchclamp
+XPN3   BL3  PRE_B VSS VDD rom_pchclamp
+XA1    BL1  WLA VSS rom_cell0
+XB1    BL1  WLB VSS rom_cell0
+XA2    BLL  WLA VSS rom_cell0
+XB2    BLL  WLB VSS rom_cell0
+XCG1   BL1  VSS  cparasitic c=7.8f
+XCG2   BLL  VSS  cparasitic c=7.8f
+XCG3   BL3  VSS  cparasitic c=7.8f
+
+XPF0   BL2  PRE_B PRE_B VDD rom_pchclamp
+XPF1   BLL2 PRE_B PRE_B VDD rom_pchclamp
+XA3    BL2  WLA VSS rom_cell0
+XB3    BL2  WLB VSS rom_cell0
+XA4    BLL2 WLA VSS rom_cell0
+XB4    BLL2 WLB VSS rom_cell0
+XCG4   BL2  VSS  cparasitic c=7.8f
+XCG5   BLL2 VSS  cparasitic c=7.8f
+XCN2   BL2  BL1  cparasitic c=3.96f
+XCN3   BL2  BL3  cparasitic c=3.96f
+XCN4   BLL2 BLL  cparasitic c=3.96f
+
+XMUX   BL0 BL1 BL2 BL3 VDD VSS VSS VSS VSS VDD VDD VDD PRE_B DL VDD VSS rom_colmux4
+
+* -----------------------------------------------------------------------------
+* Reference
+* -----------------------------------------------------------------------------
+
+VT2    T2S 0 dc {vdd}
+VT1    T1S 0 dc {vdd}
+VT0    T0S 0 dc {vdd}
+RT2    T2S T2 50
+RT1    T1S T1 50
+RT0    T0S T0 50
+XREF   T2 T1 T0 VREF VDD VSS rom_vref
+XCVR   VREF VSS cparasitic c=10f
+
+* -----------------------------------------------------------------------------
+* Decision line
+* -----------------------------------------------------------------------------
+* SA2 reads a line held 100 mV above VREF in the first cycle and 100 mV below
+* in the second. The 20 kohm feed settles between cycles and is slow against
+* the kick, so the kick still acts on the line.
+
+VSTEP  STEP 0 pwl(0 0.1 8n 0.1 8.05n -0.1)
+ESTEP  LINES STEP VREF 0 1
+RLINE  LINES LINE 20k
+XCL    LINE VSS cparasitic c=17f
+XMUX2  LINE VDD VDD VDD VDD VSS VSS VSS VSS VDD VDD VDD VDD DL2 VDD VSS rom_colmux4
+
+* -----------------------------------------------------------------------------
+* Offset ladder
+* -----------------------------------------------------------------------------
+* SA3 to SA16 see VREF plus a fixed step each, through 50 ohm.
+
+.param s3=-20m s4=-12m s5=-8m s6=-5m s7=-3m s8=-2m s9=-1m
+.param s10=1m s11=2m s12=3m s13=5m s14=8m s15=12m s16=20m
+E3     DL3S  0 VREF 0 1
+E4     DL4S  0 VREF 0 1
+E5     DL5S  0 VREF 0 1
+E6     DL6S  0 VREF 0 1
+E7     DL7S  0 VREF 0 1
+E8     DL8S  0 VREF 0 1
+E9     DL9S  0 VREF 0 1
+E10    DL10S 0 VREF 0 1
+E11    DL11S 0 VREF 0 1
+E12    DL12S 0 VREF 0 1
+E13    DL13S 0 VREF 0 1
+E14    DL14S 0 VREF 0 1
+E15    DL15S 0 VREF 0 1
+E16    DL16S 0 VREF 0 1
+VS3    DL3S  DL3P  dc {-s3}
+VS4    DL4S  DL4P  dc {-s4}
+VS5    DL5S  DL5P  dc {-s5}
+VS6    DL6S  DL6P  dc {-s6}
+VS7    DL7S  DL7P  dc {-s7}
+VS8    DL8S  DL8P  dc {-s8}
+VS9    DL9S  DL9P  dc {-s9}
+VS10   DL10S DL10P dc {-s10}
+VS11   DL11S DL11P dc {-s11}
+VS12   DL12S DL12P dc {-s12}
+VS13   DL13S DL13P dc {-s13}
+VS14   DL14S DL14P dc {-s14}
+VS15   DL15S DL15P dc {-s15}
+VS16   DL16S DL16P dc {-s16}
+R3     DL3P  DL3  50
+R4     DL4P  DL4  50
+R5     DL5P  DL5  50
+R6     DL6P  DL6  50
+R7     DL7P  DL7  50
+R8     DL8P  DL8  50
+R9     DL9P  DL9  50
+R10    DL10P DL10 50
+R11    DL11P DL11 50
+R12    DL12P DL12 50
+R13    DL13P DL13 50
+R14    DL14P DL14 50
+R15    DL15P DL15 50
+R16    DL16P DL16 50
+
+* -----------------------------------------------------------------------------
+* Sense amplifiers and loads
+* -----------------------------------------------------------------------------
+
+XSA1   DL   VREF SE Q1  VDD VSS rom_sense
+XSA2   DL2  VREF SE Q2  VDD VSS rom_sense
+XSA3   DL3  VREF SE Q3  VDD VSS rom_sense
+XSA4   DL4  VREF SE Q4  VDD VSS rom_sense
+XSA5   DL5  VREF SE Q5  VDD VSS rom_sense
+XSA6   DL6  VREF SE Q6  VDD VSS rom_sense
+XSA7   DL7  VREF SE Q7  VDD VSS rom_sense
+XSA8   DL8  VREF SE Q8  VDD VSS rom_sense
+XSA9   DL9  VREF SE Q9  VDD VSS rom_sense
+XSA10  DL10 VREF SE Q10 VDD VSS rom_sense
+XSA11  DL11 VREF SE Q11 VDD VSS rom_sense
+XSA12  DL12 VREF SE Q12 VDD VSS rom_sense
+XSA13  DL13 VREF SE Q13 VDD VSS rom_sense
+XSA14  DL14 VREF SE Q14 VDD VSS rom_sense
+XSA15  DL15 VREF SE Q15 VDD VSS rom_sense
+XSA16  DL16 VREF SE Q16 VDD VSS rom_sense
+
+XCQ1   Q1  VSS cparasitic c=20f
+XCQ2   Q2  VSS cparasitic c=20f
+XCQ3   Q3  VSS cparasitic c=20f
+XCQ4   Q4  VSS cparasitic c=20f
+XCQ5   Q5  VSS cparasitic c=20f
+XCQ6   Q6  VSS cparasitic c=20f
+XCQ7   Q7  VSS cparasitic c=20f
+XCQ8   Q8  VSS cparasitic c=20f
+XCQ9   Q9  VSS cparasitic c=20f
+XCQ10  Q10 VSS cparasitic c=20f
+XCQ11  Q11 VSS cparasitic c=20f
+XCQ12  Q12 VSS cparasitic c=20f
+XCQ13  Q13 VSS cparasitic c=20f
+XCQ14  Q14 VSS cparasitic c=20f
+XCQ15  Q15 VSS cparasitic c=20f
+XCQ16  Q16 VSS cparasitic c=20f
+
+* SA1 starts opposite to its first result, so the first decision must set it.
+.ic v(q1)=0 v(xsa1.qb)={vdd}
 
 .control
 set num_threads=1
-save clk se vref vdd q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16
-+ xsa1.xa xsa1.xb xsa2.xa xsa2.xb
-run
-
-let supply   = mean(v(vdd))
-let half     = supply/2
-let se_worst = 0
-let dec_worst = 0
-let split_worst = 0
+save VDD CLK SE DL VREF Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16
++ xsa2.xa xsa2.xb
+set steps = ( -20 -12 -8 -5 -3 -2 -1 1 2 3 5 8 12 20 )
 let kick_worst = 0
+let tcq_worst = 0
+let decision_worst = 0
+let offset_worst = 0
+let passed = 0
 
-* timing per cycle
-let k = 0
-while k < 4
-  let tf = 3.5e-9 + k*8e-9
-  meas tran tse  trig v(clk) val=$&half td=$&tf fall=1 targ v(se) val=$&half td=$&tf rise=1
-  meas tran tq1  trig v(se) val=$&half td=$&tf rise=1 targ v(q1) val=$&half td=$&tf cross=1
-  meas tran tq2  trig v(se) val=$&half td=$&tf rise=1 targ v(q2) val=$&half td=$&tf cross=1
-  if k = 0 or k = 2
-    meas tran ts1 trig v(se) val=$&half td=$&tf rise=1 targ v(xsa1.xa) val=$&half td=$&tf fall=1
-    meas tran ts2 trig v(se) val=$&half td=$&tf rise=1 targ v(xsa2.xb) val=$&half td=$&tf fall=1
-  else
-    meas tran ts1 trig v(se) val=$&half td=$&tf rise=1 targ v(xsa1.xb) val=$&half td=$&tf fall=1
-    meas tran ts2 trig v(se) val=$&half td=$&tf rise=1 targ v(xsa2.xa) val=$&half td=$&tf fall=1
+* -----------------------------------------------------------------------------
+* Trim codes 7 and 0
+* -----------------------------------------------------------------------------
+
+foreach code 7 0
+  if $code = 0
+    alter vt2 dc = 0
+    alter vt1 dc = 0
+    alter vt0 dc = 0
   end
-  meas tran tup when v(se)=$&half td=$&tf rise=1
-  let tend = tup + 1e-9
-  meas tran vbefore find v(vref) at=$&tup
-  meas tran vlow min v(vref) from=$&tup to=$&tend
-  let se_worst    = max(se_worst, tse)
-  let dec_worst   = max(dec_worst, max(tq1, tq2))
-  let split_worst = max(split_worst, max(ts1, ts2))
-  let kick_worst  = max(kick_worst, vbefore - vlow)
-  let k = k + 1
-end
+  tran 5p 14.2n 0 50p
+  let half = mean(v(vdd))/2
 
-* results held until the next sense enable
-let expect1 = vector(4)
-let expect1[0] = 1
-let expect1[1] = 0
-let expect1[2] = 1
-let expect1[3] = 0
-let expect3 = vector(4)
-let expect3[0] = 1
-let expect3[1] = 1
-let expect3[2] = 0
-let expect3[3] = 0
-let checked = 0
-let passed  = 0
-foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
-  let k = 0
-  while k < 4
-    let ts = 11.95e-9 + k*8e-9
-    meas tran qv find v(q$n) at=$&ts
-    if $n = 1
-      let want = expect1[k]
+  * edges of both cycles
+  meas tran clk1 when v(clk)=$&half fall=1
+  meas tran clk2 when v(clk)=$&half fall=2
+  meas tran se1  when v(se)=$&half rise=1
+  meas tran se2  when v(se)=$&half rise=2
+
+  * kick on the 1-read
+  let kick_end = se1 + 150p
+  meas tran dl_at_se find v(dl) at=$&se1
+  meas tran dl_low   min v(dl) from=$&se1 to=$&kick_end
+  let kick_worst = max(kick_worst, dl_at_se - dl_low)
+
+  * clock to Q, 1-read then 0 after 1
+  meas tran q_rise when v(q1)=$&half rise=1 td=$&clk1
+  meas tran q_fall when v(q1)=$&half fall=1 td=$&clk2
+  let tcq_worst = max(tcq_worst, max(q_rise - clk1, q_fall - clk2))
+
+  * decision at 100 mV
+  meas tran xa_fall when v(xsa2.xa)=$&half fall=1 td=$&se1
+  meas tran xb_fall when v(xsa2.xb)=$&half fall=1 td=$&se2
+  let decision_worst = max(decision_worst, max(xa_fall - se1, xb_fall - se2))
+
+  * results held until the next SE
+  let hold1 = se2 - 0.2n
+  let hold2 = se2 + 1n
+  meas tran q1_first  find v(q1) at=$&hold1
+  meas tran q1_second find v(q1) at=$&hold2
+  meas tran q2_first  find v(q2) at=$&hold1
+  meas tran q2_second find v(q2) at=$&hold2
+  let passed = passed + (q1_first gt 0.9*2*half) + (q1_second lt 0.2*half)
+  let passed = passed + (q2_first gt 0.9*2*half) + (q2_second lt 0.2*half)
+
+  * trip level from the ladder
+  let low = -25
+  let high = 25
+  let k = 3
+  foreach step $steps
+    meas tran ladder find v(q$&k) at=$&hold1
+    if ladder gt half
+      let high = min(high, $step)
     else
-      if $n = 2
-        let want = 1 - expect1[k]
-      else
-        let want = expect3[k]
-      end
+      let low = max(low, $step)
     end
-    let good = want*(qv gt 0.9*supply) + (1 - want)*(qv lt 0.1*supply)
-    let passed  = passed + good
-    let checked = checked + 1
     let k = k + 1
   end
+  let offset = (low + high)/2
+  if abs(offset) gt abs(offset_worst)
+    let offset_worst = offset
+  end
 end
 
-let se_delay_ns  = se_worst*1e9
-let decision_ns  = dec_worst*1e9
-let split_ns     = split_worst*1e9
-let vref_kick_mv = kick_worst*1e3/16
-let errors       = 64 - passed
-echo "se_delay_ns = $&se_delay_ns"
-echo "decision_ns = $&decision_ns"
-echo "split_ns = $&split_ns"
-echo "vref_kick_mv = $&vref_kick_mv"
+* -----------------------------------------------------------------------------
+* Figures
+* -----------------------------------------------------------------------------
+
+let kick_mv     = 1000*kick_worst
+let clk_to_q_ns = 1e9*tcq_worst
+let decision_ps = 1e12*decision_worst
+let offset_mv   = offset_worst
+let errors      = 8 - passed
+echo "kick_mv = $&kick_mv"
+echo "clk_to_q_ns = $&clk_to_q_ns"
+echo "decision_ps = $&decision_ps"
+echo "offset_mv = $&offset_mv"
 echo "errors = $&errors"
 .endc
 

@@ -2,14 +2,12 @@
 # spice.py  ngspice runs and result parsing for command benches
 # =============================================================================
 
-import glob
 import os
 import re
 import subprocess
 import sys
 
 OSDI = ('psp103.osdi', 'psp103_nqs.osdi', 'r3_cmc.osdi', 'mosvar.osdi')
-BUILD = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), 'build')
 PULSE_EDGE = 50e-12
 SOURCE_OHMS = 50
 
@@ -89,48 +87,14 @@ def write_spiceinit(folder, pdk_root):
         handle.write('\n'.join(lines) + '\n')
 
 
-def defined_subckts(path, seen=None):
-    """Subcircuit names that a netlist file defines, its includes followed."""
-    seen = set() if seen is None else seen
-    names = set()
-    if path in seen:
-        return names
-    seen.add(path)
-    with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if len(words) >= 2 and words[0].lower() == '.subckt':
-                names.add(words[1].lower())
-            elif len(words) >= 2 and words[0].lower() == '.include':
-                included = words[1].strip('"\'')
-                if os.path.isfile(included):
-                    names |= defined_subckts(included, seen)
-    return names
-
-
-def project_netlists(setting):
-    """Leaf and control netlists of the build, less those that signoff supplies."""
-    supplied = defined_subckts(setting.netlist)
-    paths = sorted(glob.glob(os.path.join(BUILD, 'spice', '*.spice')))
-    paths.append(os.path.join(BUILD, 'ctrl', 'rom_ctrl.spice'))
-    chosen = []
-    for path in paths:
-        cell = os.path.basename(path)[:-len('.spice')]
-        if not os.path.isfile(path):
-            raise BenchError(f'{path} is missing; run make first')
-        if cell.lower() not in supplied:
-            chosen.append(path)
-    return chosen
-
-
 def run(setting, name, body):
     """Write NAME.sp around body (list of lines), run ngspice, return the log text."""
     deck = os.path.join(setting.folder, f'{name}.sp')
     log = os.path.join(setting.folder, f'{name}.log')
     text = [f'{name} bench of rom256x16',
             f'.include {setting.header}',
-            f'.include {setting.netlist}']
-    text += [f'.include {path}' for path in project_netlists(setting)]
+            f'.include {setting.netlist}',
+            '.options klu method=gear reltol=1e-3']
     text += body + ['.end']
     with open(deck, 'w') as handle:
         handle.write('\n'.join(text) + '\n')

@@ -2,31 +2,200 @@
 # test_benches.py  Measurement code of the command benches
 # =============================================================================
 
+import numpy as np
 import pytest
 
 from rom import gen
-from benches import spice, whole
+from benches import power, read, reads, spice, wave, whole
+
+VDD = 1.2
 
 
-def test_judge_counts_clean_levels_only():
-    cells = gen.cell_map([0xA5A5] * 256)
-    values = {}
-    for read, (test, address) in enumerate(whole.READS):
-        word = whole.expected(cells, test, address)
+# -----------------------------------------------------------------------------
+# Synthetic Q waveforms
+# -----------------------------------------------------------------------------
+
+def q_waves(order, cells, delays, first=10e-9, stuck=()):
+    """Q of each bit moving to the read's word at rise + delay (linear 20 ps
+    edge), the bits in stuck never moving."""
+    stop = first + reads.PERIOD * len(order)
+    time = np.arange(0.0, stop + 1e-12, 10e-12)
+    waves = {'time': time}
+    words = []
+    previous = 0
+    for read in order:
+        previous = previous if read.idle else read.word(cells)
+        words.append(previous)
+    for bit in range(16):
+        values = np.zeros_like(time)
+        level = 0.0
+        for word, rise, delay in zip(words, reads.rises(order, first), delays):
+            target = 0.0 if bit in stuck else VDD * ((word >> bit) & 1)
+            start = rise + delay - 10e-12
+            ramp = np.clip((time - start) / 20e-12, 0.0, 1.0)
+            values = np.where(time >= start, level + (target - level) * ramp, values)
+            level = target
+        waves[f'v(Q{bit})'] = values
+    return waves
+
+
+def crc_cells():
+    return gen.cell_map(gen.read_code('tests/cases/crc16.hex'))
+
+
+def test_judge_counts_every_sample_of_a_clean_run():
+    order, cells = whole.sequence(), crc_cells()
+    waves = q_waves(order, cells, [4.6e-9] * len(order))
+    checks, passed = reads.judge(waves, order, 10e-9, cells, VDD)
+    assert checks == 16 + 32 * (len(order) - 1)
+    assert passed == checks
+
+
+def test_judge_fails_a_late_word_and_a_stuck_bit():
+    order, cells = whole.sequence(), crc_cells()
+    late = [4.6e-9] * len(order)
+    late[3] = 5.2e-9                            # after the 5.0 ns sample
+    checks, passed = reads.judge(q_waves(order, cells, late), order, 10e-9, cells, VDD)
+    changed = bin(order[3].word(cells) ^ order[2].word(cells)).count('1')
+    assert checks - passed == changed
+    early = [4.6e-9] * len(order)
+    early[3] = 3.5e-9                           # before the 3.9 ns sample
+    checks, passed = reads.judge(q_waves(order, cells, early), order, 10e-9, cells, VDD)
+    assert checks - passed == changed
+    stuck = q_waves(order, cells, [4.6e-9] * len(order), stuck=(5,))
+    checks, passed = reads.judge(stuck, order, 10e-9, cells, VDD)
+    ones = sum((read.word(cells) >> 5) & 1 for read in order)
+    assert checks - passed >= ones
+
+
+def test_every_bit_of_each_array_word_changes_in_one_of_its_reads():
+    order, cells = whole.sequence(), crc_cells()
+    words = [read.word(cells) for read in order]
+    for address in whole.ARRAY:
+        places = [i for i, read in enumerate(order) if not read.test and read.address == address]
+        assert len(places) == 2
+        changed = 0
+        for i in places:
+            changed |= words[i] ^ words[i - 1]
+        assert changed == 0xFFFF
+
+
+def test_clock_to_data_takes_the_latest_changing_bit():
+    order, cells = whole.sequence(), crc_cells()
+    delays = [4.6e-9] * len(order)
+    delays[5] = 4.9e-9
+    found = reads.clock_to_data(q_waves(order, cells, delays), order, 10e-9, cells, VDD)
+    assert found[0] is None
+    assert found[5] == pytest.approx(4.9e-9, abs=2e-12)
+    assert found[4] == pytest.approx(4.6e-9, abs=2e-12)
+    stuck = q_waves(order, cells, [4.6e-9] * len(order), stuck=tuple(range(16)))
+    assert max(d for d in reads.clock_to_data(stuck, order, 10e-9, cells, VDD) if d) == reads.PERIOD
+
+
+def test_read_sequence_toggles_every_bit_and_holds_when_idle():
+    cells = gen.cell_map(gen.read_code(read.CODE))
+    order = read.sequence()
+    previous = None
+    for item in order:
+        word = previous if item.idle else item.word(cells)
+        if previous is not None and not item.idle:
+            assert word ^ previous == 0xFFFF
+        previous = word
+    assert sum(item.idle for item in order) == 1
+
+
+# -----------------------------------------------------------------------------
+# Margins and power
+# -----------------------------------------------------------------------------
+
+def test_margins_pick_the_worst_of_each_side():
+    dv0, dv1, margin = read.margins([1.15, 1.10, 1.17], [0.30, 0.42, 0.10], VDD)
+    assert dv0 == pytest.approx(0.78) and dv1 == pytest.approx(0.10)
+    assert margin == pytest.approx(0.68)
+    assert read.margins([1.10, 1.15], [0.42, 0.30], VDD) == pytest.approx((0.78, 0.10, 0.68))
+
+
+def test_sense_levels_read_dl_at_sense_enable_and_the_kick():
+    cells = gen.cell_map(gen.read_code(read.CODE))
+    order = read.sequence()
+    time = np.arange(0.0, 10e-9 + reads.PERIOD * len(order) + 1e-12, 10e-12)
+    waves = {'time': time, read.SE_NODE: np.zeros_like(time)}
+    for bit in range(16):
+        waves[f'v(xrom.dl{bit})'] = np.full_like(time, VDD)
+    for item, rise in zip(order, reads.rises(order, 10e-9)):
+        fall = rise + item.high
+        waves[read.SE_NODE] = np.where((time >= fall + 0.2e-9) & (time < fall + 0.8e-9), VDD,
+                                       waves[read.SE_NODE])
+        if item.idle:
+            continue
+        word = item.word(cells)
         for bit in range(16):
-            values[f'q{bit}_r{read}'] = 1.2 if (word >> bit) & 1 else 0.0
-    assert whole.judge(values, cells, 1.2) == 160
-    values['q0_r0'] = 0.6                      # mid-rail is no bit
-    values['q1_r0'] = 1.2 - values['q1_r0']    # inverted bit
-    assert whole.judge(values, cells, 1.2) == 158
+            dl = waves[f'v(xrom.dl{bit})']
+            during = (time >= rise + 1e-9) & (time < fall + 1e-9)
+            level = 1.15 if (word >> bit) & 1 else 0.35
+            dl[during] = level
+            kick = (time > fall + 0.25e-9) & (time < fall + 0.3e-9)
+            dl[kick & bool((word >> bit) & 1)] = 1.09
+    ones, zeros, kicked = read.sense_levels(waves, order, cells, VDD)
+    assert min(ones) == pytest.approx(1.15) and max(zeros) == pytest.approx(0.35)
+    assert max(kicked) == pytest.approx(0.06, abs=1e-3)
+    assert len(ones) + len(zeros) == 16 * len(read.MARGIN)
 
 
-def test_expected_test_row_words():
-    cells = gen.cell_map([0] * 256)
-    assert whole.expected(cells, 1, 0x00) == 0xFFFF
-    assert whole.expected(cells, 1, 0x01) == 0x0000
-    assert whole.expected(cells, 1, 0x05) == 0xFFFF
+def test_power_is_mean_of_supply_current_times_vdd():
+    time = np.linspace(0, 10e-9, 1001)
+    current = np.where(time < 5e-9, -2e-3, -1e-3)       # delivering power
+    assert power.mean_power({'time': time, 'i(vsup)': current}, VDD, 0, 10e-9) == \
+        pytest.approx(1.8e-3, rel=1e-3)
+    assert power.mean_power({'time': time, 'i(vsup)': current}, VDD, 5e-9, 10e-9) == \
+        pytest.approx(1.2e-3, rel=1e-3)
 
+
+# -----------------------------------------------------------------------------
+# Waveform tables
+# -----------------------------------------------------------------------------
+
+def test_crossing_finds_the_edge_in_either_direction():
+    time = np.array([0, 1, 2, 3, 4.0])
+    values = np.array([0, 0, 1, 1, 0.0])
+    assert wave.crossing(time, values, 0.5, 0.0) == pytest.approx(1.5)
+    assert wave.crossing(time, values, 0.25, 2.0) == pytest.approx(3.75)
+    assert wave.crossing(time, values, 0.5, 0.0, 1.2) is None
+    with pytest.raises(wave.WaveError):
+        wave.crossing(time, values, 0.5, 5.0)
+
+
+def test_window_min_value_at_and_mean():
+    time = np.array([0, 1, 2, 3.0])
+    values = np.array([1, 0.2, 0.8, 1.0])
+    assert wave.window_min(time, values, 0.5, 2.5) == pytest.approx(0.2)
+    assert wave.window_min(time, values, 1.5, 2.5) == pytest.approx(0.5)
+    assert wave.value_at(time, values, 1.5) == pytest.approx(0.5)
+    assert wave.mean_over(time, np.array([2, 2, 2, 2.0]), 0.3, 2.7) == pytest.approx(2.0)
+
+
+def test_table_load_and_its_failures(tmp_path):
+    good = tmp_path / 'good.txt'
+    good.write_text(' time v(a) v(b)\n 0 0 1\n 1e-9 1.2 0.5\n')
+    columns = wave.load(str(good), ['v(a)', 'V(B)'])
+    assert list(columns['V(B)']) == [1, 0.5]
+    with pytest.raises(wave.WaveError):
+        wave.load(str(good), ['v(c)'])
+    garbled = tmp_path / 'garbled.txt'
+    garbled.write_text(' time v(a)\n 0 0\n 1e-9 x\n')
+    with pytest.raises(wave.WaveError):
+        wave.load(str(garbled), ['v(a)'])
+    with pytest.raises(wave.WaveError):
+        wave.load(str(tmp_path / 'missing.txt'), ['v(a)'])
+    headless = tmp_path / 'headless.txt'
+    headless.write_text(' 0 0\n 1e-9 1\n')
+    with pytest.raises(wave.WaveError):
+        wave.load(str(headless), ['v(a)'])
+
+
+# -----------------------------------------------------------------------------
+# Deck pieces
+# -----------------------------------------------------------------------------
 
 def test_measures_parse_and_missing_fails():
     log = 'q0_r0               =  1.19800e+00\nq1_r0 = -2.5e-03\n'
@@ -40,6 +209,13 @@ def test_measures_parse_and_missing_fails():
 def test_logic_points_edges_in_order():
     points = spice.logic_points([0, 1, 1, 0], [0, 1e-9, 2e-9, 3e-9], 1.2)
     assert points == [(0, 0), (1e-9, 0), (1e-9 + 50e-12, 1.2), (3e-9, 1.2), (3e-9 + 50e-12, 0)]
+
+
+def test_clock_high_time_follows_each_read():
+    order = [reads.Read(0, 0, high=3.6e-9), reads.Read(0, 1, high=4.4e-9)]
+    points = reads.clock_points(order, 10e-9, 1.2)
+    falls = [t for (t, v), (_, w) in zip(points, points[1:]) if v == 1.2 and w == 0.0]
+    assert falls == pytest.approx([13.6e-9, 22.4e-9])
 
 
 def test_setting_refuses_a_missing_environment():
