@@ -10,9 +10,9 @@ from benches import reads, spice, wave
 
 CODE = 'tests/cases/crc16.hex'
 RAMP = 10e-9
-WAKE = 300e-9                  # datasheet wake-up time
+WAKE = 100e-9                  # datasheet wake-up time (65 ns at worst)
 TRIM_CODE = 4
-STEP_MAX = 0.2e-9
+STEP_MAX = 1e-9
 
 # Every array word is read once after an all-1 and once after an all-0
 # test-row read, so each of its bits is seen to change in one of the two.

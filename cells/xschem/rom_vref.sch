@@ -5,17 +5,17 @@ V {}
 S {}
 E {}
 T {rom_vref.sch  Trimmed VREF from an rppd string} 0 -600 0 0 0.4 0.4 {}
-T {String: 40 equal rppd units of 1 x 1.5 um (455 ohm at tt). TAP0 to TAP7 sit at units 25 to 32,} 0 -560 0 0 0.2 0.2 {}
-T {so VREF = VDD*(25+code)/40 and every step is one unit. 79 uA at 1.32 V with bcs resistors.} 0 -540 0 0 0.2 0.2 {}
-T {Switches: one PMOS per tap, because a TG's NMOS has under 0.45 V of gate drive at these levels.} 0 -520 0 0 0.2 0.2 {}
-T {48 um gives 400 ohm at TAP0 at ss, 1.08 V, -40 C. A three-level tree would need three times} 0 -500 0 0 0.2 0.2 {}
-T {the width, so TRIM is decoded by NAND3 gates into one level of switches.} 0 -480 0 0 0.2 0.2 {}
-T {Decoupling: 24 fC of SA kickback within 3 mV needs 8 pF at the bcs cap corner. The 9 pF is} 0 -460 0 0 0.2 0.2 {}
-T {split 29:11 between VDD and VSS, the ratio of code 4, so VREF follows a supply ramp at the} 0 -440 0 0 0.2 0.2 {}
-T {nominal code and only the resistive error has to settle.} 0 -420 0 0 0.2 0.2 {}
-T {Wake-up is set by the code 0 tap (0.234 x 18 kohm) and 9 pF, about 270 ns at ss for a} 0 -400 0 0 0.2 0.2 {}
-T {code 7 to 0 change. It can only be shortened by more string current.} 0 -380 0 0 0.2 0.2 {}
-T {Wires: 3 fF per tap line to the switches.} 0 -360 0 0 0.2 0.2 {}
+T {String: 40 equal rppd units of 1 x 1.5 um (455 ohm at tt). TAP0 to TAP7 sit at units 25 to 32, so VREF = VDD*(25+code)/40} 0 -560 0 0 0.2 0.2 {}
+T {and every step is one unit. 79 uA at 1.32 V, 105 C, bcs, the most the budget allows, so the tap resistance is as low as it can be.} 0 -540 0 0 0.2 0.2 {}
+T {Decoupling is a capacitive copy of the string (40 MIM units on VREF, 25 to VDD, 8 to VSS, 1, 2 and 4 to PLATE0 to PLATE2,} 0 -500 0 0 0.2 0.2 {}
+T {which follow TRIM0 to TRIM2). VREF jumps to the new tap at a code change and tracks a supply ramp at every code, so the string} 0 -480 0 0 0.2 0.2 {}
+T {settles only a residue of a few mV instead of 7 steps through 4.6 kohm and 10 pF (270 ns at ss).} 0 -460 0 0 0.2 0.2 {}
+T {MS0 to MS7: one PMOS per tap, because a TG's NMOS has under 0.45 V of gate drive here. 48 um gives 400 ohm at TAP0 at ss, -40 C.} 200 1470 0 0 0.2 0.2 {}
+T {A three-level tree would need three times the width, so TRIM is decoded by NAND3 gates into one level of switches.} 200 1490 0 0 0.2 0.2 {}
+T {Unit 12.9 x 12.9 um (252 fF). 9.6 pF of MIM in about 6,400 um2, near the earlier 9 pF. The 16 SAs kick 120 to 180 fC, so 3 mV would need 40 to 60 pF.} 200 1670 0 0 0.2 0.2 {}
+T {CVDD and CVSS are short of 25 and 8 units by the VREF wiring, SA inputs and switch junctions (230 fF to VDD, 218 fF to VSS).} 200 1690 0 0 0.2 0.2 {}
+T {CTRIMD and CTRIMS take up the remainder. Re-trim them when the SA input or the VREF route changes, since 100 fF off leaves about 7 mV after power-up.} 200 1710 0 0 0.2 0.2 {}
+T {MPP/MNP: plate drivers sized with the plate (1, 2, 4 units) to switch in 2 to 3 ns at ss.} 2400 880 0 0 0.2 0.2 {}
 C {ipin.sym} -200 0 0 0 {name=p1 lab=TRIM2}
 C {ipin.sym} -200 20 0 0 {name=p2 lab=TRIM1}
 C {ipin.sym} -200 40 0 0 {name=p3 lab=TRIM0}
@@ -476,9 +476,54 @@ C {lab_pin.sym} 2040 1400 0 1 {name=l342 lab=VDD}
 C {sg13g2_pr/cap_cpara.sym} 2140 1400 0 0 {name=CW7 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 2140 1370 0 1 {name=l343 lab=TAP7}
 C {lab_pin.sym} 2140 1430 0 1 {name=l344 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 200 1600 0 0 {name=CTOP model=cap_cmim w=66e-6 l=66e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 200 1570 0 1 {name=l345 lab=VDD}
-C {lab_pin.sym} 200 1630 0 1 {name=l346 lab=VREF}
-C {sg13g2_pr/cap_cmim.sym} 400 1600 0 0 {name=CBOT model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 400 1570 0 1 {name=l347 lab=VREF}
-C {lab_pin.sym} 400 1630 0 1 {name=l348 lab=VSS}
+C {sym/rom_pmos.sym} 2400 700 0 0 {name=MPP0 w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 670 0 1 {name=l1001 lab=VDD}
+C {lab_pin.sym} 2380 700 0 0 {name=l1002 lab=TRIM0_B}
+C {lab_pin.sym} 2420 730 0 1 {name=l1003 lab=PLATE0}
+C {lab_pin.sym} 2420 700 0 1 {name=l1004 lab=VDD}
+C {sym/rom_nmos.sym} 2400 800 0 0 {name=MNP0 w=0.5u l=0.13u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 770 0 1 {name=l1005 lab=PLATE0}
+C {lab_pin.sym} 2380 800 0 0 {name=l1006 lab=TRIM0_B}
+C {lab_pin.sym} 2420 830 0 1 {name=l1007 lab=VSS}
+C {lab_pin.sym} 2420 800 0 1 {name=l1008 lab=VSS}
+C {sym/rom_pmos.sym} 2660 700 0 0 {name=MPP1 w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2680 670 0 1 {name=l1009 lab=VDD}
+C {lab_pin.sym} 2640 700 0 0 {name=l1010 lab=TRIM1_B}
+C {lab_pin.sym} 2680 730 0 1 {name=l1011 lab=PLATE1}
+C {lab_pin.sym} 2680 700 0 1 {name=l1012 lab=VDD}
+C {sym/rom_nmos.sym} 2660 800 0 0 {name=MNP1 w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2680 770 0 1 {name=l1013 lab=PLATE1}
+C {lab_pin.sym} 2640 800 0 0 {name=l1014 lab=TRIM1_B}
+C {lab_pin.sym} 2680 830 0 1 {name=l1015 lab=VSS}
+C {lab_pin.sym} 2680 800 0 1 {name=l1016 lab=VSS}
+C {sym/rom_pmos.sym} 2920 700 0 0 {name=MPP2 w=4u l=0.13u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2940 670 0 1 {name=l1017 lab=VDD}
+C {lab_pin.sym} 2900 700 0 0 {name=l1018 lab=TRIM2_B}
+C {lab_pin.sym} 2940 730 0 1 {name=l1019 lab=PLATE2}
+C {lab_pin.sym} 2940 700 0 1 {name=l1020 lab=VDD}
+C {sym/rom_nmos.sym} 2920 800 0 0 {name=MNP2 w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2940 770 0 1 {name=l1021 lab=PLATE2}
+C {lab_pin.sym} 2900 800 0 0 {name=l1022 lab=TRIM2_B}
+C {lab_pin.sym} 2940 830 0 1 {name=l1023 lab=VSS}
+C {lab_pin.sym} 2940 800 0 1 {name=l1024 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 200 1600 0 0 {name=CVDD model=cap_cmim w=12.9e-6 l=12.9e-6 m=24 spiceprefix=X}
+C {lab_pin.sym} 200 1570 0 1 {name=l1025 lab=VREF}
+C {lab_pin.sym} 200 1630 0 1 {name=l1026 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 400 1600 0 0 {name=CVSS model=cap_cmim w=12.9e-6 l=12.9e-6 m=7 spiceprefix=X}
+C {lab_pin.sym} 400 1570 0 1 {name=l1027 lab=VREF}
+C {lab_pin.sym} 400 1630 0 1 {name=l1028 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1400 1600 0 0 {name=CTRIMD model=cap_cmim w=3.75e-6 l=3.75e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 1570 0 1 {name=l1029 lab=VREF}
+C {lab_pin.sym} 1400 1630 0 1 {name=l1030 lab=VDD}
+C {sg13g2_pr/cap_cmim.sym} 600 1600 0 0 {name=CTRIMS model=cap_cmim w=4.69e-6 l=4.69e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 1570 0 1 {name=l1031 lab=VREF}
+C {lab_pin.sym} 600 1630 0 1 {name=l1032 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 800 1600 0 0 {name=CP0 model=cap_cmim w=12.9e-6 l=12.9e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 1570 0 1 {name=l1033 lab=VREF}
+C {lab_pin.sym} 800 1630 0 1 {name=l1034 lab=PLATE0}
+C {sg13g2_pr/cap_cmim.sym} 1000 1600 0 0 {name=CP1 model=cap_cmim w=12.9e-6 l=12.9e-6 m=2 spiceprefix=X}
+C {lab_pin.sym} 1000 1570 0 1 {name=l1035 lab=VREF}
+C {lab_pin.sym} 1000 1630 0 1 {name=l1036 lab=PLATE1}
+C {sg13g2_pr/cap_cmim.sym} 1200 1600 0 0 {name=CP2 model=cap_cmim w=12.9e-6 l=12.9e-6 m=4 spiceprefix=X}
+C {lab_pin.sym} 1200 1570 0 1 {name=l1037 lab=VREF}
+C {lab_pin.sym} 1200 1630 0 1 {name=l1038 lab=PLATE2}
