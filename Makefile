@@ -12,7 +12,7 @@ TILE_CODE  ?= tests/cases/loadcases.hex
 LEAVES     := $(basename $(notdir $(wildcard cells/xschem/*.sch)))
 LEAF_SPICE := $(addprefix build/spice/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all deps netlist ctrl gen test signoff clean
+.PHONY: all deps netlist ctrl gen test signoff clean trim-record
 
 all: netlist ctrl gen
 
@@ -75,3 +75,47 @@ build/gen/rom_tile16x8.spice: $(TILE_CODE) rom/gen.py
 
 clean:
 	rm -rf build
+
+# -----------------------------------------------------------------------------
+# Drawn tile
+# -----------------------------------------------------------------------------
+# rom_gen writes the placement and the devices-only netlist with the tile's
+# wire-load netlist. The LVS schematic drops the cparasitic wire loads, which
+# the layout has no device for.
+
+TILE_GDS    := build/gds/rom_tile16x8.gds
+TILE_LVS    := build/dev/tile/rom_tile16x8.spice
+TILE_LEAVES := $(addprefix build/spice/,rom_cell0.spice rom_cell1.spice rom_pchclamp.spice rom_colmux4.spice)
+
+.PHONY: layout layout-png
+
+layout: $(TILE_GDS) $(TILE_LVS)
+
+build/gen/tile_via2.csv build/gen/rom_tile16x8_devices.spice: build/gen/rom_tile16x8.spice ;
+
+$(TILE_GDS): build/gen/tile_via2.csv layout/tile.py
+	@mkdir -p build/gds
+	klayout -zz -r layout/tile.py -rd placement_path=$< -rd gds_path=$@
+
+$(TILE_LVS): $(TILE_LEAVES) build/gen/rom_tile16x8_devices.spice
+	@mkdir -p build/dev/tile
+	sed '/cparasitic/d' $^ > $@
+
+layout-png: doc/rom_tile16x8.png
+
+doc/rom_tile16x8.png: $(TILE_GDS) layout/png.py
+	klayout -zz -r layout/png.py -rd gds_path=$< -rd png_path=$@
+
+# -----------------------------------------------------------------------------
+# Records outside CI
+# -----------------------------------------------------------------------------
+# The trim bench at ss, both temperature ends, SAMPLES fixed seeds on JOBS
+# cores. Its results go in doc/design_notes.rst by hand.
+
+SAMPLES ?= 40
+JOBS    ?= 2
+
+trim-record: deps all
+	cat signoff/rom.toml signoff/trim.bench.toml > build/rom_trim.toml
+	signoff sim build/rom_trim.toml trim --corner ss --samples $(SAMPLES) -j $(JOBS) \
+	  --out build/signoff/trim-record

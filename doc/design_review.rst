@@ -8,7 +8,7 @@ Design review
 1. Findings of the first review
 -------------------------------
 
-The plan was reviewed before design started, and the ten findings below were fixed in the plan. The table gives the fix as built and the test or run that covers each, or the part that will.
+The plan was reviewed before design started, and the ten findings below were fixed in the plan. The table gives the fix as built and the test or run that covers each.
 
 .. list-table::
    :header-rows: 1
@@ -23,57 +23,57 @@ The plan was reviewed before design started, and the ten findings below were fix
      - Transparent input latches pass an address change at CLK fall, so the clamp and column select move while the SA decides.
      - Blocks
      - Rising-edge flip-flops for A, CEN and TEST in rom_ctrl; selects change only while the enables are low.
-     - Read bench with inputs changed just after hold (not built yet); whole bench changes inputs 0.5 ns after each edge.
+     - Read, whole and power benches change A, CEN and TEST 0.3 ns after each rising edge (the hold time), and every read is judged at rise + 5.0 ns.
    * - R2
      - The kit's delay cells have zero delay in Verilog, so SE has no width in logic simulation.
      - Blocks
      - rom_delay wrapper: kit delay cells kept in synthesis, explicit delays in simulation.
-     - Logic bench (not built yet).
+     - Logic bench (not built yet, listed in signoff/pending).
    * - R3
      - Alternating test rows never present the worst shielding pattern.
      - Blocks
      - T0 holds 1-cells only at k = 0 and T1 only at k = 1.
-     - pytest test_test_rows; whole bench reads T0 and T1.
+     - pytest test_test_rows; the read bench reads T0 at k = 0 and T1 at k = 1 as its worst-pattern 1-reads.
    * - R4
      - VREF targets contradict each other.
      - Margin
-     - Static TRIM, decoupling sized for 3 mV of kickback, wake-up stated and waited.
-     - vref bench prints kick_mv and wakeup_ns; whole bench reads after a ramped supply and a 300 ns wait.
+     - Static TRIM, decoupling sized for the kick of 16 real SAs, wake-up stated and waited.
+     - vref bench prints kick_mv and wakeup_ns; the whole bench reads after a ramped supply and a 300 ns wait.
    * - R5
      - Slow-hot reads missing and clamp sized at the wrong corner.
      - Margin
      - Clamp 3.2 um sized at fs, 1.32 V, -40 C (57 mV at 3 um).
-     - load_cases_slow_hot in the read bench (not built yet).
+     - load_cases_slow_hot from the read bench at ss, 105 C.
    * - R6
      - The column mux passes nothing between 0.40 and 0.66 V at ss, -40 C.
      - Margin
      - Margins taken at DL; DL has its own precharge PMOS in rom_colmux4.
-     - Read bench DL levels (not built yet).
+     - The read bench takes dv0_min_mv and dv1_max_mv from DL at SE.
    * - R7
      - A trip search on a discharging line is inaccurate.
      - Margin
-     - Static input search.
-     - Trim bench (not built yet).
+     - Static input search: the word line turns off at stepped times before SE.
+     - Trim bench.
    * - R8
      - The trim bench overran the CI budget.
      - Blocks CI
-     - Bit slices and level-based judging.
-     - Trim bench (not built yet); CPU times in the design notes.
+     - Bit slices, operating points for the taps and level-based judging.
+     - Trim bench; CPU times in the design notes.
    * - R9
      - CLK fall to SE is too slow through synthesised cells.
      - Blocks
-     - rom_sedrv gates CLK with RDENB in a custom NOR and driver, outside the clock tree.
-     - access_time row of the read bench (not built yet).
+     - rom_sedrv makes SE as NOR(CLK, RDENB) in one custom stage, outside the clock tree.
+     - access_time row of the read bench at ss, both temperature ends.
    * - R10
      - Data-line and 0-cell swing targets were optimistic.
      - Margin
      - Cell 0.15/0.2 um: 64 uA at tt, 34 uA at ss 105 C, 37 uA at ss -40 C.
-     - Read bench dv0_min_mv (not built yet).
+     - dv0_min_mv of the read bench at ss, both temperature ends.
 
 2. Cases of the second review
 -----------------------------
 
-Both cases hold for the plan as written.
+Both cases held for the plan as written.
 
 .. list-table::
    :header-rows: 1
@@ -84,16 +84,71 @@ Both cases hold for the plan as written.
      - Status
    * - 1
      - Re-trimming at each temperature hides a die whose passing windows at -40 and 105 C do not overlap. A shipped die keeps one code.
-     - Not built yet. The trim bench will find the code at one production trim temperature (27 C) at both supplies and hold that code for the margins at -40 and 105 C. Listed as trim_temperature in signoff/pending.
+     - Fixed. The trim bench finds each sample's code at one production trim temperature, 27 C, at both supply ends, and holds that code for the margins at -40 and 105 C.
    * - 2
      - The CLK high time is unspecified, while SE fires on CLK fall, so the duty cycle sets both development time and access time.
-     - Still open and listed as clock_high_time. The read bench will run the margin at the minimum high time and the access time at the maximum.
+     - Fixed. CLK high time is specified from 3.6 to 4.4 ns. The read bench takes clock to data at 4.4 ns and the margins at 3.6 ns.
 
-3. Deviations from the plan
+3. Review of the first landing
+------------------------------
+
+The landed netlists were read and the landed whole deck was rerun at ss, 1.08 V. The table gives each finding, the fix as built and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - L1
+     - Every transient stepped at TSTEP, so the ss whole run hit its 60-minute time-out.
+     - Blocks CI
+     - Every transient gives its TMAX. Command benches run with KLU, gear and reltol 1e-3, which halved the CPU time of the read deck against reltol 1e-4 and moved its edges by under 10 ps. The whole bench reads 13 cycles instead of 11 and costs 8 CPU-minutes at ss.
+     - CPU time per bench in the design notes.
+   * - L2
+     - SA kickback lands on DL: 165 mV within 150 ps of SE, so a 1-read at code 7 took 4.995 ns.
+     - Margin
+     - rom_sense input pair 2/0.4 um and two dummies (MD1 on DL, MD2 on VREF) that return the channel charge as a delayed SE rises. The dip is 66 mV at ss -40 C and 80 mV at ss 105 C in the read bench. The 30 mV goal of the first attempt was missed, and the attempts are in the design notes.
+     - dl1_kick_max_mv of the read bench; kick_mv of the sense bench.
+   * - L3
+     - 0-reads at low trim codes are decided by VREF alone.
+     - Margin
+     - None needed so far. A 0 after a 1 reads correctly at codes 0 and 7 at ss -40 C.
+     - errors_code0, errors_code7, tcq_code0_ns and tcq_code7_ns of the read bench at ss -40 C.
+   * - L4
+     - The whole bench passed stale bits.
+     - Test gap
+     - A setting read, then every array word read once after an all-1 and once after an all-0 test-row read, sampled at rise + 3.9 ns and rise + 5.0 ns, with clock to data printed per read.
+     - pytest test_judge_fails_a_late_word_and_a_stuck_bit and test_every_bit_of_each_array_word_changes_in_one_of_its_reads.
+   * - L5
+     - Ideal stand-ins in the vref and sense decks.
+     - Test gap
+     - The vref bench loads VREF with 16 real SAs fired by rom_sedrv. benches/sense.sp is a configured bench with the real mux and bit-line loads.
+     - vref and sense benches in signoff/rom.toml.
+   * - L6
+     - Clock to data depends on the duty cycle, and a 4.4 ns high time missed 5 ns.
+     - Blocks
+     - SE = NOR(CLK, RDENB) in one stage and Q driven from the SA's own nodes: CLK fall to Q is 0.47 ns at ss, down from 0.77 ns. CLK high time 3.6 to 4.4 ns is stated in the README's port table.
+     - access_time from the read bench at 4.4 ns high; margins at 3.6 ns.
+   * - L7
+     - The trimmed-margin runs re-trimmed at each temperature.
+     - Margin
+     - One production trim temperature (27 C); the code found there is held at -40 and 105 C.
+     - Trim bench.
+   * - L8
+     - Command benches included leaf netlists from the build folder.
+     - Test gap
+     - Every command bench lists the blocks that it simulates in its cell key, and includes only what signoff supplies.
+     - signoff/rom.toml.
+
+4. Deviations from the plan
 ---------------------------
 
 The plan's column mux passes DL precharge through the selected bit line. In the design, rom_colmux4 holds its own DL precharge PMOS, so DL starts every read at VDD whichever line was selected before.
 
-The plan's VREF budget of 200 ns for wake-up cannot be met together with 80 uA of string current and 3 mV of kickback. The string current and the kickback were kept, and wake-up is 220 ns at tt and 266 ns at ss (vref bench, schematic). The whole bench waits 300 ns.
-
 The plan names a transmission-gate tap mux for rom_vref. The taps sit between 0.625 and 0.8 of VDD, where an NMOS has under 0.45 V of gate drive, so rom_vref uses one level of eight PMOS switches.
+
+The plan gates SE with a custom gate and driver behind the clock pin. rom_sedrv is a single NOR stage whose 40 um PMOS pair sits on CLK, so CLK fall to SE is about 70 ps at ss. The CLK pin therefore carries about 80 fF more than a kit flip-flop's clock pin.

@@ -1,0 +1,584 @@
+# =============================================================================
+# trim.py  Trim code and trimmed margins on sixteen bit slices
+# =============================================================================
+
+import os
+import re
+import resource
+import subprocess
+import sys
+import time
+
+from rom import gen, slices, trim
+from benches import spice, wave
+
+CODE = 'tests/cases/loadcases.hex'
+TRIM_TEMP = 27                 # production trim temperature, one code per die
+SEARCH_CODE = 4                # trip levels for the windows are found here
+RESOLUTION = 3e-3              # trip search, volts of held DL
+STEP_FIRST = 32e-3             # search step with no earlier trip to start from
+STEP_PRIOR = 3e-3              # search step around an earlier trip
+SEARCH_STEPS = 16
+BAND_LIMIT = 40e-3             # widest overlap of 1 and 0 decisions taken as a trip band
+STEP_MAX = 0.3e-9              # TMAX of every transient
+TRAN_STOP = 1e-6               # never reached; each run stops at its last cycle
+
+# -----------------------------------------------------------------------------
+# Read timing
+# -----------------------------------------------------------------------------
+# The bench drives what rom_ctrl would: precharge off and the unselected
+# parity clamped at the rise, the word line and column select 0.9 ns later,
+# SE from rom_sedrv at the fall, SE and the word line off 0.66 ns after the
+# fall, then precharge. The CLK high time is the shortest allowed.
+
+FIRST = 0.3e-9
+PERIOD = 8e-9
+HIGH = 3.6e-9
+PRE_OFF = 0.25e-9
+WL_ON = 0.9e-9
+SENSE_ON = 0.66e-9             # RDENB low, after the rise
+READ_END = 0.66e-9             # SE and word line off, after the fall
+PRE_ON = 0.9e-9                # after the fall
+Q_SAMPLE = 1.0e-9              # after the fall
+SE_WINDOW = 0.4e-9
+WL_OFF_FIRST = 0.06e-9         # earliest word-line-off time after WL_ON
+WL_OFF_LAST = 0.1e-9           # latest, before the fall
+Q_LOAD = '20f'
+
+# -----------------------------------------------------------------------------
+# Reads (row, column select)
+# -----------------------------------------------------------------------------
+# Test rows read 1-cells in the worst pattern at their own select and 0-cells
+# at the other. Rows 4 to 7 of the load-case code hold the 1-reads of cases 1,
+# 32 and 63 (rows 4 and 5) and the heaviest 0-reads (rows 6 and 7).
+
+T0, T1 = gen.ROWS, gen.ROWS + 1
+TEST_READS = ((T0, 0), (T1, 1), (T0, 1), (T1, 0))
+CASE_READS = ((4, 0), (5, 1), (6, 2), (7, 3))
+SEARCH_READ = (T0, 1)
+FULL_ROWS = (4, 5, 6, 7, T0, T1)
+
+
+class TrimBenchError(RuntimeError):
+    pass
+
+
+# =============================================================================
+# ngspice session
+# =============================================================================
+# One ngspice process in pipe mode holds the sample's mismatch draw through
+# every analysis, while the trip search picks each step from the last one.
+# ngspice's own stdout lags its echo, so each batch of commands ends by
+# touching a marker file, and results come back through files.
+
+_ERRORS = (r'^\s*Error', r'[Tt]imestep too small', r'simulation\(s\) aborted',
+           r'no such vector', r'failed', r'circuit not parsed')
+
+
+class Session:
+
+    def __init__(self, folder, deck, timeout=1800):
+        self.folder = folder
+        self.log_path = os.path.join(folder, 'trim.log')
+        self.timeout = timeout
+        self.count = 0
+        self.seen = 0
+        self.log = open(self.log_path, 'w')
+        self.process = subprocess.Popen(['ngspice', '-p', deck], cwd=folder, stdin=subprocess.PIPE,
+                                        stdout=self.log, stderr=subprocess.STDOUT, text=True)
+        self.batch(['set num_threads=1'])
+
+    def batch(self, commands):
+        """Run commands, wait for them, return the new log text."""
+        self.count += 1
+        marker = os.path.join(self.folder, f'done{self.count}')
+        self.process.stdin.write('\n'.join(commands) + f'\nshell touch {marker}\n')
+        self.process.stdin.flush()
+        start = time.monotonic()
+        while not os.path.exists(marker):
+            if self.process.poll() is not None:
+                raise TrimBenchError(f'ngspice stopped (exit {self.process.returncode}), see {self.log_path}')
+            if time.monotonic() - start > self.timeout:
+                raise TrimBenchError(f'ngspice gave no answer in {self.timeout} s, see {self.log_path}')
+            time.sleep(0.005)
+        os.remove(marker)
+        with open(self.log_path) as handle:
+            handle.seek(self.seen)
+            text = handle.read()
+            self.seen = handle.tell()
+        for pattern in _ERRORS:
+            found = re.search(pattern, text, re.MULTILINE)
+            if found:
+                line = text[text.rfind('\n', 0, found.start()) + 1:text.find('\n', found.end())]
+                raise TrimBenchError(f'ngspice: {line.strip()} (see {self.log_path})')
+        return text
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write('quit\n')
+            self.process.stdin.flush()
+            self.process.wait(timeout=60)
+        self.log.close()
+
+
+def analysis_temperature(text):
+    found = re.findall(r'Doing analysis at TEMP = ([-+0-9.eE]+)', text)
+    if not found:
+        raise TrimBenchError('ngspice reported no analysis temperature')
+    return float(found[-1])
+
+
+def printed_value(path, name):
+    """Value of one 'name = value' line that ngspice printed to a file."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise TrimBenchError(f'{path}: {error.strerror}')
+    found = re.search(rf'^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$', text, re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise TrimBenchError(f'{path}: no value of {name}')
+    return float(found.group(1))
+
+
+# =============================================================================
+# Control waveforms
+# =============================================================================
+
+def rise_of(index):
+    return FIRST + index * PERIOD
+
+
+def pulse_points(intervals, vdd, active_high=True):
+    """PWL corners of a signal that is active over each (start, stop)."""
+    idle, active = (0, 1) if active_high else (1, 0)
+    levels, times = [idle], [0.0]
+    for start, stop in intervals:
+        levels += [active, idle]
+        times += [start, stop]
+    return spice.logic_points(levels, times, vdd)
+
+
+def control_points(cycles, vdd):
+    """PWL points of every driven net. Each cycle is a read (row, select)
+    and either None or each slice's own word-line-off time."""
+    rises = [rise_of(index) for index in range(len(cycles))]
+    falls = [rise + HIGH for rise in rises]
+    reads = [read for read, wl_off in cycles]
+    read_window = [(rise + PRE_OFF, fall + PRE_ON) for rise, fall in zip(rises, falls)]
+    points = {
+        'CLK': pulse_points(list(zip(rises, falls)), vdd),
+        'PRE_B': pulse_points(read_window, vdd),
+        'RDENB': pulse_points([(rise + SENSE_ON, fall + READ_END) for rise, fall in zip(rises, falls)],
+                              vdd, active_high=False),
+    }
+
+    # the clamped parity is the one that the select does not have
+    for net, parity in (('CLMP_B_E', 1), ('CLMP_B_O', 0)):
+        chosen = [span for span, (row, select) in zip(read_window, reads) if select % 2 == parity]
+        points[net] = pulse_points(chosen, vdd, active_high=False)
+
+    selects = [(rise + WL_ON, fall + READ_END) for rise, fall in zip(rises, falls)]
+    for k in range(gen.MUX):
+        chosen = [span for span, (row, select) in zip(selects, reads) if select == k]
+        points[f'Y{k}'] = pulse_points(chosen, vdd)
+        points[f'YB{k}'] = pulse_points(chosen, vdd, active_high=False)
+
+    for row in FULL_ROWS:
+        for bit in range(gen.BITS):
+            chosen = []
+            for span, ((read_row, select), wl_off) in zip(selects, cycles):
+                if read_row == row:
+                    chosen.append((span[0], span[1] if wl_off is None else wl_off[bit]))
+            points[slices.word_line(row, bit)] = pulse_points(chosen, vdd)
+    return points
+
+
+def cycle_end(index):
+    return rise_of(index) + HIGH + Q_SAMPLE + 0.05e-9
+
+
+# =============================================================================
+# Measurements
+# =============================================================================
+
+def se_time(time_points, se, fall, vdd):
+    """SE at 50% of VDD, rising, in the window after the CLK fall."""
+    found = wave.crossing(time_points, se, vdd / 2, fall - 0.05e-9, fall + SE_WINDOW)
+    if found is None:
+        raise wave.WaveError(f'SE does not rise within {SE_WINDOW * 1e9:.2g} ns of the CLK fall at {fall * 1e9:.4g} ns')
+    return found
+
+
+def sample_reads(waves, indices, vdd, undecided_ok=False):
+    """DL of each slice at SE and the decision on Q, for each cycle. An SA
+    left undecided gives None where undecided_ok, else an error."""
+    time_points = waves['time']
+    levels, decisions = [], []
+    for index in indices:
+        fall = rise_of(index) + HIGH
+        at = se_time(time_points, waves['v(se)'], fall, vdd)
+        levels.append([wave.value_at(time_points, waves[f'v(dl{bit})'], at) for bit in range(gen.BITS)])
+        row = []
+        for bit in range(gen.BITS):
+            q = wave.value_at(time_points, waves[f'v(q{bit})'], fall + Q_SAMPLE)
+            if 0.2 * vdd < q < 0.8 * vdd:
+                if not undecided_ok:
+                    raise wave.WaveError(f'cycle {index}: Q{bit} is undecided ({q:.3f} V) '
+                                         f'{Q_SAMPLE * 1e9:.2g} ns after the fall')
+                row.append(None)
+            else:
+                row.append(q > vdd / 2)
+        decisions.append(row)
+    return levels, decisions
+
+
+def worst_margins(levels, expected, trips):
+    """Least (DL - trip) of the 1-reads and least (trip - DL) of the 0-reads.
+    levels[read][bit] are DL at SE, expected[read][bit] the cell values and
+    trips[bit] a level or a band (low, high), whose high edge serves the
+    1-reads and low edge the 0-reads."""
+    bands = [trip if isinstance(trip, tuple) else (trip, trip) for trip in trips]
+    ones, zeros = [], []
+    for read_levels, read_bits in zip(levels, expected):
+        if len(read_levels) != len(bands) or len(read_bits) != len(bands):
+            raise ValueError('levels, cells and trip levels differ in count')
+        for level, bit, (low, high) in zip(read_levels, read_bits, bands):
+            (ones if bit else zeros).append(level - high if bit else low - level)
+    if not ones or not zeros:
+        raise ValueError('margins need at least one 1-read and one 0-read')
+    return min(ones), min(zeros)
+
+
+def code_passes(levels, expected, offsets, vref):
+    """A code passes when every 1-read DL lies above and every 0-read DL
+    below the slice's trip level at that code's VREF."""
+    bands = [offset if isinstance(offset, tuple) else (offset, offset) for offset in offsets]
+    trips = [(vref + low, vref + high) for low, high in bands]
+    margin_one, margin_zero = worst_margins(levels, expected, trips)
+    return margin_one > 0 and margin_zero > 0
+
+
+# -----------------------------------------------------------------------------
+# Trip search
+# -----------------------------------------------------------------------------
+
+class TripSearch:
+    """Search of one SA's trip level on held DL levels. The lowest level read
+    as 1 and the highest read as 0 bound it; the search stops when the two
+    lie within resolution. An SA whose decisions overlap (a 1 below a 0) has
+    a trip band instead, whose edges are taken as they stand."""
+
+    def __init__(self, guess, step, resolution=RESOLUTION, floor=None, ceiling=None):
+        self.guess = guess
+        self.step = step
+        self.resolution = resolution
+        self.upper = None
+        self.lower = None
+        self.floor = floor         # full 0-read and 1-read, bounds far off
+        self.ceiling = ceiling
+        self.steps = 0
+
+    def done(self):
+        return self.upper is not None and self.lower is not None and \
+            self.upper - self.lower <= self.resolution
+
+    def band(self):
+        """Trip band (low, high): a 1-read must lie above high, a 0-read
+        below low."""
+        if not self.done():
+            raise ValueError('trip search has not converged')
+        return min(self.upper, self.lower), max(self.upper, self.lower)
+
+    def trip(self):
+        low, high = self.band()
+        return (low + high) / 2
+
+    def target(self):
+        if self.upper is None and self.lower is None:
+            return self.guess
+        if self.upper is None:
+            value = self.lower + self.step
+            if self.ceiling is not None and value >= self.ceiling:
+                value = (self.lower + self.ceiling) / 2
+        elif self.lower is None:
+            value = self.upper - self.step
+            if self.floor is not None and value <= self.floor:
+                value = (self.upper + self.floor) / 2
+        else:
+            return (self.upper + self.lower) / 2
+        self.step *= 2
+        return value
+
+    def add(self, level, reads_one):
+        self.steps += 1
+        if self.floor is not None and level < self.floor:
+            raise ValueError(f'held level {level:.4f} V lies below a full 0-read')
+        if reads_one:
+            self.upper = level if self.upper is None else min(self.upper, level)
+        else:
+            self.lower = level if self.lower is None else max(self.lower, level)
+        if self.done() and self.lower - self.upper > BAND_LIMIT:
+            raise ValueError(f'read 1 at {self.upper:.4f} V and 0 at {self.lower:.4f} V, '
+                             f'a band wider than {BAND_LIMIT * 1e3:g} mV')
+
+
+def time_for_level(time_points, values, level, rise):
+    """Word-line-off time at which a developing DL passes level."""
+    earliest = rise + WL_ON + WL_OFF_FIRST
+    latest = rise + HIGH - WL_OFF_LAST
+    found = wave.crossing(time_points, values, level, earliest, latest)
+    if found is None:
+        return earliest if wave.value_at(time_points, values, earliest) < level else latest
+    return found
+
+
+def tap_nodes(netlist):
+    """Tap nodes of rom_vref in the netlist under simulation, code order."""
+    inside, taps = False, set()
+    with open(netlist) as handle:
+        for line in handle:
+            words = line.split()
+            if words and words[0].lower() == '.subckt':
+                inside = len(words) > 1 and words[1].lower() == 'rom_vref'
+            elif inside and words and words[0].lower().startswith('.ends'):
+                inside = False
+            elif inside:
+                taps.update(word.upper() for word in words[1:] if re.fullmatch(r'TAP[0-9]+', word, re.I))
+    names = [f'TAP{code}' for code in range(trim.CODES)]
+    if not set(names) <= taps:
+        raise TrimBenchError(f'{netlist}: rom_vref has no nodes {", ".join(n for n in names if n not in taps)}')
+    return [f'v(xs.xvref.{name.lower()})' for name in names]
+
+
+# =============================================================================
+# Bench
+# =============================================================================
+# Each condition (temperature, supply, trim code) is one transient that
+# starts from an operating point and is extended a cycle or a few at a time
+# by stop and resume, so the trip search pays for no further operating point.
+
+class Condition:
+
+    def __init__(self, bench, temp, vdd, code):
+        self.bench = bench
+        self.session = bench.session
+        self.temp, self.vdd, self.code = temp, vdd, code
+        self.cycles = []
+        self.waves = None
+        self.taps = None
+
+    def run(self, reads, wl_off=None):
+        """Append reads (wl_off for the first one) and simulate to their
+        end; return the indices of the new cycles."""
+        first = len(self.cycles)
+        for index, read in enumerate(reads):
+            self.cycles.append((read, wl_off if index == 0 else None))
+        commands = []
+        for net, points in control_points(self.cycles, self.vdd).items():
+            body = ' '.join(f'{t:.6g} {v:.6g}' for t, v in points)
+            commands.append(f'alter @v{net.lower()}[pwl] = [ {body} ]')
+        commands += ['delete all', f'stop when time > {cycle_end(len(self.cycles) - 1):.6g}']
+        if first == 0:
+            commands = ([f'option temp={self.temp:g}', f'alter vsup dc = {self.vdd:.6g}']
+                        + self.bench.code_commands(self.code, self.vdd) + commands
+                        + ['destroy all', 'save ' + ' '.join(self.bench.vectors),
+                           f'tran 10p {TRAN_STOP:.6g} 0 {STEP_MAX:.3g}'])
+        else:
+            commands.append('resume')
+        path = os.path.join(self.bench.setting.folder, 'waves.txt')
+        text = self.session.batch(commands + wave.write_lines(path, self.bench.vectors))
+        if first == 0:
+            self.bench.check_temperature(text, self.temp)
+        self.bench.transients += first == 0
+        self.bench.cycles += len(reads)
+        self.waves = wave.load(path, self.bench.vectors)
+        if first == 0:
+            self.taps = [float(self.waves[node][0]) for node in self.bench.taps]
+            vref = float(self.waves['v(vref)'][0])
+            if abs(vref - self.taps[self.code]) > 1e-3:
+                raise TrimBenchError(f'VREF {vref:.4f} V at code {self.code} is not tap '
+                                     f'{self.code} ({self.taps[self.code]:.4f} V)')
+        return list(range(first, len(self.cycles)))
+
+    def reads(self, reads):
+        indices = self.run(reads)
+        levels, decisions = sample_reads(self.waves, indices, self.vdd)
+        return indices, levels, decisions
+
+    def search(self, seed_index, seed_levels, ceilings, prior_offsets=None):
+        """Trip level of every SA at this condition's code, by word-line-off
+        time on the search read. The seed is the same read at full
+        development, earlier in this transient."""
+        vref = self.taps[self.code]
+        step = STEP_PRIOR if prior_offsets else STEP_FIRST
+        searches = []
+        for bit in range(gen.BITS):
+            guess = vref + sum(prior_offsets[bit]) / 2 + step / 2 if prior_offsets else vref
+            searches.append(TripSearch(guess, step, floor=seed_levels[bit], ceiling=ceilings[bit]))
+        seed = {bit: self.waves[f'v(dl{bit})'].copy() for bit in range(gen.BITS)}
+        seed_time = self.waves['time'].copy()
+        seed_rise = rise_of(seed_index)
+        corrections = [0.0] * gen.BITS
+        for _ in range(SEARCH_STEPS):
+            if all(search.done() for search in searches):
+                break
+            index = len(self.cycles)
+            shift = rise_of(index) - seed_rise
+            local = []
+            for bit, search in enumerate(searches):
+                level = search.trip() if search.done() else search.target()
+                local.append(time_for_level(seed_time, seed[bit], level + corrections[bit], seed_rise))
+            self.run([SEARCH_READ], [t + shift for t in local])
+            levels, decisions = sample_reads(self.waves, [index], self.vdd, undecided_ok=True)
+            # An SA still undecided 1 ns after the fall sits within a few mV
+            # of its trip level; it counts as a 0, which errs high.
+            for bit, search in enumerate(searches):
+                if search.done():
+                    continue
+                held = levels[0][bit]
+                corrections[bit] = wave.value_at(seed_time, seed[bit], local[bit]) - held
+                search.add(held, bool(decisions[0][bit]))
+        open_bits = [bit for bit, search in enumerate(searches) if not search.done()]
+        if open_bits:
+            raise TrimBenchError(f'trip search of SA {", ".join(map(str, open_bits))} did not reach '
+                                 f'{RESOLUTION * 1e3:g} mV in {SEARCH_STEPS} steps')
+        return [search.band() for search in searches], max(search.steps for search in searches)
+
+
+class TrimBench:
+
+    def __init__(self, setting, session, cells):
+        self.setting = setting
+        self.session = session
+        self.cells = cells
+        self.taps = tap_nodes(setting.netlist)
+        self.vectors = (['v(se)', 'v(vref)'] + [f'v(dl{bit})' for bit in range(gen.BITS)]
+                        + [f'v(q{bit})' for bit in range(gen.BITS)] + self.taps)
+        self.transients = 0
+        self.cycles = 0
+
+    def expected(self, reads):
+        return [[int(self.cells[row, gen.column(bit, select)]) for bit in range(gen.BITS)]
+                for row, select in reads]
+
+    @staticmethod
+    def code_commands(code, vdd):
+        return [f'alter vtrim{index} dc = {vdd if (code >> index) & 1 else 0:.6g}' for index in range(3)]
+
+    @staticmethod
+    def check_temperature(text, temp):
+        seen = analysis_temperature(text)
+        if abs(seen - temp) > 1e-6:
+            raise TrimBenchError(f'analysis ran at {seen:g} C, expected {temp:g} C')
+
+    def trip_levels(self, condition, reads, levels, prior_offsets=None):
+        """Trip levels at the condition's code, seeded by a full search read
+        among reads, and as offsets from its VREF."""
+        if any(self.expected([SEARCH_READ])[0]):
+            raise TrimBenchError('the search read must read 0-cells only')
+        seed = reads.index(SEARCH_READ)
+        expected = self.expected(reads)
+        ceilings = [min(level[bit] for level, cell in zip(levels, expected) if cell[bit]) if
+                    any(cell[bit] for cell in expected) else None for bit in range(gen.BITS)]
+        trips, steps = condition.search(seed, levels[seed], ceilings, prior_offsets)
+        vref = condition.taps[condition.code]
+        return trips, [(low - vref, high - vref) for low, high in trips], steps
+
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+
+def deck_lines(setting, slices_path, vdd):
+    # The supply node is not named VDD because ngspice turns a node that
+    # shares its name with a parameter into '{vdd}' on an instance line of
+    # 100 or more nodes, which leaves the slices unpowered.
+    lines = [f'.include {slices_path}',
+             f'VSUP SUPPLY 0 DC {vdd}']
+    for index in range(3):
+        lines += [f'VTRIM{index} TRIM{index}_src 0 DC 0', f'RTRIM{index} TRIM{index}_src TRIM{index} {spice.SOURCE_OHMS}']
+    for net, points in control_points([(SEARCH_READ, None)], vdd).items():
+        lines += spice.pwl_source(net, net, points)
+    for bit in range(gen.BITS):
+        lines.append(f'CQ{bit} Q{bit} 0 {Q_LOAD}')
+    nodes = slices.ports(FULL_ROWS).rsplit(' ', 2)[0]
+    lines.append(f'XS {nodes} SUPPLY 0 rom_slices')
+    return lines
+
+
+def write_deck(setting, slices_path):
+    deck = os.path.join(setting.folder, 'trim.sp')
+    text = ['trim bench of rom256x16',
+            f'.include {setting.header}',
+            f'.include {setting.netlist}',
+            '.options klu method=gear reltol=1e-4']
+    text += deck_lines(setting, slices_path, setting.vdd_min)
+    text.append('.end')
+    with open(deck, 'w') as handle:
+        handle.write('\n'.join(text) + '\n')
+    spice.write_spiceinit(setting.folder, setting.pdk_root)
+    return deck
+
+
+# =============================================================================
+# Main
+# =============================================================================
+
+def describe_bands(offsets):
+    return (f'{min(low for low, high in offsets) * 1e3:+.1f} to {max(high for low, high in offsets) * 1e3:+.1f} mV '
+            f'(widest band {max(high - low for low, high in offsets) * 1e3:.1f} mV)')
+
+
+def main():
+    setting = spice.Setting()
+    started = time.monotonic()
+    cells = gen.cell_map(gen.read_code(CODE))
+    device = gen.zero_cell_device(setting.netlist)
+    slices_path = os.path.join(setting.folder, 'rom_slices.spice')
+    with open(slices_path, 'w') as handle:
+        handle.write(slices.slices_netlist(cells, FULL_ROWS, device))
+    session = Session(setting.folder, write_deck(setting, slices_path))
+    try:
+        bench = TrimBench(setting, session, cells)
+
+        # production trim at one temperature
+        passes, prior = {}, None
+        for vdd in (setting.vdd_min, setting.vdd_max):
+            condition = Condition(bench, TRIM_TEMP, vdd, SEARCH_CODE)
+            indices, levels, decisions = condition.reads(TEST_READS)
+            trips, offsets, steps = bench.trip_levels(condition, TEST_READS, levels, prior)
+            prior = prior or offsets
+            expected = bench.expected(TEST_READS)
+            passes[vdd] = [code_passes(levels, expected, offsets, condition.taps[code])
+                           for code in range(trim.CODES)]
+            print(f'trim at {vdd:g} V, {TRIM_TEMP} C: window {trim.describe(passes[vdd])} (code 0 first), '
+                  f'taps {" ".join(f"{tap:.4f}" for tap in condition.taps)} V, '
+                  f'trip offsets {describe_bands(offsets)}, {steps} search steps')
+        code = trim.choose(passes[setting.vdd_min], passes[setting.vdd_max])
+
+        # margins at the run temperature, code held
+        condition = Condition(bench, setting.temp, setting.vdd_min, code)
+        reads = CASE_READS + (SEARCH_READ,)
+        indices, levels, decisions = condition.reads(reads)
+        trips, offsets, steps = bench.trip_levels(condition, reads, levels, prior)
+        margin_one, margin_zero = worst_margins(levels[:len(CASE_READS)], bench.expected(CASE_READS), trips)
+        print(f'margins at {setting.vdd_min:g} V, {setting.temp:g} C, code {code}: VREF '
+              f'{condition.taps[code]:.4f} V, trip offsets {describe_bands(offsets)}, {steps} search steps')
+    finally:
+        session.close()
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f'ngspice CPU {usage.ru_utime + usage.ru_stime:.1f} s for {bench.transients} transients '
+          f'of {bench.cycles} cycles, wall {time.monotonic() - started:.1f} s')
+    spice.figure('code', code)
+    spice.figure('margin_one_mv', margin_one * 1e3)
+    spice.figure('margin_zero_mv', margin_zero * 1e3)
+
+
+if __name__ == '__main__':
+    try:
+        main()
+    except (TrimBenchError, spice.BenchError, gen.CodeError, wave.WaveError, trim.TrimError,
+            ValueError, OSError) as error:
+        print(f'trim: {error}', file=sys.stderr)
+        sys.exit(1)
