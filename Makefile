@@ -12,15 +12,24 @@ TILE_CODE  ?= tests/cases/loadcases.hex
 LEAVES     := $(basename $(notdir $(wildcard cells/xschem/*.sch)))
 LEAF_SPICE := $(addprefix build/spice/,$(addsuffix .spice,$(LEAVES)))
 
-.PHONY: all deps netlist ctrl gen test signoff clean trim-record
+CONFIGS    := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 
-all: netlist ctrl gen
+.PHONY: all deps netlist ctrl gen test signoff check clean trim-record
+
+all: netlist ctrl gen layout
 
 test: deps all
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration in signoff/; SIGNOFF FAIL or ERROR stops the target.
 signoff: deps all
-	signoff run signoff/rom.toml
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+check: test
+	$(MAKE) signoff
 
 # -----------------------------------------------------------------------------
 # Python packages of the benches and tests
@@ -84,7 +93,7 @@ clean:
 # the layout has no device for.
 
 TILE_GDS    := build/gds/rom_tile16x8.gds
-TILE_LVS    := build/dev/tile/rom_tile16x8.spice
+TILE_LVS    := build/layout/rom_tile16x8.spice
 TILE_LEAVES := $(addprefix build/spice/,rom_cell0.spice rom_cell1.spice rom_pchclamp.spice rom_colmux4.spice)
 
 .PHONY: layout layout-png
@@ -98,13 +107,14 @@ $(TILE_GDS): build/gen/tile_via2.csv layout/tile.py
 	klayout -zz -r layout/tile.py -rd placement_path=$< -rd gds_path=$@
 
 $(TILE_LVS): $(TILE_LEAVES) build/gen/rom_tile16x8_devices.spice
-	@mkdir -p build/dev/tile
+	@mkdir -p build/layout
 	sed '/cparasitic/d' $^ > $@
 
 layout-png: doc/rom_tile16x8.png
 
-doc/rom_tile16x8.png: $(TILE_GDS) layout/png.py
-	klayout -zz -r layout/png.py -rd gds_path=$< -rd png_path=$@
+doc/rom_tile16x8.png: build/gen/tile_via2.csv layout/tile.py
+	@mkdir -p build/gds
+	klayout -zz -r layout/tile.py -rd placement_path=$< -rd gds_path=$(TILE_GDS) -rd png_path=$@
 
 # -----------------------------------------------------------------------------
 # Records outside CI
@@ -116,6 +126,6 @@ SAMPLES ?= 40
 JOBS    ?= 2
 
 trim-record: deps all
-	cat signoff/rom.toml signoff/trim.bench.toml > build/rom_trim.toml
+	cat signoff/rom.toml benches/trim.toml > build/rom_trim.toml
 	signoff sim build/rom_trim.toml trim --corner ss --samples $(SAMPLES) -j $(JOBS) \
 	  --out build/signoff/trim-record

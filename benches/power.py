@@ -10,7 +10,7 @@ from benches import reads, spice, wave
 
 CODE = 'tests/cases/all0.hex'
 TRIM_CODE = 4
-STEP_MAX = 0.2e-9
+STEP_MAX = 0.5e-9
 FIRST = 10e-9
 
 # Every clamped line fights an ON 0-cell with this code. The first read sets

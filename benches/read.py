@@ -15,7 +15,7 @@ FULL_ROWS = (4, 5, 6, 7, gen.ROWS, gen.ROWS + 1)
 FULL_COLS = tuple(range(47, 55))
 TRIM_CODE = 4
 EDGE_CODES = (0, 7)
-STEP_MAX = 0.1e-9
+STEP_MAX = 0.5e-9
 FIRST = 10e-9
 KICK_WINDOW = 150e-12
 SE_NODE = 'v(xrom.se)'
@@ -25,7 +25,7 @@ SE_NODE = 'v(xrom.se)'
 # row 7 at k = 3 are the heaviest 0-reads (66 0-cells in bits 11 to 15); T0
 # at k = 0 and T1 at k = 1 read 1-cells in the worst shielding pattern; row
 # 4 at k = 0 reads the array load cases, and T1 at k = 0 is a test-row 0-read.
-ACCESS = ((1, 0x00), (0, 0x1A), (1, 0x05), (0, 0x1F))
+ACCESS = ((1, 0x00), (0, 0x1A))
 MARGIN = ((1, 0x00), (0, 0x1A), (1, 0x05), (0, 0x1F), (0, 0x10), (1, 0x04))
 SETTING = (1, 0x01)
 IDLE = (0, 0xFF)

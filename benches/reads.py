@@ -11,7 +11,7 @@ PERIOD = 8e-9
 HIGH_MIN = 3.6e-9              # CLK high time, shortest
 HIGH_MAX = 4.4e-9              # CLK high time, longest
 HOLD_AFTER = 0.3e-9            # inputs change at the end of the hold time
-SAMPLE_OLD = 3.9e-9            # Q still holds the previous word
+OLD_BEFORE_FALL = 0.1e-9       # Q still holds the previous word this long before CLK fall
 SAMPLE_NEW = 5.0e-9            # clock to valid data
 SAMPLE_LATE = 7.8e-9           # end of the cycle, for reads below the supply range
 Q_LOAD = '20f'
@@ -113,9 +113,10 @@ def bit_level(volts, vdd):
 
 def judge(waves, reads, first, cells, vdd, sample_new=SAMPLE_NEW):
     """Checks made and passed. Each read is sampled at rise + 5.0 ns (or
-    sample_new) against its word, and every read after the first also at
-    rise + 3.9 ns against the word before, so a bit that merely holds its old
-    value fails where the two words differ."""
+    sample_new) against its word, and every read after the first also just
+    before CLK fall (rise + 3.9 ns at the longest high time) against the word
+    before, so a bit that merely holds its old value fails where the two
+    words differ."""
     time = waves['time']
     checks = passed = 0
     previous = None
@@ -125,7 +126,7 @@ def judge(waves, reads, first, cells, vdd, sample_new=SAMPLE_NEW):
             raise ValueError('a sequence cannot start with an idle cycle')
         samples = [(sample_new, word)]
         if previous is not None:
-            samples.append((SAMPLE_OLD, previous))
+            samples.append((read.high - OLD_BEFORE_FALL, previous))
         for offset, want in samples:
             for bit in range(16):
                 level = bit_level(wave.value_at(time, waves[f'v(Q{bit})'], rise + offset), vdd)

@@ -38,18 +38,18 @@ RWLB   WLBS  WLB   50
 * -----------------------------------------------------------------------------
 * Victim line and its neighbours
 * -----------------------------------------------------------------------------
-* Per-row loads of 66 rows, 32 0-cells on the victim. BL1 and BLL are the
+* Loads of 66 rows from the extracted tile, 32 0-cells on the victim. BL1 and BLL are the
 * clamped neighbours, BL2 and BLL2 the next-but-one lines, which discharge.
 
 XPV    BL0  PRE_B PRE_B VDD rom_pchclamp
 XA0    BL0  WLA VSS rom_cell1
 XB0    BL0  WLB VSS rom_cell0
-XOFF0  BL0  VSS VSS VSS sg13_lv_nmos w=0.15u l=0.2u ad=0.026p as=0.026p pd=0.34u ps=0.34u m=31
-XCG0   BL0  VSS  cparasitic c=7.8f
-XCN0   BL0  BL1  cparasitic c=3.96f
-XCN1   BL0  BLL  cparasitic c=3.96f
-XCF0   BL0  BL2  cparasitic c=0.79f
-XCF1   BL0  BLL2 cparasitic c=0.79f
+XOFF0  BL0  VSS VSS VSS sg13_lv_nmos w=0.15u l=0.2u ad=0.1005p as=0.077p pd=1.34u ps=0.51u m=31
+XCG0   BL0  VSS  cparasitic c=3.2f
+XCN0   BL0  BL1  cparasitic c=19.8f
+XCN1   BL0  BLL  cparasitic c=19.8f
+XCF0   BL0  BL2  cparasitic c=0.92f
+XCF1   BL0  BLL2 cparasitic c=0.92f
 
 XPN0   BL1  PRE_B VSS VDD rom_pchclamp
 XPN1   BLL  PRE_B VSS VDD rom_pchclamp
@@ -58,9 +58,9 @@ XA1    BL1  WLA VSS rom_cell0
 XB1    BL1  WLB VSS rom_cell0
 XA2    BLL  WLA VSS rom_cell0
 XB2    BLL  WLB VSS rom_cell0
-XCG1   BL1  VSS  cparasitic c=7.8f
-XCG2   BLL  VSS  cparasitic c=7.8f
-XCG3   BL3  VSS  cparasitic c=7.8f
+XCG1   BL1  VSS  cparasitic c=3.2f
+XCG2   BLL  VSS  cparasitic c=3.2f
+XCG3   BL3  VSS  cparasitic c=3.2f
 
 XPF0   BL2  PRE_B PRE_B VDD rom_pchclamp
 XPF1   BLL2 PRE_B PRE_B VDD rom_pchclamp
@@ -68,11 +68,11 @@ XA3    BL2  WLA VSS rom_cell0
 XB3    BL2  WLB VSS rom_cell0
 XA4    BLL2 WLA VSS rom_cell0
 XB4    BLL2 WLB VSS rom_cell0
-XCG4   BL2  VSS  cparasitic c=7.8f
-XCG5   BLL2 VSS  cparasitic c=7.8f
-XCN2   BL2  BL1  cparasitic c=3.96f
-XCN3   BL2  BL3  cparasitic c=3.96f
-XCN4   BLL2 BLL  cparasitic c=3.96f
+XCG4   BL2  VSS  cparasitic c=3.2f
+XCG5   BLL2 VSS  cparasitic c=3.2f
+XCN2   BL2  BL1  cparasitic c=19.8f
+XCN3   BL2  BL3  cparasitic c=19.8f
+XCN4   BLL2 BLL  cparasitic c=19.8f
 
 XMUX   BL0 BL1 BL2 BL3 VDD VSS VSS VSS VSS VDD VDD VDD PRE_B DL VDD VSS rom_colmux4
 

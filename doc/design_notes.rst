@@ -15,7 +15,19 @@ Command bench netlist
    A command bench receives only the netlists of the cells that it lists. The first whole run stopped at an unknown rom_sedrv. Every command bench now lists all the blocks that it simulates in its cell key, so that a drawn block's extraction replaces its schematic.
 
 VREF settling
-   For a passive string, the tap resistance times the string current is fixed by VDD and the tap ratio. With 80 uA of current and 3 mV of kickback (about 9 pF), the time constant is about 50 ns at ss, so wake-up was 266 ns against a 200 ns budget. With all of the decoupling to VSS, power-up settling took 6.5 time constants, so the capacitor is split between VDD and VSS in the ratio of code 4.
+   For a passive string, the tap resistance times the string current is fixed by VDD and the tap ratio (4.6 kohm at code 0 for 80 uA at ff). With 9 pF of fixed decoupling the time constant was about 50 ns at ss, so wake-up was 266 ns against a 200 ns budget. The decoupling is now a capacitor copy of the string: 40 equal MIM units on VREF, 25 to VDD, 8 to VSS and 1, 2 and 4 on plates driven from the TRIM decode. VREF then jumps to the new tap through the capacitors on a code change and follows a supply ramp at every code, and the string settles only a residue of a few mV. Wake-up is 65 ns at worst (ff, power-up), with 9.6 pF and about 6,360 um2 of MIM.
+
+VREF parasitic to VDD
+   The first capacitor copy still took 182 ns at power-up, because VREF's own 230 fF of wiring, SA input and switch junction capacitance goes mostly to VDD, not to VSS. The VDD and VSS groups are trimmed by that amount (CTRIMD, CTRIMS). When the SA's input changed, the balance moved and power-up took 116 ns until it was recalibrated, so the trimming capacitors must follow every change of the SA input or the VREF route.
+
+VREF kickback
+   The 16 real SAs draw about 120 fC from VREF at ss and 180 fC at ff, five to eight times the plan's estimate, so VREF moves 10.6 to 19.3 mV against the plan's 3 mV. Holding 3 mV would take 40 to 60 pF, larger than the kit's own 256 x 16 SRAM, so the area was kept and the figure stays open.
+
+Operating points with latches
+   Operating points of the vref bench with 16 powered SA latches hung or reported 748 uA of latch crowbar current as string current at tt. The SAs are unpowered in the operating-point sweep and ramp with VDD in the transient. A 0 V current-sense source in the string's supply stalled the tt transient, so a 1 ohm sense resistor is used instead.
+
+Trim bench cost
+   The trim bench runs one ngspice process per sample in pipe mode, so that the mismatch draw holds through the trim at 27 C at both supplies, the margins at the run's temperature and three trip searches. A read cycle of the 1,350-device slices costs about 9 s, and the searches take 35 of 48 cycles, so a sample takes about 450 s against 30 s. With reltol 1e-3 the 1 and 0 decisions of one SA overlapped by 12 mV and a CLK fall stopped with a time step too small, so the bench keeps reltol 1e-4. The trimmed-margin rows are run outside CI.
 
 VREF bench vectors
    Vectors made by let vanish when the next op makes a new plot, so the tap voltages are carried in shell variables. Two values in parentheses make one complex number in ngspice, not a vector.
@@ -24,7 +36,7 @@ Floating supply on long instance lines
    A hand-written full-core deck showed the core's VDD port as a floating node named {vdd}, with bit lines at 0.51 V. The trim slices met the same fault: on an instance line of 100 nodes or more, ngspice replaces a node named VDD by {vdd}, because the header defines the parameter vdd. Lines of up to 96 nodes were correct. The trim bench names its top-level supply node SUPPLY. The rom_ctrl instance in rom_macro has 91 nodes, so a wider control port must rename the supply first.
 
 Kickback onto DL
-   The StrongARM input device (2/0.5 um) took its channel charge from DL when the tail fell, and DL has about 8 fF of its own behind a 0.8 um mux PMOS, so DL dipped 165 mV on every 1-read at ss -40 C. The input pair is now 2/0.4 um, and a dummy of 2.5/0.4 um on each input (MD1 on DL, MD2 on VREF), with source and drain on a delayed copy of SE, returns the charge. The dip in the read bench is 66 mV at ss -40 C and 80 mV at ss 105 C. Three attempts are recorded below, and the goal of 30 mV is still missed.
+   The StrongARM input device (2/0.5 um) took its channel charge from DL when the tail fell, and DL has about 8 fF of its own behind a 0.8 um mux PMOS, so DL dipped 165 mV on every 1-read at ss -40 C. The input pair is now 2/0.4 um, a dummy of 2.5/0.4 um on each input (MD1 on DL, MD2 on VREF), with source and drain on a delayed copy of SE, returns the charge, and a 30 fF MIM holds DL. The dip in the read bench at ss -40 C is 49 mV. The attempts are recorded below, and the goal of 30 mV is still missed.
 
 Dummies on SE
    Driving the dummies straight from SE loaded it so much that its edge took 350 ps and CLK to SE reached 360 ps. The returned charge also came back before SE reached 50%, so DL first rose and was then kicked down. The dummies now hang on SED, two skewed inverters behind SE.
@@ -41,13 +53,22 @@ Slow sense enable
 Q three stages behind the latch
    The SR latch and Q inverter put Q three gate delays behind XA on a 1-read, so SE to Q was 0.54 ns. Q is now pulled up by a 3 um PMOS on XA and pulled down by a 1.5 um NMOS on the inverse of XB, with a weak keeper pair between decisions. CLK fall to Q is 0.47 ns at ss in the read bench.
 
+Bit-line coupling of the drawn tile
+   The drawn cell is 0.51 um by 0.895 um, much narrower than the 0.96 um column pitch of the estimate, so the neighbours' Metal1 pads sit 0.20 um apart and their Metal2 islands 0.29 um apart. The extracted tile gives 4.5 to 5.0 fF between adjacent lines per 16 rows against 0.96 fF estimated, next to nothing to the next-but-one line, and 0.5 fF to VSS against 2.8 fF. With the clamps held off, a victim 1-cell line drops 540 to 690 mV in 3 ns beside discharging neighbours (tile bench, extracted), and with the clamps on it drops 37 to 55 mV. rom_gen's wire loads outside the tile now use the extracted values per row. The outer lines BL0 and BL7 see only 2.4 fF to their VSS shield lines, which have no cells under them.
+
+Activ width step in the periphery
+   The first tile layout had 12 Act.c errors where the 0.8 um clamp Activ met the narrower precharge Activ, because the wide Activ stopped 0.19 um past its gate. It now runs 0.04 um past the contact row, 0.23 um from its own gate and 0.15 um from the narrower one.
+
+Cell drain junction
+   The cells gave ad and pd for half of a shared contact (0.026 um2, 0.34 um), while the drawn drain is its own 0.30 um pad (0.1005 um2, 1.34 um). The schematics now give the drawn values, and the lumped off 0-cells follow them.
+
 Reads at 1.0 V judged at 5.0 ns
    At 1.0 V, ss, -40 C, clock to data is 5.01 ns, so the stretch row counted 32 bits that were correct but late. The specification asks for correct reads at 1.0 V and gives no access time there, so the read bench judges Q at rise + 7.8 ns below the supply range and says so in its output.
 
 2. Attempts on the kickback
 ---------------------------
 
-The table lists the recorded attempts on the DL kick at ss, 1.08 V, -40 C (sense bench unless noted, schematic).
+The table lists the recorded attempts on the DL kick at ss, 1.08 V, -40 C (``signoff sim`` of the sense bench unless noted, schematic netlists).
 
 .. list-table::
    :header-rows: 1
@@ -65,6 +86,12 @@ The table lists the recorded attempts on the DL kick at ss, 1.08 V, -40 C (sense
    * - 3
      - As 2 with the tail at 3 um
      - 118 mV in the sense bench; 66 mV at -40 C and 80 mV at 105 C in the read bench (kept)
+   * - 4
+     - As 3 with the mux PMOS widened from 0.8 to 2.4 um, so that DL sees more of its bit line
+     - 83 mV in the sense bench; not kept, because the hold capacitor does more and leaves the drawn tile as it is
+   * - 5
+     - As 3 with a MIM hold capacitor on DL inside rom_sense: 10, 20 and 30 fF
+     - 86, 68 and 56 mV in the sense bench; with 30 fF, 49 mV at -40 C in the read bench, where dv0_min fell from 1069 to 823 mV and clock to data stayed at 4.86 ns (kept)
 
 3. Simulation cost
 ------------------
@@ -90,3 +117,15 @@ The table gives the CPU time of one run at one corner (schematic) against the pl
      - ``signoff sim signoff/rom.toml power --corner tt``, 11 cycles
      - 6.6 min
      - 6 min
+   * - vref
+     - ``signoff sim signoff/dev_vref.toml vref --corner ss``, eight operating points and 940 ns with 16 SAs
+     - 11 s
+     - 12 s
+   * - sense
+     - ``benches/sense.sp`` at ss -40 C
+     - 20 s
+     - none in the plan
+   * - trim
+     - ``python3 -m benches.trim`` at ss -40 C, seed 1, 48 cycles
+     - 7.5 min
+     - 30 s

@@ -28,20 +28,22 @@ TILE_ROWS = 16
 TILE_COLS = 8
 
 # -----------------------------------------------------------------------------
-# Estimated wire loads (replaced by extraction where the tile is drawn)
+# Wire loads outside the drawn tile, per row from its extraction
 # -----------------------------------------------------------------------------
-# Cell pitch 0.96 um (column) by 0.84 um (row). Bit lines are Metal3, 0.30 um
-# wide at 0.96 um pitch, over the cells' Metal1/Metal2 islands.
+# Cell pitch 0.51 um (column) by 0.895 um (row). Bit lines are Metal3, 0.24 um
+# wide at 0.51 um pitch, over the cells' Metal1 pads and Metal2 islands, so
+# most of a line's load is its neighbours: 4.5 to 5.0 fF per 16 rows against
+# 0.5 fF to VSS in the extracted tile.
 
-ROW_PITCH_UM = 0.84
-COL_PITCH_UM = 0.96
-C_BL_GROUND_FF = 0.10      # Metal3 to substrate and own islands, per row
-C_BL_ADJACENT_FF = 0.06    # to each neighbour line and its islands, per row
-C_BL_NEXT_FF = 0.012       # to the next-but-one line, per row
+ROW_PITCH_UM = 0.895
+COL_PITCH_UM = 0.51
+C_BL_GROUND_FF = 0.03      # Metal3 to substrate and own island, per row
+C_BL_ADJACENT_FF = 0.30    # to each neighbour line and its pads, per row
+C_BL_NEXT_FF = 0.014       # to the next-but-one line, per row
 C_BL_END_FF = 1.2          # 10 um run from the array to clamp and mux
-R_WL_OHM = 34.0            # silicided poly, 0.2 um wide, per column
-C_WL_FF = 0.10             # poly to substrate, per column
-C_CONTROL_FF = 10.0        # PRE_B, CLMP_B, Y, SE and VREF across 62 um of Metal2
+R_WL_OHM = 20.0            # silicided poly, 0.2 um wide, per column
+C_WL_FF = 0.05             # poly to substrate, per column
+C_CONTROL_FF = 10.0        # PRE_B, CLMP_B, Y, SE and VREF across the macro in Metal2
 
 _HEX_WORD = re.compile(r'^[0-9a-fA-F]{4}$')
 

@@ -10,7 +10,7 @@ T {C1: Metal1/Metal2 island and Via1 stack under the bit line} 0 -240 0 0 0.2 0.
 C {iopin.sym} -200 0 0 0 {name=p1 lab=BL}
 C {ipin.sym} -200 20 0 0 {name=p2 lab=WL}
 C {iopin.sym} -200 40 0 0 {name=p3 lab=VSS}
-C {sym/rom_nmos.sym} 200 100 0 0 {name=M1 w=0.15u l=0.2u ng=1 ad=0.026p as=0.026p pd=0.34u ps=0.34u model=sg13_lv_nmos spiceprefix=X}
+C {sym/rom_nmos.sym} 200 100 0 0 {name=M1 w=0.15u l=0.2u ng=1 ad=0.1005p as=0.077p pd=1.34u ps=0.51u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 70 0 1 {name=l100 lab=ISL}
 C {lab_pin.sym} 180 100 0 0 {name=l101 lab=WL}
 C {lab_pin.sym} 220 130 0 1 {name=l102 lab=VSS}

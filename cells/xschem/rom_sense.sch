@@ -182,3 +182,7 @@ C {lab_pin.sym} 20 1790 0 1 {name=l113 lab=QB}
 C {lab_pin.sym} -20 1820 0 0 {name=l114 lab=Q}
 C {lab_pin.sym} 20 1850 0 1 {name=l115 lab=VSS}
 C {lab_pin.sym} 20 1820 0 1 {name=l116 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 360 2080 0 0 {name=CHOLD model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+T {DL hold, 30 fF MIM: halves the dip that the input pair's channel charge puts on DL} 320 2130 0 0 0.15 0.15 {}
+C {lab_pin.sym} 360 2050 0 1 {name=l117 lab=DL}
+C {lab_pin.sym} 360 2110 0 1 {name=l118 lab=VSS}

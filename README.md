@@ -59,12 +59,12 @@ The table lists each row of the specification with its figure and the run that m
 
 The project needs the `signoff` command, which judges the macro against its locked limits. Its last line is the verdict, and only SIGNOFF PASS means signed off. Rows not yet met are listed in signoff/pending with their reasons.
 
-Main job (installs the Python packages, builds the netlists, synthesises the read control and runs the sign-off):
+Main job (installs the Python packages, builds the netlists, synthesises the read control, draws the tile and runs `signoff run` on every configuration in signoff/):
 
     make signoff
 
-Tests (installs and builds as above, then runs pytest on rom_gen and the bench measurement code, then the sign-off):
+Tests (the same, with pytest on rom_gen and the bench measurement code first):
 
-    make test && signoff run signoff/rom.toml
+    make check
 
 The code of the macro is a `$readmemh`-style file of 256 hex words; `python3 -m rom.gen CODE OUTDIR` writes the array netlist and the Via2 placement. `make trim-record` runs the trim bench outside CI (SAMPLES fixed seeds at ss, both temperature ends).
