@@ -75,7 +75,7 @@ XCDL1B DL1B  VSS   cparasitic c=4f
 
 .control
 set num_threads=1
-save BL1A BL5A BL0A BL2A DL0A DL1A BL1B BL5B BL0B BL2B DL0B DL1B
+save BL1A BL5A BL0A BL2A BL3A DL0A DL1A BL1B BL5B BL0B BL2B BL3B DL0B DL1B
 tran 5p 4.2n 0 20p
 
 meas tran bl1a_start find v(bl1a) at=1.1n
@@ -91,6 +91,8 @@ meas tran bl0b_end   find v(bl0b) at=4.1n
 meas tran dl0a_end   find v(dl0a) at=4.1n
 meas tran dl1a_end   find v(dl1a) at=4.1n
 meas tran dl0b_end   find v(dl0b) at=4.1n
+meas tran bl3a_end   find v(bl3a) at=4.1n
+meas tran bl3b_end   find v(bl3b) at=4.1n
 
 * worse of the two victims
 let droop_mv = 1000 * max(bl1a_start - bl1a_end, bl5a_start - bl5a_end)
@@ -100,7 +102,12 @@ let neighbour_noclamp_v = bl0b_end
 let dl0_v = dl0a_end
 let dl1_v = dl1a_end
 let dl0_noclamp_v = dl0b_end
+
+* BL3 holds a 0-cell on WL5 and has the victims' parity, so it is the 0-level
+let margin_mv = 1000 * (min(bl1a_end, bl5a_end) - bl3a_end)
+let margin_noclamp_mv = 1000 * (min(bl1b_end, bl5b_end) - bl3b_end)
 print droop_mv droop_noclamp_mv neighbour_v neighbour_noclamp_v dl0_v dl1_v dl0_noclamp_v
+print margin_mv margin_noclamp_mv
 .endc
 
 .end
