@@ -56,6 +56,9 @@ Q three stages behind the latch
 Bit-line coupling of the drawn tile
    The drawn cell is 0.51 um by 0.895 um, much narrower than the 0.96 um column pitch of the estimate, so the neighbours' Metal1 pads sit 0.20 um apart and their Metal2 islands 0.29 um apart. The extracted tile gives 4.5 to 5.0 fF between adjacent lines per 16 rows against 0.96 fF estimated, next to nothing to the next-but-one line, and 0.5 fF to VSS against 2.8 fF. With the clamps held off, a victim 1-cell line drops 540 to 690 mV in 3 ns beside discharging neighbours (tile bench, extracted), and with the clamps on it drops 37 to 55 mV. rom_gen's wire loads outside the tile now use the extracted values per row. The outer lines BL0 and BL7 see only 2.4 fF to their VSS shield lines, which have no cells under them.
 
+Heaviest 0-read on the extracted tile
+   With the extracted tile, the extracted wire loads and the 30 fF DL hold capacitor, the heaviest 0-read leaves DL at 0.59 V at SE at ss -40 C (dv0_min 490 mV, against 1069 mV on the schematic before these changes). Each line now carries about 40 fF of coupling to its clamped neighbours, and the mux NMOS must also discharge the hold capacitor. The plan's goal of 0.40 V at DL is missed, while sense_margin is 468 mV against its limit of 200 mV and clock to data is unchanged at 4.86 ns. A wider cell or a smaller hold capacitor would recover swing at the cost of cell current or kick, and neither has been tried yet.
+
 Activ width step in the periphery
    The first tile layout had 12 Act.c errors where the 0.8 um clamp Activ met the narrower precharge Activ, because the wide Activ stopped 0.19 um past its gate. It now runs 0.04 um past the contact row, 0.23 um from its own gate and 0.15 um from the narrower one.
 

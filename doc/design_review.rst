@@ -106,12 +106,12 @@ The landed netlists were read and the landed whole deck was rerun at ss, 1.08 V.
    * - L1
      - Every transient stepped at TSTEP, so the ss whole run hit its 60-minute time-out.
      - Blocks CI
-     - Every transient gives its TMAX. Command benches run with KLU, gear and reltol 1e-3, which halved the CPU time of the read deck against reltol 1e-4 and moved its edges by under 10 ps. The whole bench reads 13 cycles instead of 11 and costs 8 CPU-minutes at ss.
+     - Every transient gives its TMAX (1 ns in the whole bench, 0.5 ns in the read and power benches). Command benches run with KLU, gear and reltol 1e-3, which halved the CPU time of the read deck against reltol 1e-4 and moved its edges by under 10 ps. The trim bench keeps reltol 1e-4 and runs outside CI.
      - CPU time per bench in the design notes.
    * - L2
      - SA kickback lands on DL: 165 mV within 150 ps of SE, so a 1-read at code 7 took 4.995 ns.
      - Margin
-     - rom_sense input pair 2/0.4 um and two dummies (MD1 on DL, MD2 on VREF) that return the channel charge as a delayed SE rises. The dip is 66 mV at ss -40 C and 80 mV at ss 105 C in the read bench. The 30 mV goal of the first attempt was missed, and the attempts are in the design notes.
+     - rom_sense input pair 2/0.4 um, two dummies (MD1 on DL, MD2 on VREF) that return the channel charge as a delayed SE rises, and a 30 fF MIM hold capacitor on DL. The dip is 48 mV at ss -40 C in the read bench on the extracted tile. The 30 mV goal set for the repair is missed after five recorded attempts (design notes).
      - dl1_kick_max_mv of the read bench; kick_mv of the sense bench.
    * - L3
      - 0-reads at low trim codes are decided by VREF alone.
@@ -121,7 +121,7 @@ The landed netlists were read and the landed whole deck was rerun at ss, 1.08 V.
    * - L4
      - The whole bench passed stale bits.
      - Test gap
-     - A setting read, then every array word read once after an all-1 and once after an all-0 test-row read, sampled at rise + 3.9 ns and rise + 5.0 ns, with clock to data printed per read.
+     - A setting read, then every array word read once after an all-1 and once after an all-0 test-row read (13 cycles), each sampled just before CLK fall and at rise + 5.0 ns, with clock to data printed per read.
      - pytest test_judge_fails_a_late_word_and_a_stuck_bit and test_every_bit_of_each_array_word_changes_in_one_of_its_reads.
    * - L5
      - Ideal stand-ins in the vref and sense decks.
