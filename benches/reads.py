@@ -89,7 +89,7 @@ def transient(stop, step_max, vectors, extra=()):
     """Control block: one transient, then the waveform table."""
     return (['.control', 'set num_threads=1', 'save ' + ' '.join(vectors)]
             + list(extra)
-            + [f'tran 10p {stop:.6g} 0 {step_max:.3g}', 'rusage totaltime totaliter traniter tranpoints']
+            + [f'tran 10p {stop:.6g} 0 {step_max:.3g}', 'rusage all']
             + wave.write_lines(WAVES, vectors)
             + ['.endc'])
 

@@ -26,13 +26,14 @@ XCSE   SE VSS cparasitic c=10f
 * Precharge and word lines
 * -----------------------------------------------------------------------------
 * Row A holds the victim's 1-cell (first cycle), row B its 0-cell (second
-* cycle). Row B rises late, so DL is near 0.35 V at SE as on the heaviest line.
+* cycle). Row B rises 2.55 ns before SE, the shortest development at 3.6 ns
+* CLK high, so DL is at 0.33 to 0.49 V at SE as on the heaviest line.
 
 VPRE   PRES  0     pulse(0 {vdd} 0.75n 50p 50p 5.2n 8n)
 RPRE   PRES  PRE_B 50
 VWLA   WLAS  0     pwl(0 0 1.4n 0 1.45n {vdd} 5.8n {vdd} 5.85n 0)
 RWLA   WLAS  WLA   50
-VWLB   WLBS  0     pwl(0 0 11.3n 0 11.35n {vdd} 13.8n {vdd} 13.85n 0)
+VWLB   WLBS  0     pwl(0 0 10.4n 0 10.45n {vdd} 13.8n {vdd} 13.85n 0)
 RWLB   WLBS  WLB   50
 
 * -----------------------------------------------------------------------------
@@ -226,6 +227,7 @@ foreach code 7 0
   * kick on the 1-read
   let kick_end = se1 + 150p
   meas tran dl_at_se find v(dl) at=$&se1
+  meas tran dl0_at_se find v(dl) at=$&se2
   meas tran dl_low   min v(dl) from=$&se1 to=$&kick_end
   let kick_worst = max(kick_worst, dl_at_se - dl_low)
 

@@ -99,7 +99,7 @@ The table lists the recorded attempts on the DL kick at ss, 1.08 V, -40 C (``sig
 3. Simulation cost
 ------------------
 
-The table gives the CPU time of one run at one corner (schematic) against the plan's budget per run. Each was read from the `time` of a `signoff sim` of that bench alone.
+The table gives the CPU time of one run at one corner against the plan's budget per run. Each was read from the `time` of a `signoff sim` of that bench alone (schematic blocks, extracted tile where the bench holds it), with other runs sharing the machine.
 
 .. list-table::
    :header-rows: 1
@@ -109,26 +109,32 @@ The table gives the CPU time of one run at one corner (schematic) against the pl
      - CPU time
      - Budget per run
    * - whole
-     - ``signoff sim signoff/rom.toml whole --corner ss``, 13 cycles after a 300 ns wait
-     - 8.0 min
+     - ``signoff sim signoff/rom.toml whole --corner tt``, 13 cycles after a 100 ns wait
+     - 7.2 min
      - 6 min
    * - read
      - ``signoff sim signoff/rom.toml read --corner ss --at temp=105``, 10 cycles
-     - 2.5 min
+     - 2.6 min, and 0.8 min more for each of the two edge-code runs at ss -40 C
      - 1.8 min
    * - power
      - ``signoff sim signoff/rom.toml power --corner tt``, 11 cycles
-     - 6.6 min
+     - 5.9 min
      - 6 min
    * - vref
      - ``signoff sim signoff/dev_vref.toml vref --corner ss``, eight operating points and 940 ns with 16 SAs
      - 11 s
      - 12 s
    * - sense
-     - ``benches/sense.sp`` at ss -40 C
+     - ``benches/sense.sp`` at ss -40 C (not run in CI, since no row uses it)
      - 20 s
      - none in the plan
+   * - tile
+     - ``signoff run signoff/tile.toml``, tile bench per corner
+     - 3 s
+     - none in the plan
    * - trim
-     - ``python3 -m benches.trim`` at ss -40 C, seed 1, 48 cycles
+     - ``make trim-record``, one sample at ss -40 C, 48 cycles (outside CI)
      - 7.5 min
      - 30 s
+
+The whole bench is 1.2 times its budget and the read bench 1.5 times. A clean-clone run of .ci/run took 13.7 minutes on 8 cores and 68.9 CPU-minutes in all, builds and sign-off of both configurations included, inside the 120 core-minutes that CI allows. The read bench runs twice at ss, -40 C, because load_cases names the plain corner and access_time names its temperature.

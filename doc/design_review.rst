@@ -37,8 +37,8 @@ The plan was reviewed before design started, and the ten findings below were fix
    * - R4
      - VREF targets contradict each other.
      - Margin
-     - Static TRIM, decoupling sized for the kick of 16 real SAs, wake-up stated and waited.
-     - vref bench prints kick_mv and wakeup_ns; the whole bench reads after a ramped supply and a 300 ns wait.
+     - Static TRIM. The decoupling is a capacitor copy of the string (9.6 pF of MIM), so VREF follows code changes and supply ramps and wake-up is 65 ns at worst. The kick of 16 real SAs is 10.6 to 19.3 mV, above the 3 mV target, which would need 40 to 60 pF.
+     - vref bench prints kick_mv and wakeup_ns; the whole bench reads after a ramped supply and a 100 ns wait.
    * - R5
      - Slow-hot reads missing and clamp sized at the wrong corner.
      - Margin

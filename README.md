@@ -39,21 +39,24 @@ A, CEN and TEST are captured by rising-edge flip-flops with 0.5 ns setup and 0.3
 
 ## 3. Results
 
-The table lists each row of the specification with its figure and the run that made it. Every netlist is the schematic (xschem leaves, the yosys netlist of rom_ctrl, the rom_gen array and tile); nothing is drawn or extracted yet, although access_time and sense_margin are specified on the extracted tile.
+The table lists each row of the specification with its worst figure from `make check` in a clean clone (`signoff run signoff/rom.toml`, every corner of the limits file). The blocks are simulated from their schematics (xschem leaves, the yosys netlist of rom_ctrl, the rom_gen array), and the read bench's tile around the victims is the extracted layout of rom_tile16x8.
 
-| Row | Limit | Figure | Run |
-|-----|-------|--------|-----|
-| function_typical | 0 bits | 0 bits of 400 checks | `signoff sim signoff/rom.toml whole --corner tt`, schematic |
-| function | 0 bits | 0 bits at ss | `signoff sim signoff/rom.toml whole --corner ss`, schematic |
-| access_time | 5.0 ns or less | 4.87 ns at ss -40 C and at ss 105 C | `signoff sim signoff/rom.toml read --corner ss --at temp=-40` (and `temp=105`), schematic |
-| load_cases | 0 bits | 0 bits at ss -40 C and 105 C | as above |
-| load_cases_slow_hot | 0 bits | 0 bits at ss 105 C | as above |
-| sense_margin | 200 mV or more | 1013 mV at ss 105 C, 1047 mV at ss -40 C | as above |
-| low_supply_read (stretch) | 0 bits | 0 bits at ss 1.0 V, 105 C | as above |
-| trim_step_min | 25 mV or more | 27.0 mV at ss | `signoff sim signoff/dev_vref.toml vref --corner ss`, schematic |
-| trim_step_max | 35 mV or less | 33.0 mV at ff and fs | as above at ff and fs |
-| supply_power | 4.0 mW or less | 2.33 mW at tt | `signoff sim signoff/rom.toml power --corner tt`, schematic |
-| every other row | | listed with its reason | signoff/pending |
+| Row | Limit | Worst figure | Where | Netlist |
+|-----|-------|--------------|-------|---------|
+| function_typical | 0 bits | 0 bits of 400 checks | tt | schematic |
+| function | 0 bits | 0 bits | every corner | schematic |
+| access_time | 5.0 ns or less | 4.87 ns | ss, 105 C (4.86 ns at -40 C) | schematic, extracted tile |
+| load_cases | 0 bits | 0 bits of 304 checks | every corner | schematic, extracted tile |
+| load_cases_slow_hot | 0 bits | 0 bits | ss, 105 C | schematic, extracted tile |
+| sense_margin | 200 mV or more | 462 mV | ss, 105 C (468 mV at -40 C) | schematic, extracted tile |
+| low_supply_read (stretch) | 0 bits | 0 bits | ss, 1.0 V, -40 C | schematic, extracted tile |
+| trim_step_min | 25 mV or more | 27.0 mV | sf | schematic |
+| trim_step_max | 35 mV or less | 33.0 mV | fs | schematic |
+| supply_power | 4.0 mW or less | 2.60 mW | tt | schematic |
+| trimmed_margin_one, trimmed_margin_zero | 40 mV or more | run outside CI, see signoff/pending | ss | schematic |
+| model, logic and flow rows | | not built yet, see signoff/pending | | |
+
+The drawn tile has its own configuration, signoff/tile.toml, which ends in SIGNOFF PASS: DRC clean, LVS matched (162 devices), and a victim 1-cell line droops 39 to 55 mV in 3 ns beside discharging neighbours with the clamps on, against 542 to 687 mV with the clamps held off (tile bench, extracted, every corner). The tile is 6.12 um by 31.18 um (190.8 um2) with a 0.51 um by 0.895 um cell.
 
 ## 4. Use
 
