@@ -96,7 +96,44 @@ The table lists the recorded attempts on the DL kick at ss, 1.08 V, -40 C (``sig
      - As 3 with a MIM hold capacitor on DL inside rom_sense: 10, 20 and 30 fF
      - 86, 68 and 56 mV in the sense bench; with 30 fF, 49 mV at -40 C in the read bench, where dv0_min fell from 1069 to 823 mV and clock to data stayed at 4.86 ns (kept)
 
-3. Simulation cost
+3. Crossings
+------------
+
+The crossings that the specification's ranges allow were run once outside CI, each with the shortest bench of every block that it touches: ``signoff sim signoff/dev_cross.toml read vref sense --corner ss_cold_hv,ff_hot_lv,ss_passive_bcs,ff_passive_wcs -j 4``, where dev_cross.toml is rom.toml with the four corners below added (schematic blocks, extracted tile). The read bench also ran each crossing at -40 C, 105 C and 1.0 V, because its rows name those points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 26 22
+
+   * - Crossing
+     - read (errors, tcq, margin, DL kick)
+     - vref (steps, wake-up, kick)
+     - sense (errors, CLK fall to Q)
+   * - ss, 1.32 V, -40 C, wcs passives
+     - 0 bits; 4.68 ns; 1169 mV; 50 mV
+     - 33.0 mV; 29 ns; 14.2 mV
+     - 0; 0.27 ns
+   * - ff, 1.08 V, 105 C, bcs passives
+     - 0 bits; 4.70 ns; 979 mV; 38 mV
+     - 27.0 mV; 54 ns; 14.9 mV
+     - 0; 0.29 ns
+   * - ss, 1.08 V, -40 C, bcs passives
+     - 0 bits; 4.87 ns at 105 C; 568 mV at 105 C; 53 mV
+     - 27.0 mV; 11 ns; 12.6 mV
+     - 0; 0.48 ns (after the bench fix below)
+   * - ff, 1.32 V, 105 C, wcs passives
+     - 0 bits; 4.63 ns; 1232 mV; 50 mV at -40 C
+     - 33.0 mV; 83 ns; 16.2 mV
+     - 0; 0.21 ns
+
+No block stopped working and no row was missed at a crossing, so no crossing was added as a row. One bench failed: at ss with bcs passives, the sense bench's 0-read at code 0 read a 1, because its word line rose only 1.65 ns before SE while the extracted line loads and the DL hold capacitor slow the discharge. The same happened at plain ss. The bench's word line now rises 2.55 ns before SE, the shortest development that a 3.6 ns CLK high time leaves, and DL reaches 0.33 to 0.49 V at SE with no error at either point. Wake-up is 83 ns at worst, inside the stated 100 ns.
+
+4. Trim records
+---------------
+
+PLACEHOLDER_TRIM
+
+5. Simulation cost
 ------------------
 
 The table gives the CPU time of one run at one corner against the plan's budget per run. Each was read from the `time` of a `signoff sim` of that bench alone (schematic blocks, extracted tile where the bench holds it), with other runs sharing the machine.
