@@ -2,8 +2,6 @@
 # power.py  Supply power at 125 MHz with the all-0 code
 # =============================================================================
 
-import os
-import sys
 
 from rom import gen
 from benches import reads, spice, wave
@@ -27,9 +25,7 @@ def mean_power(waves, vdd, start, stop):
 def main():
     setting = spice.Setting()
     cells = gen.cell_map(gen.read_code(CODE))
-    macro = os.path.join(setting.folder, 'rom_macro.spice')
-    with open(macro, 'w') as handle:
-        handle.write(gen.macro_netlist(cells))
+    macro = reads.write_macro(setting, cells)
 
     order = [reads.Read(0, address) for address in ADDRESSES]
     stop = FIRST + reads.PERIOD * len(order)
@@ -46,8 +42,4 @@ def main():
 
 
 if __name__ == '__main__':
-    try:
-        main()
-    except (spice.BenchError, gen.CodeError, wave.WaveError, OSError) as error:
-        print(f'power: {error}', file=sys.stderr)
-        sys.exit(1)
+    reads.bench_main('power', main)

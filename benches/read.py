@@ -3,7 +3,6 @@
 # =============================================================================
 
 import os
-import sys
 
 from rom import gen
 from benches import reads, spice, wave
@@ -106,9 +105,7 @@ def main():
     cells = gen.cell_map(gen.read_code(CODE))
     check_tile(cells, TILE_PLACEMENT)
     device = gen.zero_cell_device(setting.netlist)
-    macro = os.path.join(setting.folder, 'rom_macro.spice')
-    with open(macro, 'w') as handle:
-        handle.write(gen.macro_netlist(cells, TILE, FULL_ROWS, FULL_COLS, device))
+    macro = reads.write_macro(setting, cells, TILE, FULL_ROWS, FULL_COLS, device)
 
     order = sequence()
     stop = FIRST + reads.PERIOD * len(order)
@@ -151,8 +148,4 @@ def main():
 
 
 if __name__ == '__main__':
-    try:
-        main()
-    except (spice.BenchError, gen.CodeError, wave.WaveError, OSError) as error:
-        print(f'read: {error}', file=sys.stderr)
-        sys.exit(1)
+    reads.bench_main('read', main)

@@ -3,6 +3,7 @@
 # =============================================================================
 
 import os
+import sys
 
 from rom import gen
 from benches import spice, wave
@@ -79,6 +80,23 @@ def macro_lines(macro_path, vdd, reads, first, trim_code, ramp=None):
     for bit in range(16):
         lines.append(f'CQ{bit} Q{bit} 0 {Q_LOAD}')
     return lines
+
+
+def write_macro(setting, cells, *args):
+    """rom_macro of the cell map in the run folder; args go to macro_netlist."""
+    path = os.path.join(setting.folder, 'rom_macro.spice')
+    with open(path, 'w') as handle:
+        handle.write(gen.macro_netlist(cells, *args))
+    return path
+
+
+def bench_main(name, body):
+    """Run a bench's body; a failed simulation or measurement exits 1."""
+    try:
+        body()
+    except (spice.BenchError, gen.CodeError, wave.WaveError, OSError) as error:
+        print(f'{name}: {error}', file=sys.stderr)
+        sys.exit(1)
 
 
 def q_vectors():

@@ -2,11 +2,9 @@
 # whole.py  Whole-macro read bench with the CRC-16 code
 # =============================================================================
 
-import os
-import sys
 
 from rom import gen
-from benches import reads, spice, wave
+from benches import reads, spice
 
 CODE = 'tests/cases/crc16.hex'
 RAMP = 10e-9
@@ -34,9 +32,7 @@ def sequence():
 def main():
     setting = spice.Setting()
     cells = gen.cell_map(gen.read_code(CODE))
-    macro = os.path.join(setting.folder, 'rom_macro.spice')
-    with open(macro, 'w') as handle:
-        handle.write(gen.macro_netlist(cells))
+    macro = reads.write_macro(setting, cells)
 
     order = sequence()
     first = RAMP + WAKE
@@ -55,8 +51,4 @@ def main():
 
 
 if __name__ == '__main__':
-    try:
-        main()
-    except (spice.BenchError, gen.CodeError, wave.WaveError, OSError) as error:
-        print(f'whole: {error}', file=sys.stderr)
-        sys.exit(1)
+    reads.bench_main('whole', main)
