@@ -36,7 +36,7 @@ Floating supply on long instance lines
    A hand-written full-core deck showed the core's VDD port as a floating node named {vdd}, with bit lines at 0.51 V. The trim slices met the same fault: on an instance line of 100 nodes or more, ngspice replaces a node named VDD by {vdd}, because the header defines the parameter vdd. Lines of up to 96 nodes were correct. The trim bench names its top-level supply node SUPPLY. The rom_ctrl instance in rom_macro has 91 nodes, so a wider control port must rename the supply first.
 
 Kickback onto DL
-   The StrongARM input device (2/0.5 um) took its channel charge from DL when the tail fell, and DL has about 8 fF of its own behind a 0.8 um mux PMOS, so DL dipped 165 mV on every 1-read at ss -40 C. The input pair is now 2/0.4 um, a dummy of 2.5/0.4 um on each input (MD1 on DL, MD2 on VREF), with source and drain on a delayed copy of SE, returns the charge, and a 30 fF MIM holds DL. The dip in the read bench at ss -40 C is 49 mV. The attempts are recorded below, and the goal of 30 mV is still missed.
+   The StrongARM input device (2/0.5 um) took its channel charge from DL when the tail fell, and DL has about 8 fF of its own behind a 0.8 um mux PMOS, so DL dipped 165 mV on every 1-read at ss -40 C. The input pair is now 2/0.4 um, a dummy of 2.5/0.4 um on each input (MD1 on DL, MD2 on VREF), with source and drain on a delayed copy of SE, returns the charge, and a 30 fF MIM holds DL. The dip in the read bench at ss -40 C is 48 mV. The attempts are recorded below, and the goal of 30 mV is still missed.
 
 Dummies on SE
    Driving the dummies straight from SE loaded it so much that its edge took 350 ps and CLK to SE reached 360 ps. The returned charge also came back before SE reached 50%, so DL first rose and was then kicked down. The dummies now hang on SED, two skewed inverters behind SE.
@@ -64,6 +64,9 @@ Activ width step in the periphery
 
 Cell drain junction
    The cells gave ad and pd for half of a shared contact (0.026 um2, 0.34 um), while the drawn drain is its own 0.30 um pad (0.1005 um2, 1.34 um). The schematics now give the drawn values, and the lumped off 0-cells follow them.
+
+Old word sampled after CLK fall
+   The first read bench sampled the previous word at rise + 3.9 ns in every cycle. At fs with a 3.6 ns CLK high time the new word is on Q by rise + 3.85 ns, so 96 correct bits were counted as errors. The old word is now sampled 0.1 ns before CLK fall, which is rise + 3.9 ns at the longest high time, and Q cannot change before SE.
 
 Reads at 1.0 V judged at 5.0 ns
    At 1.0 V, ss, -40 C, clock to data is 5.01 ns, so the stretch row counted 32 bits that were correct but late. The specification asks for correct reads at 1.0 V and gives no access time there, so the read bench judges Q at rise + 7.8 ns below the supply range and says so in its output.
