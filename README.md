@@ -39,7 +39,7 @@ A, CEN and TEST are captured by rising-edge flip-flops with 0.5 ns setup and 0.3
 
 ## 3. Results
 
-The table lists each row of the specification with its worst figure from `make check` in a clean clone (`signoff run signoff/rom.toml`, every corner of the limits file). The blocks are simulated from their schematics (xschem leaves, the yosys netlist of rom_ctrl, the rom_gen array), and the read bench's tile around the victims is the extracted layout of rom_tile16x8.
+The table lists each row of the specification with its worst figure from `make check` in a clean clone (`signoff run signoff/rom.toml`, every corner of the limits file, CPU-minute counts in doc/design_notes.rst). The blocks are simulated from their schematics (xschem leaves, the yosys netlist of rom_ctrl, the rom_gen array), and the read bench's tile around the victims is the extracted layout of rom_tile16x8.
 
 | Row | Limit | Worst figure | Where | Netlist |
 |-----|-------|--------------|-------|---------|
@@ -53,6 +53,7 @@ The table lists each row of the specification with its worst figure from `make c
 | trim_step_min | 25 mV or more | 27.0 mV | sf | schematic |
 | trim_step_max | 35 mV or less | 33.0 mV | fs | schematic |
 | supply_power | 4.0 mW or less | 2.60 mW | tt | schematic |
+| vref_wakeup (project row) | 100 ns or less | 65 ns | ff | schematic |
 | trimmed_margin_one, trimmed_margin_zero | 40 mV or more | run outside CI, see signoff/pending | ss | schematic |
 | model, logic and flow rows | | not built yet, see signoff/pending | | |
 
