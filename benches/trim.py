@@ -2,6 +2,7 @@
 # trim.py  Trim code and trimmed margins on sixteen bit slices
 # =============================================================================
 
+import math
 import os
 import re
 import resource
@@ -16,9 +17,9 @@ CODE = 'tests/cases/loadcases.hex'
 TRIM_TEMP = 27                 # production trim temperature, one code per die
 SEARCH_CODE = 4                # trip levels for the windows are found here
 RESOLUTION = 3e-3              # trip search, volts of held DL
-STEP_FIRST = 32e-3             # search step with no earlier trip to start from
+STEP_FIRST = 96e-3             # search step with no earlier trip; offsets seen reach +52 mV
 STEP_PRIOR = 3e-3              # search step around an earlier trip
-SEARCH_STEPS = 16
+SEARCH_STEPS = 20
 BAND_LIMIT = 40e-3             # widest overlap of 1 and 0 decisions taken as a trip band
 STEP_MAX = 0.3e-9              # TMAX of every transient
 TRAN_STOP = 1e-6               # never reached; each run stops at its last cycle
@@ -42,8 +43,16 @@ PRE_ON = 0.9e-9                # after the fall
 Q_SAMPLE = 1.0e-9              # after the fall
 SE_WINDOW = 0.4e-9
 WL_OFF_FIRST = 0.06e-9         # earliest word-line-off time after WL_ON
-WL_OFF_LAST = 0.1e-9           # latest, before the fall
 Q_LOAD = '20f'
+
+# Search reads end early. A held level does not depend on how long the line
+# developed, so the fall comes SEARCH_HOLD after the word line is off at the
+# lowest level searched, and the next rise SEARCH_TAIL later, by which time
+# precharge has restored DL to within 0.1 mV.
+SEARCH_HOLD = 0.5e-9           # word line off to the CLK fall, least
+SEARCH_SPAN = 0.15             # lowest level searched, below VREF
+SEARCH_TAIL = 3.6e-9           # fall to the next rise
+TIME_GRID = 0.1e-9             # search high times are whole multiples
 
 # -----------------------------------------------------------------------------
 # Reads (row, column select)
@@ -145,8 +154,24 @@ def printed_value(path, name):
 # Control waveforms
 # =============================================================================
 
-def rise_of(index):
-    return FIRST + index * PERIOD
+class Cycle:
+    """One read: (row, select), its rise and CLK high time, and either None
+    or each slice's own word-line-off time. A search read is shorter."""
+
+    def __init__(self, read, rise, high=HIGH, wl_off=None):
+        self.read = read
+        self.rise = rise
+        self.high = high
+        self.wl_off = wl_off
+        self.period = PERIOD if wl_off is None else high + SEARCH_TAIL
+
+    @property
+    def fall(self):
+        return self.rise + self.high
+
+    @property
+    def end(self):
+        return self.fall + Q_SAMPLE + 0.05e-9
 
 
 def pulse_points(intervals, vdd, active_high=True):
@@ -160,11 +185,10 @@ def pulse_points(intervals, vdd, active_high=True):
 
 
 def control_points(cycles, vdd):
-    """PWL points of every driven net. Each cycle is a read (row, select)
-    and either None or each slice's own word-line-off time."""
-    rises = [rise_of(index) for index in range(len(cycles))]
-    falls = [rise + HIGH for rise in rises]
-    reads = [read for read, wl_off in cycles]
+    """PWL points of every driven net over a list of Cycle."""
+    rises = [cycle.rise for cycle in cycles]
+    falls = [cycle.fall for cycle in cycles]
+    reads = [cycle.read for cycle in cycles]
     read_window = [(rise + PRE_OFF, fall + PRE_ON) for rise, fall in zip(rises, falls)]
     points = {
         'CLK': pulse_points(list(zip(rises, falls)), vdd),
@@ -187,15 +211,17 @@ def control_points(cycles, vdd):
     for row in FULL_ROWS:
         for bit in range(gen.BITS):
             chosen = []
-            for span, ((read_row, select), wl_off) in zip(selects, cycles):
-                if read_row == row:
-                    chosen.append((span[0], span[1] if wl_off is None else wl_off[bit]))
+            for span, cycle in zip(selects, cycles):
+                if cycle.read[0] == row:
+                    chosen.append((span[0], span[1] if cycle.wl_off is None else cycle.wl_off[bit]))
             points[slices.word_line(row, bit)] = pulse_points(chosen, vdd)
     return points
 
 
-def cycle_end(index):
-    return rise_of(index) + HIGH + Q_SAMPLE + 0.05e-9
+def pwl_body(points):
+    """PWL corners at full time precision. Six digits round a corner after
+    100 ns to 1 ps, which moves a held level by about 2 mV."""
+    return ' '.join(f'{t:.12g} {v:.6g}' for t, v in points)
 
 
 # =============================================================================
@@ -210,13 +236,13 @@ def se_time(time_points, se, fall, vdd):
     return found
 
 
-def sample_reads(waves, indices, vdd, undecided_ok=False):
-    """DL of each slice at SE and the decision on Q, for each cycle. An SA
-    left undecided gives None where undecided_ok, else an error."""
+def sample_reads(waves, falls, vdd, undecided_ok=False):
+    """DL of each slice at SE and the decision on Q, for each cycle given
+    by its CLK fall. An SA left undecided gives None where undecided_ok,
+    else an error."""
     time_points = waves['time']
     levels, decisions = [], []
-    for index in indices:
-        fall = rise_of(index) + HIGH
+    for index, fall in enumerate(falls):
         at = se_time(time_points, waves['v(se)'], fall, vdd)
         levels.append([wave.value_at(time_points, waves[f'v(dl{bit})'], at) for bit in range(gen.BITS)])
         row = []
@@ -278,10 +304,13 @@ class TripSearch:
         self.floor = floor         # full 0-read and 1-read, bounds far off
         self.ceiling = ceiling
         self.steps = 0
+        self.aim = None
+        self.widening = False
+        self.retry = False
 
     def done(self):
         return self.upper is not None and self.lower is not None and \
-            self.upper - self.lower <= self.resolution
+            self.upper - self.lower <= self.resolution * (1 + 1e-6)
 
     def band(self):
         """Trip band (low, high): a 1-read must lie above high, a 0-read
@@ -295,9 +324,11 @@ class TripSearch:
         return (low + high) / 2
 
     def target(self):
-        if self.upper is None and self.lower is None:
-            return self.guess
-        if self.upper is None:
+        self.widening = self.upper is None or self.lower is None
+        if (self.upper is None and self.lower is None) or self.retry:
+            self.widening = self.retry = False
+            value = self.guess
+        elif self.upper is None:
             value = self.lower + self.step
             if self.ceiling is not None and value >= self.ceiling:
                 value = (self.lower + self.ceiling) / 2
@@ -306,8 +337,8 @@ class TripSearch:
             if self.floor is not None and value <= self.floor:
                 value = (self.upper + self.floor) / 2
         else:
-            return (self.upper + self.lower) / 2
-        self.step *= 2
+            value = (self.upper + self.lower) / 2
+        self.aim = value
         return value
 
     def add(self, level, reads_one):
@@ -322,15 +353,91 @@ class TripSearch:
             raise ValueError(f'read 1 at {self.upper:.4f} V and 0 at {self.lower:.4f} V, '
                              f'a band wider than {BAND_LIMIT * 1e3:g} mV')
 
+        # A held level far from its aim has not tried that level. The first
+        # read lands far off before the hold map has any held level, so the
+        # guess is tried once more, and the step is doubled only after an
+        # outward read that landed near its aim.
+        missed = self.aim is not None and abs(level - self.aim) > self.step / 2
+        self.retry = self.steps == 1 and missed and not self.done()
+        if self.widening and not missed:
+            self.step *= 2
+        self.widening = False
 
-def time_for_level(time_points, values, level, rise):
-    """Word-line-off time at which a developing DL passes level."""
-    earliest = rise + WL_ON + WL_OFF_FIRST
-    latest = rise + HIGH - WL_OFF_LAST
-    found = wave.crossing(time_points, values, level, earliest, latest)
-    if found is None:
-        return earliest if wave.value_at(time_points, values, earliest) < level else latest
-    return found
+
+class HoldMap:
+    """Word-line-off time, from the cycle's rise, that holds one slice's DL
+    at a level. DL goes on falling after the word line is off, by 60 mV or
+    more, until it meets its bit line, so the seed read's DL alone misplaces
+    the level. The map shifts the seed curve by the error of the nearest
+    held level, and once two held levels are known it uses the line through
+    the two nearest, those on both sides of the level where there are any."""
+
+    def __init__(self, seed_time, seed_values, seed_rise, earliest, latest, correction=0.0):
+        self.seed_time = seed_time
+        self.seed_values = seed_values
+        self.seed_rise = seed_rise
+        self.earliest = earliest
+        self.latest = latest
+        self.correction = correction
+        self.points = []
+
+    def seed_level(self, offset):
+        return wave.value_at(self.seed_time, self.seed_values, self.seed_rise + offset)
+
+    def add(self, offset, held):
+        self.points.append((offset, held))
+
+    def nearest_correction(self, level):
+        if not self.points:
+            return self.correction
+        offset, held = min(self.points, key=lambda point: abs(point[1] - level))
+        return held - self.seed_level(offset)
+
+    def time_for(self, level):
+        pair = self._pair(level)
+        if pair:
+            (t1, h1), (t2, h2) = pair
+            offset = t1 + (level - h1) * (t2 - t1) / (h2 - h1)
+        else:
+            offset = self._seed_time_for(level - self.nearest_correction(level))
+        return min(max(offset, self.earliest), self.latest)
+
+    def _pair(self, level):
+        above = [point for point in self.points if point[1] >= level]
+        below = [point for point in self.points if point[1] < level]
+        if above and below:
+            pair = (min(above, key=lambda point: point[1]), max(below, key=lambda point: point[1]))
+        elif len(self.points) >= 2:
+            pair = tuple(sorted(self.points, key=lambda point: abs(point[1] - level))[:2])
+        else:
+            return None
+        (t1, h1), (t2, h2) = pair
+        # held level falls as the word line stays on; anything else is noise
+        if abs(h1 - h2) < 0.2e-3 or (t2 - t1) * (h2 - h1) >= 0:
+            return None
+        return pair
+
+    def _seed_time_for(self, level):
+        start = self.seed_rise + self.earliest
+        stop = self.seed_rise + self.latest
+        found = wave.crossing(self.seed_time, self.seed_values, level, start, stop)
+        if found is None:
+            return self.earliest if self.seed_level(self.earliest) < level else self.latest
+        return found - self.seed_rise
+
+
+def search_high(seed_time, seed_values, seed_rise, lowest):
+    """CLK high time of the search reads: SEARCH_HOLD after the latest
+    slice's seed DL reaches the lowest level searched, on TIME_GRID, never
+    beyond HIGH."""
+    latest = seed_rise + HIGH - SEARCH_HOLD
+    high = WL_ON + WL_OFF_FIRST + SEARCH_HOLD
+    for values in seed_values:
+        found = wave.crossing(seed_time, values, lowest, seed_rise + WL_ON, latest)
+        if found is None:
+            return HIGH
+        high = max(high, found - seed_rise + SEARCH_HOLD)
+    return min(HIGH, TIME_GRID * math.ceil(high / TIME_GRID - 1e-6))
 
 
 def tap_nodes(netlist):
@@ -368,17 +475,19 @@ class Condition:
         self.waves = None
         self.taps = None
 
-    def run(self, reads, wl_off=None):
-        """Append reads (wl_off for the first one) and simulate to their
-        end; return the indices of the new cycles."""
+    def run(self, reads, high=HIGH, wl_off=None):
+        """Append reads and simulate to their end; return the new cycles.
+        A search read gives its CLK high time and each slice's word-line-off
+        time from the rise."""
         first = len(self.cycles)
-        for index, read in enumerate(reads):
-            self.cycles.append((read, wl_off if index == 0 else None))
+        for read in reads:
+            rise = self.cycles[-1].rise + self.cycles[-1].period if self.cycles else FIRST
+            off = None if wl_off is None else [rise + offset for offset in wl_off]
+            self.cycles.append(Cycle(read, rise, high, off))
         commands = []
         for net, points in control_points(self.cycles, self.vdd).items():
-            body = ' '.join(f'{t:.6g} {v:.6g}' for t, v in points)
-            commands.append(f'alter @v{net.lower()}[pwl] = [ {body} ]')
-        commands += ['delete all', f'stop when time > {cycle_end(len(self.cycles) - 1):.6g}']
+            commands.append(f'alter @v{net.lower()}[pwl] = [ {pwl_body(points)} ]')
+        commands += ['delete all', f'stop when time > {self.cycles[-1].end:.12g}']
         if first == 0:
             commands = ([f'option temp={self.temp:g}', f'alter vsup dc = {self.vdd:.6g}']
                         + self.bench.code_commands(self.code, self.vdd) + commands
@@ -393,18 +502,20 @@ class Condition:
         self.bench.transients += first == 0
         self.bench.cycles += len(reads)
         self.waves = wave.load(path, self.bench.vectors)
+        if self.waves['time'][-1] < self.cycles[-1].end - 1e-12:
+            raise TrimBenchError(f'transient stopped at {self.waves["time"][-1] * 1e9:.4g} ns, '
+                                 f'before the end of its reads')
         if first == 0:
             self.taps = [float(self.waves[node][0]) for node in self.bench.taps]
             vref = float(self.waves['v(vref)'][0])
             if abs(vref - self.taps[self.code]) > 1e-3:
                 raise TrimBenchError(f'VREF {vref:.4f} V at code {self.code} is not tap '
                                      f'{self.code} ({self.taps[self.code]:.4f} V)')
-        return list(range(first, len(self.cycles)))
+        return self.cycles[first:]
 
     def reads(self, reads):
-        indices = self.run(reads)
-        levels, decisions = sample_reads(self.waves, indices, self.vdd)
-        return indices, levels, decisions
+        cycles = self.run(reads)
+        return sample_reads(self.waves, [cycle.fall for cycle in cycles], self.vdd)
 
     def search(self, seed_index, seed_levels, ceilings, prior_offsets=None):
         """Trip level of every SA at this condition's code, by word-line-off
@@ -416,33 +527,33 @@ class Condition:
         for bit in range(gen.BITS):
             guess = vref + sum(prior_offsets[bit]) / 2 + step / 2 if prior_offsets else vref
             searches.append(TripSearch(guess, step, floor=seed_levels[bit], ceiling=ceilings[bit]))
-        seed = {bit: self.waves[f'v(dl{bit})'].copy() for bit in range(gen.BITS)}
         seed_time = self.waves['time'].copy()
-        seed_rise = rise_of(seed_index)
-        corrections = [0.0] * gen.BITS
+        seed = [self.waves[f'v(dl{bit})'].copy() for bit in range(gen.BITS)]
+        seed_rise = self.cycles[seed_index].rise
+        high = search_high(seed_time, seed, seed_rise, vref - SEARCH_SPAN)
+        maps = [HoldMap(seed_time, seed[bit], seed_rise, WL_ON + WL_OFF_FIRST, high - SEARCH_HOLD,
+                        self.bench.corrections[bit]) for bit in range(gen.BITS)]
         for _ in range(SEARCH_STEPS):
             if all(search.done() for search in searches):
                 break
-            index = len(self.cycles)
-            shift = rise_of(index) - seed_rise
-            local = []
-            for bit, search in enumerate(searches):
-                level = search.trip() if search.done() else search.target()
-                local.append(time_for_level(seed_time, seed[bit], level + corrections[bit], seed_rise))
-            self.run([SEARCH_READ], [t + shift for t in local])
-            levels, decisions = sample_reads(self.waves, [index], self.vdd, undecided_ok=True)
+            targets = [search.trip() if search.done() else search.target() for search in searches]
+            offsets = [hold.time_for(target) for hold, target in zip(maps, targets)]
+            cycle, = self.run([SEARCH_READ], high, offsets)
+            levels, decisions = sample_reads(self.waves, [cycle.fall], self.vdd, undecided_ok=True)
             # An SA still undecided 1 ns after the fall sits within a few mV
             # of its trip level; it counts as a 0, which errs high.
             for bit, search in enumerate(searches):
                 if search.done():
                     continue
                 held = levels[0][bit]
-                corrections[bit] = wave.value_at(seed_time, seed[bit], local[bit]) - held
+                maps[bit].add(offsets[bit], held)
                 search.add(held, bool(decisions[0][bit]))
+                self.bench.trace(self, bit, search.steps, targets[bit], offsets[bit], held, decisions[0][bit])
         open_bits = [bit for bit, search in enumerate(searches) if not search.done()]
         if open_bits:
             raise TrimBenchError(f'trip search of SA {", ".join(map(str, open_bits))} did not reach '
                                  f'{RESOLUTION * 1e3:g} mV in {SEARCH_STEPS} steps')
+        self.bench.corrections = [hold.nearest_correction(search.trip()) for hold, search in zip(maps, searches)]
         return [search.band() for search in searches], max(search.steps for search in searches)
 
 
@@ -457,6 +568,15 @@ class TrimBench:
                         + [f'v(q{bit})' for bit in range(gen.BITS)] + self.taps)
         self.transients = 0
         self.cycles = 0
+        self.corrections = [0.0] * gen.BITS
+        self.trace_path = os.path.join(setting.folder, 'search.txt')
+        with open(self.trace_path, 'w') as handle:
+            handle.write('temp vdd code bit step target_v wl_off_ns held_v reads\n')
+
+    def trace(self, condition, bit, step, target, offset, held, decision):
+        with open(self.trace_path, 'a') as handle:
+            handle.write(f'{condition.temp:g} {condition.vdd:g} {condition.code} {bit} {step} {target:.5f} '
+                         f'{offset * 1e9:.4f} {held:.5f} {"-" if decision is None else int(decision)}\n')
 
     def expected(self, reads):
         return [[int(self.cells[row, gen.column(bit, select)]) for bit in range(gen.BITS)]
@@ -496,9 +616,14 @@ def deck_lines(setting, slices_path, vdd):
     # 100 or more nodes, which leaves the slices unpowered.
     lines = [f'.include {slices_path}',
              f'VSUP SUPPLY 0 DC {vdd}']
+
+    # TRIM pins are static and are driven without the 50 ohm resistor. Behind
+    # it each pin was a node with no capacitance but PSP gate charge, on which
+    # Newton iteration failed during the trip search ('timestep too small',
+    # trouble with node trim0).
     for index in range(3):
-        lines += [f'VTRIM{index} TRIM{index}_src 0 DC 0', f'RTRIM{index} TRIM{index}_src TRIM{index} {spice.SOURCE_OHMS}']
-    for net, points in control_points([(SEARCH_READ, None)], vdd).items():
+        lines.append(f'VTRIM{index} TRIM{index} 0 DC 0')
+    for net, points in control_points([Cycle(SEARCH_READ, FIRST)], vdd).items():
         lines += spice.pwl_source(net, net, points)
     for bit in range(gen.BITS):
         lines.append(f'CQ{bit} Q{bit} 0 {Q_LOAD}')
@@ -507,12 +632,17 @@ def deck_lines(setting, slices_path, vdd):
     return lines
 
 
+# The charge tolerance is a tenth of the default. At the default the step
+# control let the held level of a bit line vary from read to read with the
+# step sequence, so the same word-line-off time held DL at levels that
+# scattered by +-5 mV and the trip search of some SAs did not close to 3 mV.
+# At 1e-16 C the same reads repeat to 0.5 mV, at about 2.5 times the CPU.
 def write_deck(setting, slices_path):
     deck = os.path.join(setting.folder, 'trim.sp')
     text = ['trim bench of rom256x16',
             f'.include {setting.header}',
             f'.include {setting.netlist}',
-            '.options klu method=gear reltol=1e-4']
+            '.options klu method=gear reltol=1e-4 chgtol=1e-15']
     text += deck_lines(setting, slices_path, setting.vdd_min)
     text.append('.end')
     with open(deck, 'w') as handle:
@@ -546,7 +676,7 @@ def main():
         passes, prior = {}, None
         for vdd in (setting.vdd_min, setting.vdd_max):
             condition = Condition(bench, TRIM_TEMP, vdd, SEARCH_CODE)
-            indices, levels, decisions = condition.reads(TEST_READS)
+            levels, decisions = condition.reads(TEST_READS)
             trips, offsets, steps = bench.trip_levels(condition, TEST_READS, levels, prior)
             prior = prior or offsets
             expected = bench.expected(TEST_READS)
@@ -560,7 +690,7 @@ def main():
         # margins at the run temperature, code held
         condition = Condition(bench, setting.temp, setting.vdd_min, code)
         reads = CASE_READS + (SEARCH_READ,)
-        indices, levels, decisions = condition.reads(reads)
+        levels, decisions = condition.reads(reads)
         trips, offsets, steps = bench.trip_levels(condition, reads, levels, prior)
         margin_one, margin_zero = worst_margins(levels[:len(CASE_READS)], bench.expected(CASE_READS), trips)
         print(f'margins at {setting.vdd_min:g} V, {setting.temp:g} C, code {code}: VREF '

@@ -27,7 +27,7 @@ Operating points with latches
    Operating points of the vref bench with 16 powered SA latches hung or reported 748 uA of latch crowbar current as string current at tt. The SAs are unpowered in the operating-point sweep and ramp with VDD in the transient. A 0 V current-sense source in the string's supply stalled the tt transient, so a 1 ohm sense resistor is used instead.
 
 Trim bench cost
-   The trim bench runs one ngspice process per sample in pipe mode, so that the mismatch draw holds through the trim at 27 C at both supplies, the margins at the run's temperature and three trip searches. A read cycle of the 1,350-device slices costs about 9 s, and the searches take 35 of 48 cycles, so a sample takes about 450 s against 30 s. With reltol 1e-3 the 1 and 0 decisions of one SA overlapped by 12 mV and a CLK fall stopped with a time step too small, so the bench keeps reltol 1e-4. The trimmed-margin rows are run outside CI.
+   The trim bench runs one ngspice process per sample in pipe mode, so that the mismatch draw holds through the trim at 27 C at both supplies, the margins at the run's temperature and three trip searches. A read cycle of the 1,350-device slices costs about 9 s, and the first cut took 48 cycles, about 450 s a sample against 30 s. With reltol 1e-3 the 1 and 0 decisions of one SA overlapped by 12 mV and a CLK fall stopped with a time step too small, so the bench keeps reltol 1e-4. The trimmed-margin rows are run outside CI (section 4).
 
 VREF bench vectors
    Vectors made by let vanish when the next op makes a new plot, so the tap voltages are carried in shell variables. Two values in parentheses make one complex number in ngspice, not a vector.
@@ -134,7 +134,56 @@ No block stopped working and no row was missed at a crossing, so no crossing was
 4. Trim records
 ---------------
 
-PLACEHOLDER_TRIM
+The trimmed-margin rows run outside CI (``make trim-record``, or the same bench through ``signoff sim`` with ``--samples``), on schematic netlists at ss, 1.08 V. The table gives every complete run of the present bench. Each sample was trimmed at 27 C at 1.08 V and 1.32 V, and the code found there is held at the run's temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - Temperature
+     - Code
+     - margin_one_mv
+     - margin_zero_mv
+     - CPU time
+   * - 1
+     - -40 C
+     - 3
+     - 287.4
+     - 228.7
+     - 676 s
+   * - 2
+     - -40 C
+     - 3
+     - 270.4
+     - 188.5
+     - 744 s
+   * - 3
+     - -40 C
+     - 3
+     - 260.3
+     - 267.1
+     - 647 s
+   * - 1
+     - 105 C
+     - 3
+     - 289.0
+     - 208.7
+     - 634 s
+
+Four of the 80 runs that the rows ask for are complete, so the rows stay pending. Every code passed at both supplies at 27 C in these samples, so the chooser returned 3, the lower middle code. The trip levels of the 16 SAs lay between 36 mV below and 27 mV above VREF. Seeds 1, 2 and 3 at -40 C ran with the search changes below and seed 1 at 105 C as well; seed 3 alone also had the control-wire load on CLK and RDENB, which moves an edge by 0.5 ps.
+
+Three faults stopped earlier runs of the trim bench:
+
+Trip search did not converge
+   With ngspice's default charge tolerance, one word-line-off time gave held DL levels scattered by 5 mV either way, so the bisection of seed 1 never reached 3 mV. With chgtol 1e-15 the same reads repeat within 0.5 mV. The search also places each word-line-off time by a line through the held levels already measured, because DL keeps falling 55 to 80 mV after the word line turns off.
+
+Time step too small on the TRIM pins
+   Seeds 2, 3 and 4 stopped with a time step too small at node trim0. The static TRIM pins were driven through 50 ohm into nothing but gate charge. They are now driven directly from their DC sources, which a paired run showed to pass where the 50 ohm drive failed.
+
+Time step too small on CLK
+   Seed 3 then stopped at node clk, which had no wire load. CLK and RDENB now carry the 10 fF control-wire load of the other control nets, and a test checks that every bench-driven net has one.
+
+The tighter charge tolerance costs about 2.5 times more per read, so a run now takes 10.6 to 12.4 CPU-minutes in 32 to 35 reads, against 7.5 minutes in about 46 reads before. Attempts to cut the cost: shorter search reads (6.2 ns instead of 8 ns), a first guess at VREF with a 96 mV first step, and a start from the previous search's correction. The 80 runs of the rows would take about 900 core-minutes, against 120 for the whole of CI.
 
 5. Simulation cost
 ------------------
@@ -173,8 +222,8 @@ The table gives the CPU time of one run at one corner against the plan's budget 
      - 3 s
      - none in the plan
    * - trim
-     - ``make trim-record``, one sample at ss -40 C, 48 cycles (outside CI)
-     - 7.5 min
+     - ``signoff sim`` of the trim bench, one sample at ss -40 C, 32 to 35 reads (outside CI)
+     - 10.6 to 12.4 min
      - 30 s
 
 The whole bench is 1.2 times its budget and the read bench 1.5 times. A clean-clone run of .ci/run took 13.7 minutes on 8 cores and 68.9 CPU-minutes in all, builds and sign-off of both configurations included, inside the 120 core-minutes that CI allows. The read bench runs twice at ss, -40 C, because load_cases names the plain corner and access_time names its temperature.

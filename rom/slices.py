@@ -101,8 +101,10 @@ def slices_netlist(cells, full_rows, device, name='rom_slices'):
     for bit in range(gen.BITS):
         lines += slice_lines(cells, bit, full_rows, device)
 
-    # control wires across the macro width
-    nets = ['PRE_B', 'CLMP_B_E', 'CLMP_B_O', 'SE', 'VREF']
+    # Control wires across the macro width. CLK and RDENB get their wire from
+    # rom_ctrl too: a 50 ohm bench source into nothing but PSP gate charge
+    # stopped ngspice ('timestep too small', trouble with node clk).
+    nets = ['PRE_B', 'CLMP_B_E', 'CLMP_B_O', 'SE', 'VREF', 'CLK', 'RDENB']
     nets += [f'{name}{k}' for name in ('Y', 'YB') for k in range(gen.MUX)]
     for net in nets:
         lines.append(f'XCL_{net} {net} VSS cparasitic c={gen.C_CONTROL_FF:.4g}f')

@@ -10,6 +10,7 @@ from benches import trim as bench
 from benches import wave
 
 P, F = True, False
+SEARCH = bench.SEARCH_READ
 
 
 def passes(first, last):
@@ -107,7 +108,7 @@ def test_code_passes_on_its_own_trip_level():
 def read_waves(dl_one=1.0, dl_zero=0.3, q=1.2, se_delay=0.1e-9, vdd=1.2):
     """One cycle: DL falls linearly through the read, SE rises se_delay
     after the CLK fall."""
-    fall = bench.rise_of(0) + bench.HIGH
+    fall = bench.Cycle(SEARCH, bench.FIRST).fall
     time = np.linspace(0, fall + 1.5e-9, 3001)
     se = np.clip((time - fall - se_delay) / 50e-12 + 0.5, 0, 1) * vdd
     waves = {'time': time, 'v(se)': se}
@@ -121,7 +122,7 @@ def read_waves(dl_one=1.0, dl_zero=0.3, q=1.2, se_delay=0.1e-9, vdd=1.2):
 
 def test_dl_is_taken_at_se_not_at_the_clock_fall():
     waves, fall = read_waves()
-    levels, decisions = bench.sample_reads(waves, [0], 1.2)
+    levels, decisions = bench.sample_reads(waves, [fall], 1.2)
     # DL ramps over 2 ns centred on SE; at the CLK fall it is 60 mV higher
     assert levels[0][1] == pytest.approx(1.0, abs=2e-3)
     assert levels[0][0] == pytest.approx(0.3, abs=2e-3)
@@ -138,11 +139,11 @@ def test_missing_se_or_undecided_q_fails():
     waves, fall = read_waves()
     waves['v(se)'] = np.zeros_like(waves['time'])
     with pytest.raises(wave.WaveError, match='SE'):
-        bench.sample_reads(waves, [0], 1.2)
+        bench.sample_reads(waves, [fall], 1.2)
     waves, fall = read_waves(q=0.6)
     with pytest.raises(wave.WaveError, match='undecided'):
-        bench.sample_reads(waves, [0], 1.2)
-    levels, decisions = bench.sample_reads(waves, [0], 1.2, undecided_ok=True)
+        bench.sample_reads(waves, [fall], 1.2)
+    levels, decisions = bench.sample_reads(waves, [fall], 1.2, undecided_ok=True)
     assert decisions[0][1] is None
 
 
@@ -215,3 +216,124 @@ def test_slice_netlist_lumps_the_other_zero_cells():
     assert text.count(' rom_colmux4') == gen.BITS
     assert text.count(' rom_vref') == 1 and text.count(' rom_sedrv') == 1
     assert not any('m=' in line for line in text.splitlines() if line.split()[-1].startswith('rom_'))
+
+
+def test_every_bench_driven_control_net_has_a_wire_load():
+    cells = gen.cell_map([0x0000] * 256)
+    text = slices.slices_netlist(cells, bench.FULL_ROWS, 'sg13_lv_nmos w=0.15u l=0.2u')
+    loaded = {line.split()[1] for line in text.splitlines() if line.startswith('XCL_')}
+    driven = set(bench.control_points([bench.Cycle(bench.SEARCH_READ, bench.FIRST)], 1.2))
+    word_lines = {slices.word_line(row, bit) for row in bench.FULL_ROWS for bit in range(gen.BITS)}
+    assert driven - word_lines <= loaded
+    assert {'CLK', 'RDENB'} <= loaded
+
+
+def test_first_search_spans_the_offsets_seen_in_few_steps():
+    for offset in np.arange(-0.060, 0.0601, 0.004):
+        search = run_search(0.80 + offset, guess=0.80, step=bench.STEP_FIRST)
+        assert search.trip() == pytest.approx(0.80 + offset, abs=bench.RESOLUTION / 2 + 1e-9)
+        assert search.steps <= 7
+
+
+# -----------------------------------------------------------------------------
+# Held levels and search timing
+# -----------------------------------------------------------------------------
+# The plant stands in for a slice: its seed DL falls from 1.08 V at 1 V/ns
+# from the word line on, and a held level is that DL 45 ps later, 20 mV
+# lower still, as when DL goes on meeting its bit line (65 mV in all, as in
+# the first search of a run).
+
+RISE = 10e-9
+
+
+def seed_curve():
+    time = np.linspace(0, RISE + 4e-9, 4001)
+    values = np.clip(1.08 - (time - RISE - bench.WL_ON) * 1e9, 0.1, 1.08)
+    return time, values
+
+
+def plant(offset):
+    time, values = seed_curve()
+    return float(np.interp(RISE + offset + 45e-12, time, values)) - 0.020
+
+
+def hold_map(correction=0.0):
+    time, values = seed_curve()
+    return bench.HoldMap(time, values, RISE, bench.WL_ON + bench.WL_OFF_FIRST, 2.5e-9, correction)
+
+
+def test_hold_map_first_guess_follows_the_seed_curve():
+    offset = hold_map().time_for(0.80)
+    assert offset == pytest.approx(bench.WL_ON + 0.28e-9, abs=1e-13)
+    # a known correction moves the guess by the seed's slope
+    assert hold_map(-0.170).time_for(0.80) == pytest.approx(offset - 0.17e-9, abs=1e-13)
+
+
+def test_hold_map_lands_on_the_level_after_two_held_reads():
+    hold = hold_map()
+    for _ in range(2):
+        offset = hold.time_for(0.80)
+        hold.add(offset, plant(offset))
+    assert plant(hold.time_for(0.80)) == pytest.approx(0.80, abs=0.5e-3)
+    assert plant(hold.time_for(0.75)) == pytest.approx(0.75, abs=0.5e-3)
+
+
+def test_hold_map_takes_the_bracketing_pair_in_either_order():
+    points = [(1.10e-9, plant(1.10e-9)), (1.20e-9, plant(1.20e-9)), (1.35e-9, plant(1.35e-9))]
+    for order in (points, points[::-1]):
+        hold = hold_map()
+        for offset, held in order:
+            hold.add(offset, held)
+        assert hold._pair(0.85) == (points[0], points[1])
+        assert plant(hold.time_for(0.85)) == pytest.approx(0.85, abs=0.5e-3)
+
+
+def test_hold_map_ignores_a_garbled_pair_and_clamps():
+    hold = hold_map()
+    hold.add(1.10e-9, 0.80)
+    hold.add(1.20e-9, 0.81)                      # held level rose: noise
+    assert hold._pair(0.805) is None
+    assert bench.WL_ON < hold.time_for(0.805) < 2.5e-9
+    assert hold_map().time_for(1.5) == pytest.approx(bench.WL_ON + bench.WL_OFF_FIRST)
+    assert hold_map().time_for(0.0) == pytest.approx(2.5e-9)
+
+
+def test_plant_search_converges_in_few_steps():
+    for trip in (0.74, 0.7835, 0.8321):
+        hold, search = hold_map(), bench.TripSearch(0.7836, bench.STEP_FIRST, floor=0.2, ceiling=1.05)
+        while not search.done():
+            assert search.steps < 10
+            offset = hold.time_for(search.target())
+            held = plant(offset)
+            hold.add(offset, held)
+            search.add(held, held > trip)
+        assert search.trip() == pytest.approx(trip, abs=bench.RESOLUTION / 2)
+        assert search.steps <= 8
+
+
+def test_search_high_ends_the_hold_on_the_grid():
+    time, values = seed_curve()
+    high = bench.search_high(time, [values, values - 0.01], RISE, 0.63)
+    # the lower curve reaches 0.63 V 0.44 ns after WL_ON; 0.5 ns of hold
+    assert high == pytest.approx(1.9e-9)
+    assert bench.search_high(time, [values], RISE, 0.05) == bench.HIGH
+
+
+def test_search_cycles_are_shorter_and_keep_their_word_line_times():
+    full = bench.Cycle(bench.SEARCH_READ, bench.FIRST)
+    search = bench.Cycle(bench.SEARCH_READ, full.rise + full.period, 1.9e-9,
+                         [full.rise + full.period + 1.2e-9] * gen.BITS)
+    assert full.period == bench.PERIOD
+    assert search.period == pytest.approx(1.9e-9 + bench.SEARCH_TAIL)
+    points = bench.control_points([full, search], 1.2)
+    word_line = points[slices.word_line(bench.SEARCH_READ[0], 3)]
+    assert (search.rise + 1.2e-9, 1.2) in word_line
+    assert (search.rise + 1.2e-9 + 50e-12, 0.0) in word_line
+    assert (search.fall, 1.2) in points['CLK']
+
+
+def test_pwl_corners_keep_sub_ps_times_after_100_ns():
+    body = bench.pwl_body([(1.0591312345e-07, 1.32), (1.0596312345e-07, 0.0)])
+    times = [float(word) for word in body.split()[::2]]
+    assert times[0] == pytest.approx(1.0591312345e-07, abs=1e-16)
+    assert times[1] - times[0] == pytest.approx(50e-12, abs=1e-16)
