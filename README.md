@@ -54,10 +54,11 @@ The table lists each row of the specification with its worst figure from `make c
 | trim_step_max | 35 mV or less | 33.0 mV | fs | schematic |
 | supply_power | 4.0 mW or less | 2.60 mW | tt | schematic |
 | vref_wakeup (project row) | 100 ns or less | 65 ns | ff | schematic |
+| sense_reads (project row) | 0 bits | 0 bits | every corner | schematic |
 | trimmed_margin_one, trimmed_margin_zero | 40 mV or more | run outside CI, see signoff/pending | ss | schematic |
 | model, logic and flow rows | | not built yet, see signoff/pending | | |
 
-The drawn tile has its own configuration, signoff/tile.toml, which ends in SIGNOFF PASS: DRC clean, LVS matched (162 devices), and a victim 1-cell line droops 39 to 55 mV in 3 ns beside discharging neighbours with the clamps on, against 542 to 687 mV with the clamps held off (tile bench, extracted, every corner). The tile is 6.12 um by 31.18 um (190.8 um2) with a 0.51 um by 0.895 um cell.
+The drawn tile has its own configuration, signoff/tile.toml, which ends in SIGNOFF PASS: DRC clean, LVS matched (162 devices), and a victim 1-cell line droops 37 to 55 mV in 3 ns beside discharging neighbours with the clamps on, against 542 to 687 mV with the clamps held off (tile bench, extracted, every corner). The read margin of the tile alone, from the victim 1-cell line to a 0-cell line of the same parity after 3 ns, is 1068 mV or more with the clamps and 581 mV at worst (ss) without them. The tile is 6.12 um by 31.18 um (190.8 um2) with a 0.51 um by 0.895 um cell.
 
 ## 4. Use
 
