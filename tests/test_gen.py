@@ -101,3 +101,42 @@ def test_tile_moves_bit_line_load_without_changing_it():
     flat = total_bit_line_cap(gen.macro_netlist(cells))
     tiled = total_bit_line_cap(gen.macro_netlist(cells, 0)) + total_bit_line_cap(gen.tile_netlist(cells, 0))
     assert tiled == pytest.approx(flat, rel=1e-9)
+
+
+# -----------------------------------------------------------------------------
+# Reduced structure of the read bench
+# -----------------------------------------------------------------------------
+
+DEVICE = 'sg13_lv_nmos w=0.15u l=0.2u ng=1'
+
+
+def test_reduced_macro_lumps_the_off_zero_cells_of_each_line():
+    cells = gen.cell_map(gen.read_code(os.path.join(CASES, 'loadcases.hex')))
+    rows, cols = (4, 64), (47, 48)
+    text = gen.macro_netlist(cells, 6, rows, cols, DEVICE)
+    lumps = {}
+    for line in text.splitlines():
+        if line.startswith('XLUMP'):
+            words = line.split()
+            lumps[int(words[0][5:])] = int(words[-1].split('=')[1])
+    for col in (0, 20, 47, 48, 63):
+        want = sum(1 for r in range(gen.ALL_ROWS) if not cells[r, col]
+                   and r not in rows and col not in cols
+                   and not (r < gen.TILE_ROWS and col // gen.TILE_COLS == 6))
+        assert lumps.get(col, 0) == want
+    instanced = [l for l in text.splitlines() if l.startswith('XC') and 'rom_cell' in l]
+    # row 4 outside the tile, row 64, column 47, column 48 below the tile
+    assert len(instanced) == 56 + 64 + (66 - 2) + (50 - 1)
+
+
+def test_zero_cell_device_is_read_from_the_netlist(tmp_path):
+    netlist = tmp_path / 'cells.spice'
+    netlist.write_text('.subckt rom_cell1 BL WL VSS\nXM1 I WL VSS VSS sg13_lv_nmos w=9u l=9u\n.ends\n'
+                       '.subckt rom_cell0 BL WL VSS\n*.iopin BL\n'
+                       'XM1 BL WL VSS VSS sg13_lv_nmos w=0.15u l=0.2u ad=0.1p\n.ends\n')
+    assert gen.zero_cell_device(str(netlist)) == 'sg13_lv_nmos w=0.15u l=0.2u ad=0.1p'
+    netlist.write_text('.subckt rom_cell1 BL WL VSS\nXM1 I WL VSS VSS sg13_lv_nmos w=9u l=9u\n.ends\n')
+    with pytest.raises(gen.CodeError):
+        gen.zero_cell_device(str(netlist))
+    with pytest.raises(gen.CodeError):
+        gen.macro_netlist(gen.cell_map([0] * 256), None, (4,), None, None)
