@@ -64,16 +64,6 @@ def logic_points(levels, times, vdd, start=0.0):
     return points
 
 
-def clock_points(first_rise, period, cycles, vdd, high=None):
-    high = period / 2 if high is None else high
-    points = [(0.0, 0.0)]
-    for cycle in range(cycles):
-        rise = first_rise + cycle * period
-        points += [(rise, 0.0), (rise + PULSE_EDGE, vdd),
-                   (rise + high, vdd), (rise + high + PULSE_EDGE, 0.0)]
-    return points
-
-
 # -----------------------------------------------------------------------------
 # Run
 # -----------------------------------------------------------------------------
@@ -115,19 +105,6 @@ def run(setting, name, body):
             line = output[output.rfind('\n', 0, found.start()) + 1:output.find('\n', found.end())]
             raise BenchError(f'{name}: {line.strip()} (see {log})')
     return output
-
-
-_MEASURE = re.compile(r'^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)', re.MULTILINE)
-
-
-def measures(log_text, names):
-    """Values of the named measures; a missing one is an error."""
-    found = {key.lower(): float(value) for key, value in _MEASURE.findall(log_text)}
-    missing = [name for name in names if name.lower() not in found]
-    if missing:
-        raise BenchError(f'measures missing from the log: {", ".join(missing[:5])}'
-                         + (f' and {len(missing) - 5} more' if len(missing) > 5 else ''))
-    return {name: found[name.lower()] for name in names}
 
 
 def figure(name, value):

@@ -197,15 +197,6 @@ def test_table_load_and_its_failures(tmp_path):
 # Deck pieces
 # -----------------------------------------------------------------------------
 
-def test_measures_parse_and_missing_fails():
-    log = 'q0_r0               =  1.19800e+00\nq1_r0 = -2.5e-03\n'
-    assert spice.measures(log, ['q0_r0', 'q1_r0']) == {'q0_r0': 1.198, 'q1_r0': -2.5e-3}
-    with pytest.raises(spice.BenchError):
-        spice.measures(log, ['q0_r0', 'q2_r0'])
-    with pytest.raises(spice.BenchError):
-        spice.measures('', ['q0_r0'])
-
-
 def test_logic_points_edges_in_order():
     points = spice.logic_points([0, 1, 1, 0], [0, 1e-9, 2e-9, 3e-9], 1.2)
     assert points == [(0, 0), (1e-9, 0), (1e-9 + 50e-12, 1.2), (3e-9, 1.2), (3e-9 + 50e-12, 0)]
