@@ -232,14 +232,25 @@ foreach code 7 0
   let kick_worst = max(kick_worst, dl_at_se - dl_low)
 
   * clock to Q, 1-read then 0 after 1
+  * A wrong decision leaves an edge unfound, and a failed measure keeps its
+  * old value, so each starts negative and is used only once found. The
+  * levels below count the error.
+  let q_rise = -1
+  let q_fall = -1
+  let xa_fall = -1
+  let xb_fall = -1
   meas tran q_rise when v(q1)=$&half rise=1 td=$&clk1
   meas tran q_fall when v(q1)=$&half fall=1 td=$&clk2
-  let tcq_worst = max(tcq_worst, max(q_rise - clk1, q_fall - clk2))
+  if q_rise gt 0 & q_fall gt 0
+    let tcq_worst = max(tcq_worst, max(q_rise - clk1, q_fall - clk2))
+  end
 
   * decision at 100 mV
   meas tran xa_fall when v(xsa2.xa)=$&half fall=1 td=$&se1
   meas tran xb_fall when v(xsa2.xb)=$&half fall=1 td=$&se2
-  let decision_worst = max(decision_worst, max(xa_fall - se1, xb_fall - se2))
+  if xa_fall gt 0 & xb_fall gt 0
+    let decision_worst = max(decision_worst, max(xa_fall - se1, xb_fall - se2))
+  end
 
   * results held until the next SE
   let hold1 = se2 - 0.2n
