@@ -14,7 +14,7 @@ LEAF_SPICE := $(addprefix build/spice/,$(addsuffix .spice,$(LEAVES)))
 
 CONFIGS    := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlist ctrl gen test signoff check clean trim-record
+.PHONY: all deps netlist ctrl gen test signoff check clean trim-record model-records
 
 all: netlist ctrl gen layout
 
@@ -129,3 +129,10 @@ trim-record: deps all
 	cat signoff/rom.toml benches/trim.toml > build/rom_trim.toml
 	signoff sim build/rom_trim.toml trim --corner ss --samples $(SAMPLES) -j $(JOBS) \
 	  --out build/signoff/trim-record
+
+# Model records at every corner: the model bench's parameters, then the
+# victim droop over victim and aggressor 0-cell counts with and without
+# clamps (build/records). Results go in doc/design_notes.rst by hand.
+
+model-records: deps all
+	$(PYTHON) -m benches.records

@@ -18,6 +18,7 @@ STEP_MAX = 0.5e-9
 FIRST = 10e-9
 KICK_WINDOW = 150e-12
 SE_NODE = 'v(xrom.se)'
+VREF_NODE = 'v(xrom.vref)'
 
 # Access reads at the longest CLK high time, an idle cycle, then the margin
 # reads at the shortest. Every read flips every Q bit. Row 6 at k = 2 and
@@ -109,7 +110,7 @@ def main():
 
     order = sequence()
     stop = FIRST + reads.PERIOD * len(order)
-    vectors = reads.q_vectors() + dl_vectors() + [SE_NODE]
+    vectors = reads.q_vectors() + dl_vectors() + [SE_NODE, VREF_NODE]
     spice.run(setting, 'read', deck(setting, macro, order, TRIM_CODE, vectors, stop, reads.WAVES))
     waves = reads.table(setting, vectors)
 

@@ -71,6 +71,15 @@ Old word sampled after CLK fall
 Reads at 1.0 V judged at 5.0 ns
    At 1.0 V, ss, -40 C, clock to data is 5.01 ns, so the stretch row counted 32 bits that were correct but late. The specification asks for correct reads at 1.0 V and gives no access time there, so the read bench judges Q at rise + 7.8 ns below the supply range and says so in its output.
 
+String parameters in Icarus
+   The first model run of the model bench put every bit line at 42 mV. Icarus compared a string with each case item wrongly (it reports an operand width mismatch and takes the first item), so every line of the parameter file set vdd, which ended at the last value read (v_kick, 42 mV). rom_model now names its parameters in an if chain, which Icarus and Verilator both compare correctly.
+
+Code files with comments
+   $readmemh refuses the # comments of the project's code files, so rom_model reads the code line by line and takes the first hex word of each line, as rom_gen does.
+
+Planted sense swap voided the sense run
+   With the inputs of rom_sense swapped, the sense bench's clock-to-Q and decision measures found no edge, and ngspice voided the run on the expressions that used them, so signoff saw no value rather than 8 errors. The measures now start negative and are used only once found, and the bench lists them as may_fail. The errors figure comes from Q levels, so a wrong read still counts.
+
 2. Attempts on the kickback
 ---------------------------
 
