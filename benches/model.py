@@ -12,8 +12,9 @@ from benches import reads, spice, wave
 
 CODE = 'tests/cases/loadcases.hex'
 TILE = 6                       # columns 48 to 55 drawn, bits 12 and 13
-FULL_ROWS = (4, gen.ROWS, gen.ROWS + 1)
+FULL_ROWS = (4, 6, gen.ROWS, gen.ROWS + 1)
 ROW, SELECT = 4, 0             # 1-cells of the 63 case between ON 0-cells
+SETTING = (6, 2)               # 0-read before, so every victim's Q rises
 VICTIM_BITS = range(11, 16)    # load case 63
 CAP_LINE = 48                  # victim inside the drawn tile
 TRIM_CODE = 4
@@ -31,7 +32,10 @@ WL_ON = 0.9e-9
 SENSE_ON = 0.66e-9
 READ_END = 0.66e-9             # after the fall
 PRE_ON = 0.9e-9                # after the fall
-STOP = FIRST + HIGH + 2.0e-9
+PERIOD = reads.PERIOD
+LAST = FIRST + PERIOD          # rise of the victim read
+STOP = LAST + HIGH + 2.0e-9
+TAU_SA = 40e-12                # regeneration, estimated from the read bench
 KICK_WINDOW = 150e-12
 
 
@@ -177,18 +181,21 @@ def supply_lines(vdd):
 
 
 def events():
-    """(time, net, level) of every control change of one read."""
-    rise, fall = FIRST, FIRST + HIGH
-    window = (rise + PRE_OFF, fall + PRE_ON)
-    select = (rise + WL_ON, fall + READ_END)
-    clamp = 'CLMP_B_O' if SELECT % 2 == 0 else 'CLMP_B_E'
-    changes = [(rise, 'CLK', 1), (fall, 'CLK', 0),
-               (window[0], 'PRE_B', 1), (window[1], 'PRE_B', 0),
-               (window[0], clamp, 0), (window[1], clamp, 1),
-               (rise + SENSE_ON, 'RDENB', 0), (fall + READ_END, 'RDENB', 1),
-               (select[0], f'WLB{ROW}', 0), (select[1], f'WLB{ROW}', 1),
-               (select[0], f'Y{SELECT}', 1), (select[1], f'Y{SELECT}', 0),
-               (select[0], f'YB{SELECT}', 0), (select[1], f'YB{SELECT}', 1)]
+    """(time, net, level) of every control change: the setting 0-read, then
+    the victim read."""
+    changes = []
+    for rise, (row, select) in ((FIRST, SETTING), (LAST, (ROW, SELECT))):
+        fall = rise + HIGH
+        window = (rise + PRE_OFF, fall + PRE_ON)
+        span = (rise + WL_ON, fall + READ_END)
+        clamp = 'CLMP_B_O' if select % 2 == 0 else 'CLMP_B_E'
+        changes += [(rise, 'CLK', 1), (fall, 'CLK', 0),
+                    (window[0], 'PRE_B', 1), (window[1], 'PRE_B', 0),
+                    (window[0], clamp, 0), (window[1], clamp, 1),
+                    (rise + SENSE_ON, 'RDENB', 0), (fall + READ_END, 'RDENB', 1),
+                    (span[0], f'WLB{row}', 0), (span[1], f'WLB{row}', 1),
+                    (span[0], f'Y{select}', 1), (span[1], f'Y{select}', 0),
+                    (span[0], f'YB{select}', 0), (span[1], f'YB{select}', 1)]
     return sorted(changes)
 
 
@@ -260,24 +267,37 @@ def victims():
 def transistor_read(setting, core_path):
     vectors = ['v(SE)', 'v(CLK)', f'v(WLB{ROW})', f'v(WL{ROW}_8)']
     vectors += [f'v(BL{col})' for col in victims()]
-    vectors += [f'v(DL{bit})' for bit in VICTIM_BITS]
+    vectors += [f'v(DL{bit})' for bit in VICTIM_BITS] + [f'v(Q{bit})' for bit in VICTIM_BITS]
     body = [f'.include {core_path}'] + supply_lines(setting.vdd) + control_lines(setting.vdd)
     body += reads.transient(STOP, STEP_MAX, vectors)
     spice.run(setting, 'pattern', body)
     waves = reads.table(setting, vectors)
     time, vdd = waves['time'], setting.vdd
-    fall = FIRST + HIGH
+    fall = LAST + HIGH
 
     se = wave.crossing(time, waves['v(SE)'], vdd / 2, fall - 0.1e-9, fall + 0.6e-9)
     clk_fall = wave.crossing(time, waves['v(CLK)'], vdd / 2, fall - 0.1e-9, fall + 0.2e-9)
-    wlb = wave.crossing(time, waves[f'v(WLB{ROW})'], vdd / 2, FIRST, fall)
-    wl = wave.crossing(time, waves[f'v(WL{ROW}_8)'], vdd / 2, FIRST, fall)
+    wlb = wave.crossing(time, waves[f'v(WLB{ROW})'], vdd / 2, LAST, fall)
+    wl = wave.crossing(time, waves[f'v(WL{ROW}_8)'], vdd / 2, LAST, fall)
     if None in (se, clk_fall, wlb, wl):
         raise ModelError('SE, CLK or the word line has no edge in its window')
     droop = {col: vdd - wave.value_at(time, waves[f'v(BL{col})'], se) for col in victims()}
     kick = max(wave.value_at(time, waves[f'v(DL{bit})'], se)
                - wave.window_min(time, waves[f'v(DL{bit})'], se, se + KICK_WINDOW) for bit in VICTIM_BITS)
-    timing = {'t_wl': wl - wlb, 't_se': se - clk_fall, 'v_kick': kick}
+
+    # SE to Q of the 1-reads, referred to the model's 100 mV input
+    delays, inputs = [], []
+    vref = vdd * (0.625 + 0.025 * TRIM_CODE)
+    for bit in VICTIM_BITS:
+        q = wave.crossing(time, waves[f'v(Q{bit})'], vdd / 2, se, STOP)
+        if q is None:
+            raise ModelError(f'Q{bit} does not rise after the victim read')
+        delays.append(q - se)
+        inputs.append(wave.value_at(time, waves[f'v(DL{bit})'], se) - kick - vref)
+    slowest = max(range(len(delays)), key=lambda n: delays[n])
+    t_se_q = delays[slowest] - TAU_SA * math.log(0.1 / max(inputs[slowest], 1e-3))
+    timing = {'t_wl': wl - wlb, 't_se': se - clk_fall, 'v_kick': kick, 't_se_q': t_se_q,
+              'tau_sa': TAU_SA}
     return droop, timing
 
 
@@ -297,22 +317,25 @@ def write_events(path):
 def write_params(path, params):
     names = ('vdd i_cell_sat cell_lambda cell_vdsat i_leak g_clamp i_clamp_sat g_pre i_pre_sat '
              'g_dl_pre i_dl_pre_sat r_mux c_line c_adjacent c_next c_dl c_cell0 vref_ratio0 vref_step '
-             't_wl t_se v_kick').split()
+             't_wl t_se t_se_q tau_sa v_kick').split()
     with open(path, 'w') as handle:
         for name in names:
             handle.write(f'{name} {params[name]:.6e}\n')
 
 
 def model_levels(log):
-    """Bit lines and DL at the first SE rise that rom_model_tb printed."""
+    """Bit lines and DL at the last SE rise that rom_model_tb printed."""
+    found = None
     for line in log.splitlines():
         words = line.split()
         if words and words[0] == 'se':
             if len(words) != 2 + gen.COLS + gen.BITS:
                 raise ModelError(f'model printed {len(words)} fields at SE')
             values = [float(word) for word in words[2:]]
-            return float(words[1]) * 1e-9, values[:gen.COLS], values[gen.COLS:]
-    raise ModelError('model printed no SE')
+            found = float(words[1]) * 1e-9, values[:gen.COLS], values[gen.COLS:]
+    if found is None:
+        raise ModelError('model printed no SE')
+    return found
 
 
 def model_read(folder, params, code=CODE, stop_ns=None):
@@ -364,7 +387,7 @@ def main():
     params.update(timing)
     se_model, lines, dls = model_read(setting.folder, params)
 
-    for name in ('i_cell_sat', 'g_clamp', 'r_mux', 'c_line', 'c_adjacent', 'c_next', 'c_dl', 't_se', 'v_kick'):
+    for name in ('i_cell_sat', 'g_clamp', 'r_mux', 'c_line', 'c_adjacent', 'c_next', 'c_dl', 't_se', 't_se_q', 'v_kick'):
         print(f'parameter {name} = {params[name]:.4g}')
     errors = []
     for col in victims():

@@ -90,15 +90,24 @@ def test_model_levels_parse_and_refuse():
 
 def test_read_events_keep_the_control_order():
     changes = model.events()
-    first = {}
-    for at, net, level in changes:
-        first.setdefault((net, level), at)
-    assert first[('PRE_B', 1)] < first[(f'WLB{model.ROW}', 0)]
-    assert first[(f'WLB{model.ROW}', 0)] < first[('CLK', 0)]
-    assert first[('CLK', 0)] < first[(f'WLB{model.ROW}', 1)]
-    # k = 0 selects the even parity, so the odd lines are clamped
-    assert ('CLMP_B_O', 0) in first and ('CLMP_B_E', 0) not in first
     assert changes == sorted(changes)
+    times = lambda net, level: [at for at, name, value in changes if (name, value) == (net, level)]
+    for n, (row, select) in enumerate((model.SETTING, (model.ROW, model.SELECT))):
+        rise = times('CLK', 1)[n]
+        fall = times('CLK', 0)[n]
+        assert rise == pytest.approx(model.FIRST + n * model.PERIOD)
+        assert rise < times('PRE_B', 1)[n] < times(f'WLB{row}', 0)[0] < fall < times(f'WLB{row}', 1)[0]
+        assert times(f'Y{select}', 1)[0] == times(f'WLB{row}', 0)[0]
+    # k = 0 and k = 2 select the even parity, so the odd lines are clamped
+    assert len(times('CLMP_B_O', 0)) == 2 and not times('CLMP_B_E', 0)
+
+
+def test_model_levels_take_the_last_sense():
+    fields = lambda level: ' '.join(['1.2'] * gen.COLS + [f'{level}'] * gen.BITS)
+    log = f'se 1.0 {fields(0.1)}\nse 9.0 {fields(1.1)}\ndone 12\n'
+    se, bl, dl = model.model_levels(log)
+    assert se == pytest.approx(9e-9)
+    assert dl[0] == pytest.approx(1.1)
 
 
 # -----------------------------------------------------------------------------
