@@ -80,6 +80,12 @@ Code files with comments
 Planted sense swap voided the sense run
    With the inputs of rom_sense swapped, the sense bench's clock-to-Q and decision measures found no edge, and ngspice voided the run on the expressions that used them, so signoff saw no value rather than 8 errors. The measures now start negative and are used only once found, and the bench lists them as may_fail. The errors figure comes from Q levels, so a wrong read still counts.
 
+Clock tree through the delay line
+   The flow's clock-tree step crashed (signal 11) because it followed CLK through the delay cells and enable gates, and a generated clock on the first tap crashed it the same way. The delay line's input is taken off CLK while the tree is built and reconnected to the CLK wire after it (flow/orfs/cts_pre.tcl and cts_post.tcl), and the post-tree repair runs in the hook. The protected cells must be unprotected for that move (ODB-0370), and their supply pins must be connected before the protection is set, since the flow's supply step skips protected cells and left 192 pins open while routing and timing were clean. The slack script now fails on any open supply pin.
+
+Input setup against select races
+   The first routed block missed input setup by 0.01 ns at slow, while the checks that every select settles before its delayed enable opens had 0.01 ns. Input setup wants a late flop clock and the select race an early one. Without port buffers (0.12 ns) and with a tree of sg13g2_buf_8 alone, setup slack is 0.053 ns (fast) and hold slack 0.069 ns (A[1], slow). The margins are thin, and the transistor benches simulate the netlist without a clock tree, so they do not see them. Two delay taps drive 11 gates against the Liberty fanout limit of 8.
+
 2. Attempts on the kickback
 ---------------------------
 
