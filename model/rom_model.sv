@@ -288,7 +288,9 @@ module rom_model #(
   task automatic step();
     real now, dt, i, g, rhs, c_self, g_mux, v;
     int  k_on;
-    now = $realtime * 1.0e-9;
+    // divided, because Verilator rounds $realtime to whole units when it
+    // is multiplied
+    now = $realtime / 1.0e9;
     dt  = DT_NS * 1.0e-9;
 
     // word lines and SE
@@ -431,8 +433,14 @@ module rom_model #(
   task automatic set_se(input logic value, input real now);
     real input_v, regen;
     se = value;
-    if (!value)
+    if (value !== 1'b1) begin
+      if (value !== 1'b0) begin
+        Q = 'x;
+        for (int b = 0; b < BITS; b++)
+          q_time[b] = -1.0;
+      end
       return;
+    end
     for (int b = 0; b < BITS; b++) begin
       input_v   = dl[b] - v_kick - vref - offset[b];
       decided[b] = input_v;
