@@ -9,10 +9,13 @@ import shutil
 import subprocess
 import sys
 
+from benches import logic
+
 CORNERS = ('tt', 'ss', 'ff', 'sf', 'fs')
 OUT = 'build/records'
 CONFIG = 'signoff/rom.toml'
 MATRIX_SOURCES = ('model/rom_model.sv', 'model/droop_matrix_tb.sv')
+READ_SOURCES = tuple(logic.SOURCES) + (logic.BENCH,)
 TIMEOUT = 1800
 
 
@@ -88,6 +91,20 @@ def matrix(corner, binary, params_path):
     return droops
 
 
+# -----------------------------------------------------------------------------
+# Every word of the CRC-16 code
+# -----------------------------------------------------------------------------
+# The logic bench's Verilator run reads every address and both test rows at
+# both CLK high times and checks Q at the next rising edge.
+
+def read_all(binary, params_path):
+    text = run([binary, f'+rom_params={params_path}'])
+    try:
+        return logic.read_figure(text, 'failures')
+    except logic.LogicError as error:
+        raise RecordError(str(error))
+
+
 def worst(droops, clamps):
     key = max((k for k in droops if k[0] == clamps), key=lambda k: droops[k])
     return droops[key], key[1], key[2]
@@ -104,8 +121,11 @@ def main(argv=None):
     corners = args.corners.split(',')
     try:
         binary = verilate('droop_matrix_tb', MATRIX_SOURCES, os.path.join(OUT, 'obj_matrix'))
+        reader = verilate('rom_ctrl_tb', READ_SOURCES, os.path.join(OUT, 'obj_read'))
         for corner in corners:
             params_path = params(corner)
+            print(f'{corner}: CRC-16 code, every address and both test rows at 3.6 and 4.4 ns '
+                  f'CLK high, {read_all(reader, params_path)} failed checks')
             droops = matrix(corner, binary, params_path)
             for clamps, label in ((1, 'clamps on'), (0, 'clamps off')):
                 value, victims, aggressors = worst(droops, clamps)

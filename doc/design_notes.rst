@@ -74,6 +74,12 @@ Reads at 1.0 V judged at 5.0 ns
 String parameters in Icarus
    The first model run of the model bench put every bit line at 42 mV. Icarus compared a string with each case item wrongly (it reports an operand width mismatch and takes the first item), so every line of the parameter file set vdd, which ended at the last value read (v_kick, 42 mV). rom_model now names its parameters in an if chain, which Icarus and Verilator both compare correctly.
 
+Model time base in Verilator
+   The logic bench found 528 failures in Verilator and none in Icarus: SE and the word line went off in the same step. Verilator 5.046 rounds $realtime to whole time units when it is multiplied, so the model's timers moved in whole nanoseconds. The model now divides $realtime by 1e9. The first droop records, made in Verilator before the fix, were discarded and made again.
+
+Unknown sense enable
+   RDENB is unknown for 0.66 ns after power-up while the delay line fills, and the model's SA decided on an unknown SE, so Q showed FFFF before any clock and hid a dropped read flop from the reset test. An unknown SE now makes Q unknown and cancels pending decisions. Q stays unknown until the first sense enable, as the transistor SR latch has no power-up state, so the reset test counts Q one period after the first rising edge.
+
 Code files with comments
    $readmemh refuses the # comments of the project's code files, so rom_model reads the code line by line and takes the first hex word of each line, as rom_gen does.
 
