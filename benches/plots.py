@@ -71,7 +71,7 @@ def plot_droop(out, corners=('ss', 'fs')):
 # -----------------------------------------------------------------------------
 
 def run_folder(temp, vdd):
-    pattern = os.path.join(READ_RUNS, f'ss_temp_{float(temp):.1f}_vdd_{vdd:g}')
+    pattern = os.path.join(READ_RUNS, f'ss_temp_{float(temp):.1f}_vdd_{float(vdd)}')
     if not os.path.isdir(pattern):
         raise PlotError(f'{pattern}: no read bench run')
     return pattern
@@ -96,7 +96,8 @@ def levels_at_se(folder, vdd):
     for item, rise in zip(order, reads.rises(order, read.FIRST)):
         if item.idle or item.high != reads.HIGH_MIN:
             continue
-        se = wave.crossing(time, waves[read.SE_NODE], vdd / 2, rise + item.high - 0.1e-9, rise + reads.PERIOD)
+        se = wave.crossing(time, waves[read.SE_NODE], vdd / 2, rise + item.high - 0.1e-9,
+                           min(rise + reads.PERIOD, time[-1]))
         if se is None:
             raise PlotError(f'{folder}: no SE after the read at {rise * 1e9:.1f} ns')
         word = item.word(cells)
