@@ -142,17 +142,15 @@ def plot_access(out, supplies=(1.0, 1.08, 1.2, 1.32)):
 # Trim window (read by read)
 # -----------------------------------------------------------------------------
 
-def windows(path):
-    """Pass and fail of codes 0 to 7 at each supply, from 'window' lines."""
-    found = {}
+def windows(path, supplies=(1.08, 1.32)):
+    """Pass and fail of codes 0 to 7 at each supply end, from the trim_full
+    line 'procedure windows P... at vdd_min, P... at vdd_max'."""
     with open(path) as handle:
-        for line in handle:
-            match = re.match(r'^window at ([0-9.]+) V: ([PF]{8})', line)
-            if match:
-                found[float(match.group(1))] = [mark == 'P' for mark in match.group(2)]
-    if len(found) != 2:
-        raise PlotError(f'{path}: {len(found)} windows, expected two')
-    return found
+        text = handle.read()
+    match = re.search(r'^procedure windows ([PF]{8}) at vdd_min, ([PF]{8}) at vdd_max', text, re.MULTILINE)
+    if not match:
+        raise PlotError(f'{path}: no procedure windows line')
+    return {vdd: [mark == 'P' for mark in marks] for vdd, marks in zip(supplies, match.groups())}
 
 
 def plot_trim(out, path=TRIM_LOG):

@@ -184,7 +184,7 @@ def pulse_points(intervals, vdd, active_high=True):
     return spice.logic_points(levels, times, vdd)
 
 
-def control_points(cycles, vdd):
+def control_points(cycles, vdd, full_rows=FULL_ROWS):
     """PWL points of every driven net over a list of Cycle."""
     rises = [cycle.rise for cycle in cycles]
     falls = [cycle.fall for cycle in cycles]
@@ -208,7 +208,7 @@ def control_points(cycles, vdd):
         points[f'Y{k}'] = pulse_points(chosen, vdd)
         points[f'YB{k}'] = pulse_points(chosen, vdd, active_high=False)
 
-    for row in FULL_ROWS:
+    for row in full_rows:
         for bit in range(gen.BITS):
             chosen = []
             for span, cycle in zip(selects, cycles):
@@ -485,7 +485,7 @@ class Condition:
             off = None if wl_off is None else [rise + offset for offset in wl_off]
             self.cycles.append(Cycle(read, rise, high, off))
         commands = []
-        for net, points in control_points(self.cycles, self.vdd).items():
+        for net, points in control_points(self.cycles, self.vdd, self.bench.full_rows).items():
             commands.append(f'alter @v{net.lower()}[pwl] = [ {pwl_body(points)} ]')
         commands += ['delete all', f'stop when time > {self.cycles[-1].end:.12g}']
         if first == 0:
@@ -559,10 +559,11 @@ class Condition:
 
 class TrimBench:
 
-    def __init__(self, setting, session, cells):
+    def __init__(self, setting, session, cells, full_rows=FULL_ROWS):
         self.setting = setting
         self.session = session
         self.cells = cells
+        self.full_rows = full_rows
         self.taps = tap_nodes(setting.netlist)
         self.vectors = (['v(se)', 'v(vref)'] + [f'v(dl{bit})' for bit in range(gen.BITS)]
                         + [f'v(q{bit})' for bit in range(gen.BITS)] + self.taps)
@@ -610,7 +611,7 @@ class TrimBench:
 # Deck
 # -----------------------------------------------------------------------------
 
-def deck_lines(setting, slices_path, vdd):
+def deck_lines(setting, slices_path, vdd, full_rows=FULL_ROWS):
     # The supply node is not named VDD because ngspice turns a node that
     # shares its name with a parameter into '{vdd}' on an instance line of
     # 100 or more nodes, which leaves the slices unpowered.
@@ -623,11 +624,11 @@ def deck_lines(setting, slices_path, vdd):
     # trouble with node trim0).
     for index in range(3):
         lines.append(f'VTRIM{index} TRIM{index} 0 DC 0')
-    for net, points in control_points([Cycle(SEARCH_READ, FIRST)], vdd).items():
+    for net, points in control_points([Cycle(SEARCH_READ, FIRST)], vdd, full_rows).items():
         lines += spice.pwl_source(net, net, points)
     for bit in range(gen.BITS):
         lines.append(f'CQ{bit} Q{bit} 0 {Q_LOAD}')
-    nodes = slices.ports(FULL_ROWS).rsplit(' ', 2)[0]
+    nodes = slices.ports(full_rows).rsplit(' ', 2)[0]
     lines.append(f'XS {nodes} SUPPLY 0 rom_slices')
     return lines
 
@@ -637,13 +638,13 @@ def deck_lines(setting, slices_path, vdd):
 # step sequence, so the same word-line-off time held DL at levels that
 # scattered by +-5 mV and the trip search of some SAs did not close to 3 mV.
 # At 1e-16 C the same reads repeat to 0.5 mV, at about 2.5 times the CPU.
-def write_deck(setting, slices_path):
+def write_deck(setting, slices_path, full_rows=FULL_ROWS):
     deck = os.path.join(setting.folder, 'trim.sp')
     text = ['trim bench of rom256x16',
             f'.include {setting.header}',
             f'.include {setting.netlist}',
             '.options klu method=gear reltol=1e-4 chgtol=1e-15']
-    text += deck_lines(setting, slices_path, setting.vdd_min)
+    text += deck_lines(setting, slices_path, setting.vdd_min, full_rows)
     text.append('.end')
     with open(deck, 'w') as handle:
         handle.write('\n'.join(text) + '\n')
@@ -660,32 +661,48 @@ def describe_bands(offsets):
             f'(widest band {max(high - low for low, high in offsets) * 1e3:.1f} mV)')
 
 
+class LevelTrim:
+    """Production trim at TRIM_TEMP judged from DL levels against the trip
+    levels found at SEARCH_CODE: the window and taps at each supply, the
+    chosen code, and the trip offsets found at vdd_min."""
+
+    def __init__(self, bench, vdd_min, vdd_max):
+        self.passes, self.taps, self.offsets = {}, {}, None
+        for vdd in (vdd_min, vdd_max):
+            condition = Condition(bench, TRIM_TEMP, vdd, SEARCH_CODE)
+            levels, decisions = condition.reads(TEST_READS)
+            trips, offsets, steps = bench.trip_levels(condition, TEST_READS, levels, self.offsets)
+            self.offsets = self.offsets or offsets
+            expected = bench.expected(TEST_READS)
+            self.passes[vdd] = [code_passes(levels, expected, offsets, condition.taps[code])
+                                for code in range(trim.CODES)]
+            self.taps[vdd] = condition.taps
+            print(f'trim at {vdd:g} V, {TRIM_TEMP} C: window {trim.describe(self.passes[vdd])} (code 0 first), '
+                  f'taps {" ".join(f"{tap:.4f}" for tap in condition.taps)} V, '
+                  f'trip offsets {describe_bands(offsets)}, {steps} search steps')
+        self.code = trim.choose(self.passes[vdd_min], self.passes[vdd_max])
+
+
+def write_slices(setting, cells, full_rows=FULL_ROWS):
+    device = gen.zero_cell_device(setting.netlist)
+    path = os.path.join(setting.folder, 'rom_slices.spice')
+    with open(path, 'w') as handle:
+        handle.write(slices.slices_netlist(cells, full_rows, device))
+    return path
+
+
 def main():
     setting = spice.Setting()
     started = time.monotonic()
     cells = gen.cell_map(gen.read_code(CODE))
-    device = gen.zero_cell_device(setting.netlist)
-    slices_path = os.path.join(setting.folder, 'rom_slices.spice')
-    with open(slices_path, 'w') as handle:
-        handle.write(slices.slices_netlist(cells, FULL_ROWS, device))
+    slices_path = write_slices(setting, cells)
     session = Session(setting.folder, write_deck(setting, slices_path))
     try:
         bench = TrimBench(setting, session, cells)
 
         # production trim at one temperature
-        passes, prior = {}, None
-        for vdd in (setting.vdd_min, setting.vdd_max):
-            condition = Condition(bench, TRIM_TEMP, vdd, SEARCH_CODE)
-            levels, decisions = condition.reads(TEST_READS)
-            trips, offsets, steps = bench.trip_levels(condition, TEST_READS, levels, prior)
-            prior = prior or offsets
-            expected = bench.expected(TEST_READS)
-            passes[vdd] = [code_passes(levels, expected, offsets, condition.taps[code])
-                           for code in range(trim.CODES)]
-            print(f'trim at {vdd:g} V, {TRIM_TEMP} C: window {trim.describe(passes[vdd])} (code 0 first), '
-                  f'taps {" ".join(f"{tap:.4f}" for tap in condition.taps)} V, '
-                  f'trip offsets {describe_bands(offsets)}, {steps} search steps')
-        code = trim.choose(passes[setting.vdd_min], passes[setting.vdd_max])
+        level = LevelTrim(bench, setting.vdd_min, setting.vdd_max)
+        code, prior = level.code, level.offsets
 
         # margins at the run temperature, code held
         condition = Condition(bench, setting.temp, setting.vdd_min, code)

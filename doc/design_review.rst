@@ -28,7 +28,7 @@ The plan was reviewed before design started, and the ten findings below were fix
      - The kit's delay cells have zero delay in Verilog, so SE has no width in logic simulation.
      - Blocks
      - rom_delay wrapper: kit delay cells kept in synthesis, explicit delays in simulation.
-     - Logic bench (not built yet, listed in signoff/pending).
+     - Logic bench in Verilator and Icarus: one SE pulse of width above zero per read, SE rises while the word line is on, and the word line goes off after SE falls (rows logic_verilator and logic_icarus).
    * - R3
      - Alternating test rows never present the worst shielding pattern.
      - Blocks
@@ -53,7 +53,7 @@ The plan was reviewed before design started, and the ten findings below were fix
      - A trip search on a discharging line is inaccurate.
      - Margin
      - Static input search: the word line turns off at stepped times before SE.
-     - Trim bench.
+     - Trim bench and its pytest test_search_finds_a_known_trip_level; the trim_full bench returns the same code read by read (row trim_full_code).
    * - R8
      - The trim bench overran the CI budget.
      - Blocks CI
@@ -63,7 +63,7 @@ The plan was reviewed before design started, and the ten findings below were fix
      - CLK fall to SE is too slow through synthesised cells.
      - Blocks
      - rom_sedrv makes SE as NOR(CLK, RDENB) in one custom stage, outside the clock tree.
-     - access_time row of the read bench at ss, both temperature ends.
+     - access_time row of the read bench at ss, both temperature ends; the flow bench names the SE path as an exception in flow/orfs/constraint.sdc.
    * - R10
      - Data-line and 0-cell swing targets were optimistic.
      - Margin

@@ -1,5 +1,5 @@
 # =============================================================================
-# test_results_table.py  Worst value per corner for the datasheet
+# test_results_table.py  Datasheet table and plot inputs
 # =============================================================================
 
 import pytest
@@ -33,3 +33,15 @@ def test_table_places_each_corner_and_refuses_garbage(tmp_path):
         results_table.table(values(tmp_path, [('access_time', 'tt', 'nan?')]), ROWS)
     with pytest.raises(results_table.TableError):
         results_table.table(values(tmp_path, [('other_row', 'tt', 1.0)]), ROWS)
+
+
+def test_trim_windows_of_the_procedure_line(tmp_path):
+    from benches import plots
+    path = tmp_path / 'command.log'
+    path.write_text('x\nprocedure windows FPPPPPPF at vdd_min, PPPPPPPP at vdd_max (code 0 first)\n')
+    found = plots.windows(str(path))
+    assert found[1.08] == [False] + [True] * 6 + [False]
+    assert found[1.32] == [True] * 8
+    path.write_text('procedure windows FPP at vdd_min\n')
+    with pytest.raises(plots.PlotError):
+        plots.windows(str(path))

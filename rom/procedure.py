@@ -1,0 +1,98 @@
+# =============================================================================
+# procedure.py  Production trim procedure on a tester
+# =============================================================================
+
+import numbers
+
+from rom import trim
+
+WAKE_UP = 100e-9               # datasheet, after a supply or TRIM change
+WORD_MASK = 0xFFFF
+
+# Test-row reads as (test row, column select, expected word). T0 holds its
+# 1-cells at k = 0 and T1 at k = 1, so each row reads 16 1-cells in the worst
+# shielding pattern at its own select and 16 0-cells at the other. 1-reads
+# and 0-reads alternate, so every Q bit must toggle on every read.
+READS = ((0, 0, WORD_MASK),
+         (0, 1, 0x0000),
+         (1, 1, WORD_MASK),
+         (1, 0, 0x0000))
+
+
+# =============================================================================
+# Tester
+# =============================================================================
+
+class Tester:
+    """Operations that the procedure asks of a tester. read() sets TEST = 1
+    and A = (row << 2) | select, clocks one read and returns Q as an int."""
+
+    def set_supply(self, volts):
+        raise NotImplementedError
+
+    def set_code(self, code):
+        raise NotImplementedError
+
+    def wait(self, seconds):
+        raise NotImplementedError
+
+    def read(self, row, select):
+        raise NotImplementedError
+
+
+class Result:
+
+    def __init__(self, code, passes, failures):
+        self.code = code
+        self.passes = passes           # 'vdd_min', 'vdd_max': pass per code
+        self.failures = failures       # (supply, code, row, select, word)
+
+    def describe(self):
+        return ', '.join(f'{trim.describe(self.passes[label])} at {label}' for label in self.passes)
+
+
+# =============================================================================
+# Procedure
+# =============================================================================
+
+def checked_word(word, where):
+    """A read result must be an integer word of 16 bits."""
+    if isinstance(word, bool) or not isinstance(word, numbers.Integral) or not 0 <= word <= WORD_MASK:
+        raise trim.TrimError(f'{where}: read returned {word!r}, not a 16-bit word')
+    return int(word)
+
+
+def supply_window(tester, volts, label, reads=READS, wake_up=WAKE_UP):
+    """Pass or fail of codes 0 to 7 at one supply, and the failed reads.
+    The wait after each code change also covers the supply change before
+    code 0. Every read of a code is made, even after one has failed, so a
+    garbled result is never skipped."""
+    passes, failures = [], []
+    tester.set_supply(volts)
+    for code in range(trim.CODES):
+        tester.set_code(code)
+        tester.wait(wake_up)
+        passed = True
+        for row, select, expected in reads:
+            where = f'{label}, code {code}, T{row} at k = {select}'
+            word = checked_word(tester.read(row, select), where)
+            if word != expected:
+                passed = False
+                failures.append((label, code, row, select, word))
+        passes.append(passed)
+    return passes, failures
+
+
+def run(tester, vdd_min, vdd_max, reads=READS, wake_up=WAKE_UP):
+    """Trim one die: the window at each supply end, then the centre of their
+    overlap. A die whose windows have a gap, or do not overlap, fails."""
+    passes, failures = {}, []
+    for label, volts in (('vdd_min', vdd_min), ('vdd_max', vdd_max)):
+        passes[label], failed = supply_window(tester, volts, label, reads, wake_up)
+        failures += failed
+    try:
+        code = trim.choose(passes['vdd_min'], passes['vdd_max'])
+    except trim.TrimError as error:
+        raise trim.TrimError(f'die fails trim: {error} (windows {Result(None, passes, failures).describe()}, '
+                             f'code 0 first)') from None
+    return Result(code, passes, failures)
