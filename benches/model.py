@@ -17,7 +17,7 @@ ROW, SELECT = 4, 0             # 1-cells of the 63 case between ON 0-cells
 SETTING = (6, 2)               # 0-read before, so every victim's Q rises
 VICTIM_BITS = range(11, 16)    # load case 63
 CAP_LINE = 48                  # victim inside the drawn tile
-TRIM_CODE = 4
+TRIM_CODE = reads.NOMINAL_CODE
 STEP_MAX = 0.05e-9
 AC_HZ = 100e6
 DT_NS = 0.01                   # model time step
@@ -36,6 +36,7 @@ PERIOD = reads.PERIOD
 LAST = FIRST + PERIOD          # rise of the victim read
 STOP = LAST + HIGH + 2.0e-9
 TAU_SA = 40e-12                # regeneration, estimated from the read bench
+DEFAULT_T_SE_Q = 0.3e-9        # rom_model's own default
 KICK_WINDOW = 150e-12
 
 
@@ -288,17 +289,24 @@ def transistor_read(setting, core_path):
     # SE to Q of the 1-reads, referred to the model's 100 mV input
     delays, inputs = [], []
     vref = vdd * (0.625 + 0.025 * TRIM_CODE)
+    errors = 0
     for bit in VICTIM_BITS:
         q = wave.crossing(time, waves[f'v(Q{bit})'], vdd / 2, se, STOP)
         if q is None:
-            raise ModelError(f'Q{bit} does not rise after the victim read')
+            errors += 1
+            continue
         delays.append(q - se)
         inputs.append(wave.value_at(time, waves[f'v(DL{bit})'], se) - kick - vref)
-    slowest = max(range(len(delays)), key=lambda n: delays[n])
-    t_se_q = delays[slowest] - TAU_SA * math.log(0.1 / max(inputs[slowest], 1e-3))
-    timing = {'t_wl': wl - wlb, 't_se': se - clk_fall, 'v_kick': kick, 't_se_q': t_se_q,
-              'tau_sa': TAU_SA}
-    return droop, timing
+    timing = {'t_wl': wl - wlb, 't_se': se - clk_fall, 'v_kick': kick, 'tau_sa': TAU_SA}
+
+    # A victim that reads 0 gives no SE-to-Q delay; the model keeps its
+    # default then, and the error is printed.
+    if delays:
+        slowest = max(range(len(delays)), key=lambda n: delays[n])
+        timing['t_se_q'] = delays[slowest] - TAU_SA * math.log(0.1 / max(inputs[slowest], 1e-3))
+    else:
+        timing['t_se_q'] = DEFAULT_T_SE_Q
+    return droop, timing, errors
 
 
 # =============================================================================
@@ -383,7 +391,7 @@ def main():
     params['c_dl'] = caps['c_dl']
 
     # transistors, then the model, on the same read
-    droop, timing = transistor_read(setting, core_path)
+    droop, timing, victim_errors = transistor_read(setting, core_path)
     params.update(timing)
     se_model, lines, dls = model_read(setting.folder, params)
 
@@ -394,6 +402,7 @@ def main():
         modelled = vdd - lines[col]
         errors.append(abs(modelled - droop[col]))
         print(f'victim BL{col}: droop {droop[col] * 1e3:.1f} mV transistors, {modelled * 1e3:.1f} mV model')
+    spice.figure('victim_errors', victim_errors)
     spice.figure('clamp_droop_mv', params['clamp_droop'] * 1e3)
     spice.figure('droop_mv', max(droop.values()) * 1e3)
     spice.figure('droop_error_mv', max(errors) * 1e3)

@@ -7,7 +7,7 @@ from rom import gen
 from benches import reads, spice, wave
 
 CODE = 'tests/cases/all0.hex'
-TRIM_CODE = 4
+TRIM_CODE = reads.NOMINAL_CODE
 STEP_MAX = 0.5e-9
 FIRST = 10e-9
 

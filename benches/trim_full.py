@@ -72,6 +72,20 @@ def supplied(points, supply):
     return [(float(times[i]), float(values[i])) for i in kept]
 
 
+def judged_word(volts, vdd, where):
+    """Q levels as a word, bit 0 first; a level between 20% and 80% of
+    VDD cannot be judged."""
+    if len(volts) != gen.BITS:
+        raise levels.TrimBenchError(f'{where}: {len(volts)} Q levels, expected {gen.BITS}')
+    word = 0
+    for bit, value in enumerate(volts):
+        level = reads.bit_level(value, vdd)
+        if level is None:
+            raise levels.TrimBenchError(f'{where}: Q{bit} is undecided ({value:.3f} V)')
+        word |= level << bit
+    return word
+
+
 def step_points(points, at, level, edge):
     """Append a step of a PWL list to level, starting at 'at'."""
     before = points[-1][1]
@@ -176,13 +190,8 @@ class SliceTester(procedure.Tester):
             raise levels.TrimBenchError(f'read {index}: SE rose {(cycle.fall - values[0]) * 1e9:.3f} ns '
                                         f'before the CLK fall')
 
-        word = 0
-        for bit, volts in enumerate(values[2:]):
-            level = reads.bit_level(volts, self.vdd)
-            if level is None:
-                raise levels.TrimBenchError(f'read {index} (T{row} at k = {select}, code {self.code}, '
-                                            f'{self.vdd:g} V): Q{bit} is undecided ({volts:.3f} V)')
-            word |= level << bit
+        word = judged_word(values[2:], self.vdd, f'read {index} (T{row} at k = {select}, code {self.code}, '
+                                                 f'{self.vdd:g} V)')
 
         # VREF after each wake-up wait against its tap
         vref = values[1]
@@ -252,6 +261,7 @@ def main():
     spice.figure('code', result.code)
     spice.figure('code_level', level.code)
     spice.figure('code_error', abs(result.code - level.code))
+    spice.figure('nominal_code_error', abs(result.code - reads.NOMINAL_CODE))
 
 
 if __name__ == '__main__':

@@ -9,7 +9,7 @@ from benches import reads, spice
 CODE = 'tests/cases/crc16.hex'
 RAMP = 10e-9
 WAKE = 100e-9                  # datasheet wake-up time (65 ns at worst)
-TRIM_CODE = 4
+TRIM_CODE = reads.NOMINAL_CODE
 STEP_MAX = 1e-9
 
 # Every array word is read once after an all-1 and once after an all-0

@@ -38,7 +38,7 @@ module droop_matrix_tb #(
 
   rom_model #(.CODE("tests/cases/all0.hex"), .PARAMS(PARAMS), .DT_NS(DT_NS)) u_core (
     .CLK (clk), .WLB (wlb), .PRE_B (pre_b), .CLMP_B_E (clmp_e), .CLMP_B_O (clmp_o),
-    .Y (y), .YB (yb), .RDENB (rdenb), .TRIM (3'd4), .Q (q)
+    .Y (y), .YB (yb), .RDENB (rdenb), .TRIM (3'd3), .Q (q)
   );
 
   // ---------------------------------------------------------------------------

@@ -23,7 +23,7 @@ module rom_model_tb #(
   logic [3:0]  y      = '0;
   logic [3:0]  yb     = '1;
   logic        rdenb  = 1'b1;
-  logic [2:0]  trim   = 3'd4;
+  logic [2:0]  trim   = 3'd3;
   logic [15:0] q;
 
   rom_model #(.CODE(CODE), .PARAMS(PARAMS), .DT_NS(DT_NS)) u_core (

@@ -25,7 +25,7 @@ module rom_reset_tb #(
   logic        cen  = 1'b0;
   logic        test = 1'b0;
   logic [7:0]  a    = 8'h35;
-  logic [2:0]  trim = 3'd4;
+  logic [2:0]  trim = 3'd3;
   logic [15:0] q;
 
   rom256x16 #(
