@@ -5,6 +5,8 @@
 import pytest
 
 from rom import procedure, trim
+from benches import trim_full
+from benches.trim import TrimBenchError
 
 VDD_MIN, VDD_MAX = 1.08, 1.32
 WAKE = procedure.WAKE_UP
@@ -228,3 +230,28 @@ def test_the_fake_fails_a_read_before_wake_up():
     tester = FakeTester({VDD_MIN: codes(0, 7), VDD_MAX: codes(0, 7)})
     with pytest.raises(trim.TrimError, match='vdd_min: no code passes'):
         procedure.run(tester, VDD_MIN, VDD_MAX, wake_up=WAKE * 0.99)
+
+
+# -----------------------------------------------------------------------------
+# Bench tester helpers
+# -----------------------------------------------------------------------------
+
+def test_bench_judges_q_levels_into_a_word():
+    volts = [1.3 if bit in (0, 5, 15) else 0.02 for bit in range(16)]
+    assert trim_full.judged_word(volts, 1.32, 'read') == 0x8021
+    assert trim_full.judged_word([1.07] * 16, 1.08, 'read') == 0xFFFF
+    volts[7] = 0.60
+    with pytest.raises(TrimBenchError, match='Q7 is undecided'):
+        trim_full.judged_word(volts, 1.32, 'read')
+    with pytest.raises(TrimBenchError, match='15 Q levels'):
+        trim_full.judged_word([0.0] * 15, 1.08, 'read')
+
+
+def test_bench_scales_control_levels_with_the_supply():
+    supply = [(0.0, 1.08), (100e-9, 1.08), (120e-9, 1.32)]
+    unit = [(0.0, 1.0), (50e-9, 1.0), (50.05e-9, 0.0), (150e-9, 0.0), (150.05e-9, 1.0)]
+    points = trim_full.supplied(unit, supply)
+    assert points == [(0.0, 1.08), (50e-9, 1.08), (50.05e-9, 0.0), (150e-9, 0.0), (150.05e-9, 1.32)]
+    high = trim_full.supplied([(0.0, 1.0)], supply)
+    assert high == [(0.0, 1.08), (100e-9, 1.08), (120e-9, 1.32)]
+    assert trim_full.supplied([(0.0, 0.0)], supply) == [(0.0, 0.0), (120e-9, 0.0)]
