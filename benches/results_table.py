@@ -56,7 +56,7 @@ def table(values_path, rows=None):
     rows = rows or rows_of()
     found = worst_by_corner(values_path, rows)
     lines = ['.. list-table::', '   :header-rows: 1', '',
-             '   * - Row', '     - Limit'] + [f'     - {corner}' for corner in CORNERS] + ['     - Netlist']
+             '   * - Row', '     - Limit'] + [f'     - {corner}' for corner in CORNERS] + ['     - Bench']
     for row in rows:
         name = row['name']
         if name not in found:
@@ -67,7 +67,7 @@ def table(values_path, rows=None):
         for corner in CORNERS:
             kept = found[name].get(corner)
             lines.append(f'     - {number(kept[0])}' if kept else '     -')
-        lines.append(f'     - {", ".join(sorted({kept[2] for kept in found[name].values()}))}')
+        lines.append(f'     - {row["figure"].split(".")[0]}')
     if not any(row['name'] in found for row in rows):
         raise TableError(f'{values_path}: no row of the configuration has a value')
     return '\n'.join(lines) + '\n'

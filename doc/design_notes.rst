@@ -242,6 +242,22 @@ The table gives the CPU time of one run at one corner against the plan's budget 
      - ``signoff run signoff/tile.toml``, tile bench per corner
      - 3 s
      - none in the plan
+   * - model
+     - ``signoff sim signoff/rom.toml model --corner ss``, block operating points, one AC point, two reads of the load-case array and one Icarus model run
+     - 0.3 min
+     - 1.6 min
+   * - logic
+     - ``signoff sim signoff/rom.toml logic --corner tt``, Verilator build and run, Icarus bench and reset test
+     - 0.8 to 1.4 min
+     - 2 min, with flow and layout
+   * - flow
+     - ``python3 -m benches.flow``, OpenROAD on two threads
+     - 1.2 min
+     - 2 min, with logic and layout
+   * - trim_full
+     - ``signoff sim signoff/rom.toml trim_full --corner tt``, level-based trim then 64 reads over 2,005 ns
+     - 7.3 to 7.6 min
+     - 5 min
    * - trim
      - ``signoff sim`` of the trim bench, one sample at ss -40 C, 32 to 35 reads (outside CI)
      - 10.6 to 12.4 min

@@ -6,8 +6,8 @@ import pytest
 
 from benches import results_table
 
-ROWS = [{'name': 'access_time', 'max': 5.0, 'unit': 'ns'},
-        {'name': 'sense_margin', 'min': 200, 'unit': 'mV'}]
+ROWS = [{'name': 'access_time', 'figure': 'read.tcq_ns', 'max': 5.0, 'unit': 'ns'},
+        {'name': 'sense_margin', 'figure': 'read.margin_mv', 'min': 200, 'unit': 'mV'}]
 
 
 def values(tmp_path, records):
