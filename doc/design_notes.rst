@@ -54,7 +54,10 @@ Q three stages behind the latch
    The SR latch and Q inverter put Q three gate delays behind XA on a 1-read, so SE to Q was 0.54 ns. Q is now pulled up by a 3 um PMOS on XA and pulled down by a 1.5 um NMOS on the inverse of XB, with a weak keeper pair between decisions. CLK fall to Q is 0.47 ns at ss in the read bench.
 
 Bit-line coupling of the drawn tile
-   The drawn cell is 0.51 um by 0.895 um, much narrower than the 0.96 um column pitch of the estimate, so the neighbours' Metal1 pads sit 0.20 um apart and their Metal2 islands 0.29 um apart. The extracted tile gives 4.5 to 5.0 fF between adjacent lines per 16 rows against 0.96 fF estimated, next to nothing to the next-but-one line, and 0.5 fF to VSS against 2.8 fF. With the clamps held off, a victim 1-cell line drops 540 to 690 mV in 3 ns beside discharging neighbours (tile bench, extracted), and with the clamps on it drops 37 to 55 mV. rom_gen's wire loads outside the tile now use the extracted values per row. The outer lines BL0 and BL7 see only 2.4 fF to their VSS shield lines, which have no cells under them.
+   The drawn cell is 0.51 um by 0.895 um, much narrower than the 0.96 um column pitch of the estimate, so the neighbours' Metal1 pads sit 0.20 um apart and their Metal2 islands 0.29 um apart. The extracted tile gives 4.5 to 5.0 fF between adjacent lines per 16 rows against 0.96 fF estimated, next to nothing to the next-but-one line, and 0.5 fF to VSS against 2.8 fF. With the clamps held off, a victim 1-cell line drops 540 to 690 mV in 3 ns beside discharging neighbours (tile bench, extracted), and with the clamps on it drops 37 to 55 mV. rom_gen's wire loads outside the tile now use the extracted values per row.
+
+Unequal load on the outer lines
+   The VSS Metal3 shields beyond BL0 and BL7 had no cells under them, and most of the coupling between neighbours comes from the Metal1 pads and Metal2 islands under the lines, so BL0 saw 5.00 fF to its shield against 7.3 to 7.9 fF between inner lines (extraction with the shields as their own nets). BL7 was nearly balanced, because its shield lies over the Metal2 VSS rail. The right shield now has the cells' Metal1 drain pads on Via1 into the rail, and the left shield a 0.30 um Metal2 strip at 0.21 um from the BL0 islands, both on VSS and metal only, since pads on the left would sit 15 nm from the WL pins. BL0 now sees 7.21 fF on its shield side and BL7 8.04 fF, within 3% of their other sides. The tile keeps its 190.8 um2, and the worst clamped droop stays at 55.4 mV (fs).
 
 Heaviest 0-read on the extracted tile
    With the extracted tile, the extracted wire loads and the 30 fF DL hold capacitor, the heaviest 0-read leaves DL at 0.59 V at SE at ss -40 C (dv0_min 490 mV, against 1069 mV on the schematic before these changes). Each line now carries about 40 fF of coupling to its clamped neighbours, and the mux NMOS must also discharge the hold capacitor. The plan's goal of 0.40 V at DL is missed, while sense_margin is 468 mV against its limit of 200 mV and clock to data is unchanged at 4.86 ns. A wider cell or a smaller hold capacitor would recover swing at the cost of cell current or kick, and neither has been tried yet.

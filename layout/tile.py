@@ -335,6 +335,26 @@ box(METAL2, VDD_RAIL[0], PMOS_Y + 7 * STACK_PITCH - 150, VDD_RAIL[1], WELL_TIE_Y
 label(METAL2, VSS_RAIL[0], Y_ARRAY, VSS_RAIL[1], Y_ARRAY + 600, 'VSS')
 label(METAL2, VDD_RAIL[0], CLAMP_Y, VDD_RAIL[1], CLAMP_Y + 600, 'VDD')
 
+# -----------------------------------------------------------------------------
+# Shield loads
+# -----------------------------------------------------------------------------
+# Most of the coupling between neighbours comes from the cells' pads and
+# islands, so each shield carries VSS metal in their place to load BL0 and BL7
+# like an inner line. On the right the VSS rail stands in for the islands and
+# takes the cells' Metal1 pads. The WL pins leave no room for pads on the left,
+# so the Metal2 strip there runs 0.21 from the BL0 islands, not 0.29, to make
+# up for them.
+
+for period in range(ROWS // 2):
+    source_y = Y_ARRAY + period * PERIOD + ROW_PITCH
+    for side in (-1, 1):
+        drain_y = source_y + side * 640
+        box(METAL1, SHIELD_X[1] - 155, drain_y - 150, SHIELD_X[1] + 155, drain_y + 150)
+        via1(SHIELD_X[1], drain_y)
+    via2(SHIELD_X[0], source_y)
+
+box(METAL2, SHIELD_X[0] - 110, Y_ARRAY, SHIELD_X[0] + 190, TOP_TIE_Y)    # meets the tie stack
+
 box(BOUNDARY, 0, 0, VDD_RAIL[1] + 300, LINE_TOP + 300)
 
 layout.write(gds_path)                     # noqa: F821 (set by klayout -rd)
