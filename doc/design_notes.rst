@@ -267,3 +267,38 @@ The table gives the CPU time of one run at one corner against the plan's budget 
      - 30 s
 
 The whole bench is 1.2 times its budget and the read bench 1.5 times. A clean-clone run of .ci/run took 14.3 minutes on 8 cores and 77.7 CPU-minutes in all, builds, pytest and the sign-off of both configurations included, inside the 120 core-minutes that CI allows. The read bench runs twice at ss, -40 C, because load_cases names the plain corner and access_time names its temperature.
+
+6. Model records
+----------------
+
+``make model-records`` runs the model bench at each corner (``signoff sim signoff/rom.toml model --corner C``, schematic blocks with the extracted tile) and uses its parameter file for two records in Verilator, outside CI. The first reads every address of the CRC-16 code and both test rows at every column select, at 3.6 and 4.4 ns CLK high, with the logic bench (tb/rom_ctrl_tb.sv). The second reads a 1-cell line for every victim count from 0 to 65 and aggressor count from 0 to 66, with the clamps on and held off, and writes build/records/CORNER/droop_matrix.csv, from which benches/plots.py draws the datasheet's droop figure. The table gives the last run, made at the nominal code 3 with the tile's shield loads in place.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CRC-16 reads, failed checks
+     - Worst droop, clamps on
+     - Worst droop, clamps off
+   * - tt
+     - 0 of 5,840
+     - 26.6 mV
+     - 461.4 mV
+   * - ss
+     - 0 of 5,840
+     - 21.1 mV
+     - 418.4 mV
+   * - ff
+     - 0 of 5,840
+     - 33.6 mV
+     - 502.5 mV
+   * - sf
+     - 0 of 5,840
+     - 20.3 mV
+     - 417.9 mV
+   * - fs
+     - 0 of 5,840
+     - 32.6 mV
+     - 502.9 mV
+
+The worst clamped droop lies at an empty victim line beside two lines of 66 0-cells, except at ff, where it lies at 65 victim 0-cells. An earlier run made in Verilator before the model's time base was mended put SE on whole nanoseconds and was discarded.
