@@ -14,7 +14,8 @@ FULL_ROWS = (4, 5, 6, 7, gen.ROWS, gen.ROWS + 1)
 FULL_COLS = tuple(range(47, 55))
 TRIM_CODE = reads.NOMINAL_CODE
 EDGE_CODES = (0, 7)
-STEP_MAX = 0.5e-9
+# 0.5 ns stopped with a time step too small inside rom_ctrl at ss, 1.2 V, -40 C
+STEP_MAX = 0.4e-9
 FIRST = 10e-9
 KICK_WINDOW = 150e-12
 SE_NODE = 'v(xrom.se)'

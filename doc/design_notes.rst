@@ -95,6 +95,9 @@ Clock tree through the delay line
 Input setup against select races
    The first routed block missed input setup by 0.01 ns at slow, while the checks that every select settles before its delayed enable opens had 0.01 ns. Input setup wants a late flop clock and the select race an early one. Without port buffers (0.12 ns) and with a tree of sg13g2_buf_8 alone, setup slack is 0.053 ns (fast) and hold slack 0.069 ns (A[1], slow). The margins are thin, and the transistor benches simulate the netlist without a clock tree, so they do not see them. Two delay taps drive 11 gates against the Liberty fanout limit of 8.
 
+Time step too small in the read bench
+   The read bench stopped at ss, 1.2 V, -40 C (inside the operating range, though not a corner of CI) with a time step too small on an internal node of a rom_ctrl cell at 6.1 ns, after the tile's shield loads were added. A rerun of the same deck with an iteration limit of 50 per time point failed in the same way, and one with a largest step of 0.4 ns instead of 0.5 ns passed. The read bench now steps at 0.4 ns at most, which costs about a fifth more CPU time.
+
 2. Attempts on the kickback
 ---------------------------
 
