@@ -23,6 +23,7 @@ SEARCH_STEPS = 20
 BAND_LIMIT = 40e-3             # widest overlap of 1 and 0 decisions taken as a trip band
 STEP_MAX = 0.3e-9              # TMAX of every transient
 TRAN_STOP = 1e-6               # never reached; each run stops at its last cycle
+HOLD_CORNER = 0.1e-9           # last corner of every source past a batch
 
 # -----------------------------------------------------------------------------
 # Read timing
@@ -484,8 +485,13 @@ class Condition:
             rise = self.cycles[-1].rise + self.cycles[-1].period if self.cycles else FIRST
             off = None if wl_off is None else [rise + offset for offset in wl_off]
             self.cycles.append(Cycle(read, rise, high, off))
+        # Each source ends on a corner just past this batch. Once the run has
+        # passed a source's last corner, ngspice stops reading its list, so
+        # the corners that a later alter adds would not be breakpoints.
         commands = []
+        end = self.cycles[-1].end + HOLD_CORNER
         for net, points in control_points(self.cycles, self.vdd, self.bench.full_rows).items():
+            points = points + [(end, points[-1][1])]
             commands.append(f'alter @v{net.lower()}[pwl] = [ {pwl_body(points)} ]')
         commands += ['delete all', f'stop when time > {self.cycles[-1].end:.12g}']
         if first == 0:
