@@ -161,43 +161,94 @@ No block stopped working and no row was missed at a crossing, so no crossing was
 4. Trim records
 ---------------
 
-The trimmed-margin rows run outside CI (``make trim-record``, or the same bench through ``signoff sim`` with ``--samples``), on schematic netlists at ss, 1.08 V. The table gives every complete run of the present bench. Each sample was trimmed at 27 C at 1.08 V and 1.32 V, and the code found there is held at the run's temperature.
+The trimmed-margin rows run outside CI (``make trim-record``, or the same bench through ``signoff sim`` with ``--samples``), on schematic netlists at ss, 1.08 V. Each sample is trimmed at 27 C at 1.08 V and 1.32 V, and the code found there is held at the run's temperature.
+
+The last record ran all 40 samples at -40 C (``signoff sim build/rom_trim.toml trim --corner ss --at temp=-40 --samples 40 -j 3``, the bench as it stood before the breakpoint repair below). The table gives its result. Every complete sample passed every code at both supplies at 27 C, so the chooser returned 3, the lower middle code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Complete samples
+     - Least
+     - Median
+     - Largest
+   * - margin_one_mv
+     - 30 of 40
+     - 254.5 (seed 12)
+     - 278.1
+     - 300.7
+   * - margin_zero_mv
+     - 30 of 40
+     - 137.7 (seed 37)
+     - 194.6
+     - 271.2
+
+Ten samples gave no figure in that run. Eight stopped with a time step too small at node clk (seeds 8, 14, 16, 28, 33, 34, 36 and 39), one stopped without a figure (seed 38), and in one the trip search of SA 3 did not reach 3 mV in 20 steps (seed 2). At 105 C, one sample (seed 1) was run earlier, with margins of 289.0 mV (one) and 208.7 mV (zero). They were run again after the repair below.
+
+Breakpoints lost between batches
+   The trim bench appends each batch of reads to one transient with alter and resume. Once the run has passed a PWL source's last corner, ngspice no longer reads that source's list, so the corners that a later alter adds are not breakpoints, and edges were stepped over with long steps. This was found while building the trim_full bench, which ends every source on a corner just past each batch, and it is the likely cause of the time step failures at node clk. The trim bench now does the same. After the repair, the stopped seeds were run again one by one (``python3 -m benches.trim`` with the header and netlist of the seed's run in the record). Their results are below, and the figures of the other 30 samples come from the bench before the repair.
 
 .. list-table::
    :header-rows: 1
 
    * - Seed
-     - Temperature
      - Code
      - margin_one_mv
      - margin_zero_mv
-     - CPU time
-   * - 1
-     - -40 C
-     - 3
-     - 287.4
-     - 228.7
-     - 676 s
+     - ngspice CPU time
    * - 2
-     - -40 C
      - 3
-     - 270.4
-     - 188.5
-     - 744 s
-   * - 3
-     - -40 C
+     - 268.9
+     - 188.3
+     - 816 s
+   * - 8
      - 3
-     - 260.3
-     - 267.1
-     - 647 s
-   * - 1
-     - 105 C
+     - 266.8
+     - 199.7
+     - 801 s
+   * - 14
      - 3
-     - 289.0
-     - 208.7
-     - 634 s
+     - 275.8
+     - 219.3
+     - 753 s
+   * - 16
+     - 3
+     - 268.0
+     - 189.2
+     - 780 s
+   * - 28
+     - 3
+     - 272.5
+     - 163.2
+     - 777 s
+   * - 33
+     - 3
+     - 291.1
+     - 150.7
+     - 778 s
+   * - 34
+     - 3
+     - 281.7
+     - 195.2
+     - 783 s
+   * - 36
+     - 3
+     - 275.8
+     - 216.5
+     - 616 s
+   * - 38
+     - 3
+     - 264.9
+     - 194.4
+     - 672 s
+   * - 39
+     - 3
+     - 282.2
+     - 244.8
+     - 657 s
 
-Four of the 80 runs that the rows ask for are complete, so the rows stay pending. Every code passed at both supplies at 27 C in these samples, so the chooser returned 3, the lower middle code. The trip levels of the 16 SAs lay between 36 mV below and 27 mV above VREF. Seeds 1, 2 and 3 at -40 C ran with the search changes below and seed 1 at 105 C as well; seed 3 alone also had the control-wire load on CLK and RDENB, which moves an edge by 0.5 ps.
+All ten ran to the end, the search of seed 2 included, so all 40 samples at -40 C now have figures: the least margins stay 254.5 mV (one, seed 12) and 137.7 mV (zero, seed 37). The 105 C end has one sample, and the rows stay open because none of these runs is in CI.
 
 Three faults stopped earlier runs of the trim bench:
 
@@ -266,7 +317,7 @@ The table gives the CPU time of one run at one corner against the plan's budget 
      - 5 min
    * - trim
      - ``signoff sim`` of the trim bench, one sample at ss -40 C, 32 to 35 reads (outside CI)
-     - 10.6 to 12.4 min
+     - 10.6 to 13.6 min
      - 30 s
 
 The whole bench is 1.2 times its budget and the read bench 1.5 times. A clean-clone run of .ci/run took 14.3 minutes on 8 cores and 77.7 CPU-minutes in all, builds, pytest and the sign-off of both configurations included, inside the 120 core-minutes that CI allows. The read bench runs twice at ss, -40 C, because load_cases names the plain corner and access_time names its temperature.
