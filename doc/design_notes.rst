@@ -320,7 +320,7 @@ The table gives the CPU time of one run at one corner against the plan's budget 
      - 10.6 to 13.6 min
      - 30 s
 
-The whole bench is 1.2 times its budget and the read bench 1.5 times. A clean-clone run of .ci/run took 14.3 minutes on 8 cores and 77.7 CPU-minutes in all, builds, pytest and the sign-off of both configurations included, inside the 120 core-minutes that CI allows. The read bench runs twice at ss, -40 C, because load_cases names the plain corner and access_time names its temperature.
+The whole bench is 1.2 times its budget, the read bench 1.7 times (with its largest step cut to 0.4 ns) and trim_full 1.5 times. A clean-clone run of .ci/run (``HOME=$(mktemp -d) CI=true bash .ci/run`` on an otherwise idle machine) took 17.8 minutes on 8 cores and 92.5 CPU-minutes in all, builds, pytest, the sign-off of both configurations and the five planted faults included, inside the 120 core-minutes that CI allows. The read bench runs twice at ss, -40 C, because load_cases names the plain corner and access_time names its temperature.
 
 6. Model records
 ----------------
