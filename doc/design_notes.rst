@@ -96,7 +96,7 @@ Input setup against select races
    The first routed block missed input setup by 0.01 ns at slow, while the checks that every select settles before its delayed enable opens had 0.01 ns. Input setup wants a late flop clock and the select race an early one. Without port buffers (0.12 ns) and with a tree of sg13g2_buf_8 alone, setup slack is 0.053 ns (fast) and hold slack 0.069 ns (A[1], slow). The margins are thin, and the transistor benches simulate the netlist without a clock tree, so they do not see them. Two delay taps drive 11 gates against the Liberty fanout limit of 8.
 
 Time step too small in the read bench
-   The read bench stopped at ss, 1.2 V, -40 C (inside the operating range, though not a corner of CI) with a time step too small on an internal node of a rom_ctrl cell at 6.1 ns, after the tile's shield loads were added. A rerun of the same deck with an iteration limit of 50 per time point failed in the same way, and one with a largest step of 0.4 ns instead of 0.5 ns passed. The read bench now steps at 0.4 ns at most, which costs about a fifth more CPU time.
+   The read bench stopped at ss, 1.2 V, -40 C (inside the operating range, though not a corner of CI) with a time step too small on an internal node of a rom_ctrl cell at 6.1 ns, after the tile's shield loads were added. A rerun of the same deck with an iteration limit of 50 per time point failed in the same way, and one with a largest step of 0.4 ns instead of 0.5 ns passed. The read bench now steps at 0.4 ns at most.
 
 2. Attempts on the kickback
 ---------------------------
@@ -320,7 +320,7 @@ The table gives the CPU time of one run at one corner against the plan's budget 
      - 10.6 to 13.6 min
      - 30 s
 
-The whole bench is 1.2 times its budget, the read bench 1.7 times (with its largest step cut to 0.4 ns) and trim_full 1.5 times. A clean-clone run of .ci/run (``HOME=$(mktemp -d) CI=true bash .ci/run`` on an otherwise idle machine) took 17.8 minutes on 8 cores and 92.5 CPU-minutes in all, builds, pytest, the sign-off of both configurations and the five planted faults included, inside the 120 core-minutes that CI allows. The read bench runs twice at ss, -40 C, because load_cases names the plain corner and access_time names its temperature.
+The whole bench is 1.2 times its budget, the read bench 1.5 times and trim_full 1.5 times. The read bench's time above was taken before its largest step was cut from 0.5 to 0.4 ns, and was not measured again alone. A clean-clone run of .ci/run (``HOME=$(mktemp -d) CI=true bash .ci/run`` on an otherwise idle machine) took 17.8 minutes on 8 cores and 92.5 CPU-minutes in all, builds, pytest, the sign-off of both configurations and the five planted faults included, inside the 120 core-minutes that CI allows. The read bench runs twice at ss, -40 C, because load_cases names the plain corner and access_time names its temperature.
 
 6. Model records
 ----------------
