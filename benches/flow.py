@@ -8,9 +8,9 @@ import os
 import re
 import resource
 import shutil
-import signal
-import subprocess
 import sys
+
+from benches import tools
 
 FLOW_HOME   = os.environ.get('FLOW_HOME', '/opt/orfs/flow')
 CONFIG      = 'flow/orfs/config.mk'
@@ -83,20 +83,7 @@ def read(path):
 def run(command, log_path, limit, env=None):
     """Run a tool with its output in log_path. A start failure, a non-zero
     exit or a time-out raises."""
-    try:
-        with open(log_path, 'w') as log:
-            process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT,
-                                       env=env, start_new_session=True)
-            try:
-                code = process.wait(timeout=limit)
-            except subprocess.TimeoutExpired:
-                os.killpg(process.pid, signal.SIGKILL)
-                process.wait()
-                raise FlowError(f'{command[0]} timed out after {limit} s, see {log_path}')
-    except OSError as error:
-        raise FlowError(f'{command[0]}: {error}') from None
-    if code != 0:
-        raise FlowError(f'{command[0]} exited with {code}, see {log_path}')
+    tools.run_logged(command, log_path, limit, FlowError, env)
 
 
 def flow(root, work):

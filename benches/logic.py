@@ -5,9 +5,9 @@
 import os
 import re
 import resource
-import signal
-import subprocess
 import sys
+
+from benches import tools
 
 SOURCES = ['rtl/rom_delay.sv', 'rtl/rom_ctrl.sv', 'model/rom_model.sv', 'model/rom256x16.sv']
 BENCH = 'tb/rom_ctrl_tb.sv'
@@ -32,22 +32,7 @@ class LogicError(RuntimeError):
 def simulate(command, log_path, limit):
     """Run a build or simulation with its output in log_path and return the
     output. A start failure, a non-zero exit or a time-out raises."""
-    try:
-        with open(log_path, 'w') as log:
-            process = subprocess.Popen(command, stdout=log, stderr=subprocess.STDOUT,
-                                       start_new_session=True)
-            try:
-                code = process.wait(timeout=limit)
-            except subprocess.TimeoutExpired:
-                os.killpg(process.pid, signal.SIGKILL)
-                process.wait()
-                raise LogicError(f'{command[0]} timed out after {limit} s, see {log_path}')
-    except OSError as error:
-        raise LogicError(f'{command[0]}: {error}') from error
-    if code != 0:
-        raise LogicError(f'{command[0]} exited with {code}, see {log_path}')
-    with open(log_path) as log:
-        return log.read()
+    return tools.run_logged(command, log_path, limit, LogicError)
 
 
 def read_figure(text, name):
