@@ -4,6 +4,9 @@
 #
 # klayout -zz -r layout/tile.py -rd placement_path=build/gen/tile_via2.csv \
 #         -rd gds_path=build/gds/rom_tile16x8.gds [-rd png_path=doc/rom_tile16x8.png]
+#
+# The placement sets the row count. A taller placement draws a taller variant,
+# which only the wire-load fit of rom_gen uses.
 
 import csv
 
@@ -17,7 +20,6 @@ ACTIV,  GATPOLY, CONT,   PSD,  NWELL  = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
 METAL1, VIA1,    METAL2, VIA2, METAL3 = (8, 0), (19, 0), (10, 0), (29, 0), (30, 0)
 BOUNDARY = (189, 0)
 
-ROWS         = 16
 COLUMNS      = 8
 COLUMN_PITCH = 510          # drain Activ 300 + Act.b 210
 ROW_PITCH    = 895          # see the bit-cell note
@@ -126,6 +128,9 @@ placement = {}
 with open(placement_path) as handle:       # noqa: F821 (set by klayout -rd)
     for record in csv.DictReader(handle):
         placement[int(record['row']), int(record['column'])] = int(record['via'])
+ROWS = max(row for row, column in placement) + 1
+if ROWS % 2 or len(placement) != ROWS * COLUMNS:
+    raise ValueError(f'{placement_path}: {len(placement)} sites do not fill an even number of rows')  # noqa: F821
 
 for period in range(ROWS // 2):
     source_y = Y_ARRAY + period * PERIOD + ROW_PITCH

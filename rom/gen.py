@@ -28,19 +28,51 @@ TILE_ROWS = 16
 TILE_COLS = 8
 
 # -----------------------------------------------------------------------------
-# Wire loads outside the drawn tile, per row from its extraction
+# Bit-line wire loads, fitted to the extracted tile
 # -----------------------------------------------------------------------------
-# Cell pitch 0.51 um (column) by 0.895 um (row). Bit lines are Metal3, 0.24 um
-# wide at 0.51 um pitch, over the cells' Metal1 pads and Metal2 islands, so
-# most of a line's load is its neighbours: 4.5 to 5.0 fF per 16 rows against
-# 0.5 fF to VSS in the extracted tile.
+# Bit lines are Metal3, 0.24 um wide at the 0.51 um column pitch, over every
+# cell's Metal1 pad and Metal2 island. A 0-cell's island hangs on its line
+# through Via2 and couples to the neighbours; a 1-cell's island floats on the
+# off drain, so it takes coupling away from its own line and passes some on
+# to the line beyond. The loads of an array row therefore follow its cells.
+#
+# Fit (benches/wire_fit.py at tt): 100 MHz AC on Magic's extraction with
+# pre_layout=0, as signoff hands it over, less the same leaf cells as
+# schematics with their pre_layout estimates. The drawn tile was extracted at
+# 16 rows and at 32 rows, its 16 extra rows all 0-cells, all 1-cells, or
+# 1-cells on every other column, and the extra rows give the array per row.
+# Lines within two columns of a shield are left out, and the spread of the
+# rest is below 0.001 fF but for the ground of a 1-cell row (-0.051 to
+# -0.041 fF). That is negative because rom_cell1 carries 0.08 fF from its
+# island to the line, more than the drawn island gives, and it is held at
+# zero here.
+#
+# The 16-row tile less its rows and shields as written here gives the run
+# through the clamp and mux region below the array, with the line end above
+# it, which every line has once (about 15 um). It repeats with the mux, so it
+# is kept by the line's place in its mux (column mod 4; for a pair, the place
+# of its left line) as the middle of the values at that place: ground 0.782
+# and 0.874, 0.778 and 0.896, 0.862 and 0.832, 1.004 and 1.134 fF, and one
+# value for every coupling. On the drawn tile, 120 0-cells of 128, a line
+# then sees 7.3 to 7.9 fF to each neighbour over 16 rows, 2.6 to 2.9 fF of it
+# below the array.
 
 ROW_PITCH_UM = 0.895
 COL_PITCH_UM = 0.51
-C_BL_GROUND_FF = 0.03      # Metal3 to substrate and own island, per row
-C_BL_ADJACENT_FF = 0.30    # to each neighbour line and its pads, per row
-C_BL_NEXT_FF = 0.014       # to the next-but-one line, per row
-C_BL_END_FF = 1.2          # 10 um run from the array to clamp and mux
+PERIPHERY = -1             # the run below row 0, as a segment of its own
+
+# array, per row
+C_BL_GROUND_FF            = (0.0334, 0.0)             # own cell 0 or 1
+C_BL_GROUND_BESIDE_ONE_FF = 0.0700                    # 0-cell line, per 1-cell beside it
+C_BL_ADJACENT_FF          = (0.3129, 0.1523, 0.1470)  # no, one or two 1-cells in the pair
+C_BL_NEXT_FF              = (0.0, 0.0453)             # over a 0-cell or a 1-cell, ends 0-cells
+
+# run below the array, once per line, by place in the mux
+C_BL_END_FF          = (0.828, 0.837, 0.847, 1.069)   # to VSS, VDD, DL and the gate lines
+C_BL_END_ADJACENT_FF = (2.946, 2.842, 2.886, 2.629)
+C_BL_END_NEXT_FF     = (0.196, 0.222, 0.210, 0.194)
+
+C_DL_ROUTE_FF = 4.0        # DL to its SA, as CDL of rom_colmux4
 R_WL_OHM = 20.0            # silicided poly, 0.2 um wide, per column
 C_WL_FF = 0.05             # poly to substrate, per column
 C_CONTROL_FF = 10.0        # PRE_B, CLMP_B, Y, SE and VREF across the macro in Metal2
@@ -124,7 +156,7 @@ class Caps:
     def lines(self):
         out = []
         for index, ((a, b), femto) in enumerate(sorted(self.values.items())):
-            out.append(f'X{self.prefix}{index} {a} {b} cparasitic c={femto:.4g}f')
+            out.append(f'X{self.prefix}{index} {a} {b} cparasitic c={femto:.6g}f')
         return out
 
 
@@ -136,42 +168,122 @@ def _bus(name, count):
     return ' '.join(f'{name}{i}' for i in range(count))
 
 
-def wire_caps(keep, bl, prefix):
-    """Bit-line loads of every row segment that keep(row, col, other) accepts:
-    to ground (other None), to the neighbour and next-but-one line, and to the
-    VDD dummy lines beyond the array's edges (other 'VDD')."""
+def row_ground(own, beside):
+    """Ground of a line over one row: own cell, and 1-cells beside it (0 to 2)."""
+    return C_BL_GROUND_FF[own] + (0 if own else C_BL_GROUND_BESIDE_ONE_FF * beside)
+
+
+def row_coupling(step, first, middle, last):
+    """Coupling over one row of two lines step apart with cells first and
+    last, and for step 2 the cell of the line between them."""
+    if step == 1:
+        return C_BL_ADJACENT_FF[first + last]
+    return C_BL_NEXT_FF[middle] * (2 - first - last) / 2
+
+
+def wire_caps(keep, bl, prefix, cells=None, rows=ALL_ROWS):
+    """Bit-line loads of every line segment that keep(row, col, None)
+    accepts, row PERIPHERY being the run below the array: to ground, and to the neighbour
+    and next-but-one lines. Where that line's segment is not kept, a static
+    line stands in at the first column past the kept ones (a VSS shield
+    inside the array, a VDD dummy line beyond its edges), so each line sees
+    its load once. Without cells, every cell counts as a 0-cell."""
     caps = Caps(prefix)
-    for row in range(ALL_ROWS):
+
+    def kept(row, col):
+        return 0 <= col < COLS and keep(row, col, None)
+
+    def cell(row, col):
+        """A stand-in line carries VSS pads as a line of 0-cells would."""
+        return int(cells[row, col]) if cells is not None and kept(row, col) else 0
+
+    def ground(row, col):
+        if row == PERIPHERY:
+            return C_BL_END_FF[col % MUX]
+        return row_ground(cell(row, col), cell(row, col - 1) + cell(row, col + 1))
+
+    def coupling(row, col, side, step):
+        """Below the array a stand-in loads the line as its own neighbour on
+        the other side does."""
+        left = min(col, col + side * step)
+        if row == PERIPHERY:
+            if not kept(row, col + side * step):
+                left = col if side < 0 else col - step
+            return (C_BL_END_ADJACENT_FF if step == 1 else C_BL_END_NEXT_FF)[left % MUX]
+        return row_coupling(step, cell(row, left), cell(row, left + 1), cell(row, left + step))
+
+    for row in (PERIPHERY,) + tuple(range(rows)):
         for col in range(COLS):
-            if keep(row, col, None):
-                caps.add(bl(col), 'VSS', C_BL_GROUND_FF)
-            for step, per_row in ((1, C_BL_ADJACENT_FF), (2, C_BL_NEXT_FF)):
-                other = col + step
-                if other < COLS and keep(row, col, other):
-                    caps.add(bl(col), bl(other), per_row)
-                for edge in (col - step, col + step):
-                    if (edge < 0 or edge >= COLS) and keep(row, col, 'VDD'):
-                        caps.add(bl(col), 'VDD', per_row)
+            if not kept(row, col):
+                continue
+            caps.add(bl(col), 'VSS', ground(row, col))
+            for step in (1, 2):
+                for side in (-1, 1):
+                    other = col + side * step
+                    if kept(row, other):
+                        if other > col:
+                            caps.add(bl(col), bl(other), coupling(row, col, side, step))
+                    elif step == 1 or kept(row, col + side):
+                        net = 'VSS' if 0 <= other < COLS else 'VDD'
+                        caps.add(bl(col), net, coupling(row, col, side, step))
     return caps
 
 
-def tile_of(tile_group):
-    """Predicate of the cells that rom_tile16x8 holds."""
+def tile_of(tile_group, rows=TILE_ROWS):
+    """Predicate of the cells that rom_tile16x8 holds, and of the run below
+    them."""
     def inside(row, col):
-        return tile_group is not None and row < TILE_ROWS and col // TILE_COLS == tile_group
+        return tile_group is not None and row < rows and col // TILE_COLS == tile_group
     return inside
 
 
-def tile_netlist(cells, group, name='rom_tile16x8', wires=True):
-    """16 rows by 8 columns with their clamp pairs and two muxes; without
-    wires, the devices alone, as the drawn tile's LVS schematic."""
+def tile_wire_caps(group, cells=None, rows=TILE_ROWS):
+    """Wire loads of the tile's lines BL0 to BL7, as tile_netlist writes them."""
     first = group * TILE_COLS
-    inside = tile_of(group)
-    lines = [f'* {name}: generated by rom/gen.py, rows 0..{TILE_ROWS - 1}, '
+    inside = tile_of(group, rows)
+    return wire_caps(lambda row, col, other: inside(row, col), lambda col: f'BL{col - first}', 'CW',
+                     cells, rows)
+
+
+def line_sums(caps, lines):
+    """Loads of lines BL0 .. BL<lines - 1> in caps (fF): ground of each line
+    (every net that is none of them), and coupling of each neighbour and
+    next-but-one pair."""
+    sums = {'ground': [0.0] * lines, 'neighbour': [0.0] * (lines - 1), 'next': [0.0] * (lines - 2)}
+
+    def index(net):
+        found = re.fullmatch(r'BL(\d+)', net)
+        if found and int(found.group(1)) >= lines:
+            raise CodeError(f'{net} is not one of {lines} lines')
+        return int(found.group(1)) if found else None
+
+    for (a, b), femto in caps.values.items():
+        if not femto >= 0:
+            raise CodeError(f'{a} to {b}: {femto} fF')
+        first, second = index(a), index(b)
+        if first is None and second is None:
+            continue
+        if first is None or second is None:
+            sums['ground'][first if second is None else second] += femto
+            continue
+        low, step = min(first, second), abs(first - second)
+        if step not in (1, 2):
+            raise CodeError(f'{a} to {b}: rom_gen couples neighbours and next-but-one lines only')
+        sums['neighbour' if step == 1 else 'next'][low] += femto
+    return sums
+
+
+def tile_netlist(cells, group, name='rom_tile16x8', wires=True, rows=TILE_ROWS):
+    """rows (16) by 8 columns with their clamp pairs and two muxes; without
+    wires, the devices alone, as the drawn tile's LVS schematic. Its muxes
+    are rom_colmux4 with the DL route, which the drawn tile does not carry
+    and core_lines adds, so a macro around this netlist has that route twice."""
+    first = group * TILE_COLS
+    lines = [f'* {name}: generated by rom/gen.py, rows 0..{rows - 1}, '
              f'columns {first}..{first + TILE_COLS - 1}',
-             f'.subckt {name} {_bus("BL", TILE_COLS)} {_bus("WL", TILE_ROWS)} PRE_B CLMP_B_E CLMP_B_O '
+             f'.subckt {name} {_bus("BL", TILE_COLS)} {_bus("WL", rows)} PRE_B CLMP_B_E CLMP_B_O '
              f'{_bus("Y", MUX)} {_bus("YB", MUX)} DL0 DL1 VDD VSS']
-    for row in range(TILE_ROWS):
+    for row in range(rows):
         for local in range(TILE_COLS):
             kind = 'rom_cell1' if cells[row, first + local] else 'rom_cell0'
             lines.append(f'XC{row}_{local} BL{local} WL{row} VSS {kind}')
@@ -180,15 +292,8 @@ def tile_netlist(cells, group, name='rom_tile16x8', wires=True):
     for half in range(2):
         bls = ' '.join(f'BL{half * MUX + k}' for k in range(MUX))
         lines.append(f'XMX{half} {bls} {_bus("Y", MUX)} {_bus("YB", MUX)} PRE_B DL{half} VDD VSS rom_colmux4')
-
-    def keep(row, col, other):
-        return inside(row, col) and other is not None and other != 'VDD' and inside(row, other) \
-            or inside(row, col) and other is None
     if wires:
-        caps = wire_caps(keep, lambda c: f'BL{c - first}', 'CW')
-        for local in range(TILE_COLS):
-            caps.add(f'BL{local}', 'VSS', C_BL_END_FF)
-        lines += caps.lines()
+        lines += tile_wire_caps(group, cells, rows).lines()
     lines.append(f'.ends {name}')
     return '\n'.join(lines) + '\n'
 
@@ -267,16 +372,11 @@ def core_lines(cells, tile_group=None, full_rows=None, full_cols=None, device=No
             bls = ' '.join(f'BL{column(bit, k)}' for k in range(MUX))
             lines.append(f'XMX{bit} {bls} {_bus("Y", MUX)} {_bus("YB", MUX)} PRE_B DL{bit} VDD VSS rom_colmux4')
 
-    # every segment the tile does not hold, edge crossings included
-    def keep(row, col, other):
-        if other is None or other == 'VDD':
-            return not inside(row, col)
-        return not (inside(row, col) and inside(row, other))
-    caps = wire_caps(keep, lambda c: f'BL{c}', 'CB')
-    for col in range(COLS):
-        if not in_tile_column(col):
-            caps.add(f'BL{col}', 'VSS', C_BL_END_FF)
+    caps = wire_caps(lambda row, col, other: not inside(row, col), lambda col: f'BL{col}', 'CB', cells)
     lines += caps.lines()
+    if tile_group is not None:
+        for half in range(2):
+            lines.append(f'XCDL{half} DL{2 * tile_group + half} VSS cparasitic c={C_DL_ROUTE_FF:.4g}f')
 
     for net in ('PRE_B', 'CLMP_B_E', 'CLMP_B_O', 'SE', 'VREF'):
         lines.append(f'XCL_{net} {net} VSS cparasitic c={C_CONTROL_FF:.4g}f')
