@@ -7,6 +7,8 @@ import os
 import re
 import subprocess
 
+import numpy as np
+
 from rom import gen
 from benches import reads, spice, wave
 
@@ -16,31 +18,43 @@ FULL_ROWS = (4, 6, gen.ROWS, gen.ROWS + 1)
 ROW, SELECT = 4, 0             # 1-cells of the 63 case between ON 0-cells
 SETTING = (6, 2)               # 0-read before, so every victim's Q rises
 VICTIM_BITS = range(11, 16)    # load case 63
-CAP_LINE = 48                  # victim inside the drawn tile
+CAP_LINE = 52                  # inner line of the drawn tile, bit 13
 TRIM_CODE = reads.NOMINAL_CODE
 STEP_MAX = 0.05e-9
 AC_HZ = 100e6
 DT_NS = 0.01                   # model time step
-MODEL_TIMEOUT = 600
-
-# Read timing as rom_ctrl makes it (after the rise unless named), CLK high
-# at its shortest, so the lines develop least before SE.
-FIRST = 2e-9
-HIGH = reads.HIGH_MIN
-PRE_OFF = 0.25e-9
-WL_ON = 0.9e-9
-SENSE_ON = 0.66e-9
-READ_END = 0.66e-9             # after the fall
-PRE_ON = 0.9e-9                # after the fall
-PERIOD = reads.PERIOD
-LAST = FIRST + PERIOD          # rise of the victim read
-STOP = LAST + HIGH + 2.0e-9
-TAU_SA = 40e-12                # regeneration, estimated from the read bench
-DEFAULT_T_SE_Q = 0.3e-9        # rom_model's own default
 KICK_WINDOW = 150e-12
+TAU_SA = 40e-12                # regeneration, estimated from the read bench
+SE_MATCH = 2 * DT_NS * 1e-9    # model SE against transistor SE
+
+# Both reads at the shortest CLK high time, so the lines develop least
+# before SE. The first read's inputs change at the hold time after a rise
+# one period before it, so it cannot come earlier than one period in. The
+# run holds the victim read's whole cycle, because at ss the precharge is
+# back on only 5.7 ns after the rise.
+HIGH = reads.HIGH_MIN
+FIRST = reads.PERIOD
+LAST = FIRST + reads.PERIOD    # rise of the victim read
+STOP = LAST + reads.PERIOD
+
+MACRO = 'xrom'
+CONTROL_NETS = (['PRE_B', 'CLMP_B_E', 'CLMP_B_O', 'RDENB']
+                + [f'Y{k}' for k in range(gen.MUX)] + [f'YB{k}' for k in range(gen.MUX)]
+                + [f'WLB{row}' for row in range(gen.ALL_ROWS)])
+CLAMPED = 'CLMP_B_O' if SELECT % 2 == 0 else 'CLMP_B_E'
+
+# Edges of the victim read that the droop matrix replays, as
+# (name, net, level after the edge)
+READ_EDGES = (('clk_fall', 'CLK', 0),
+              ('pre_off', 'PRE_B', 1), ('pre_on', 'PRE_B', 0),
+              ('clamp_on', CLAMPED, 0), ('clamp_off', CLAMPED, 1),
+              ('sense_on', 'RDENB', 0), ('sense_off', 'RDENB', 1),
+              ('wl_on', f'WLB{ROW}', 0), ('wl_off', f'WLB{ROW}', 1),
+              ('y_on', f'Y{SELECT}', 1), ('y_off', f'Y{SELECT}', 0),
+              ('yb_on', f'YB{SELECT}', 0), ('yb_off', f'YB{SELECT}', 1))
 
 
-class ModelError(RuntimeError):
+class ModelError(spice.BenchError):
     pass
 
 
@@ -50,6 +64,16 @@ def printed(log, name):
     if not found:
         raise ModelError(f'{name} not printed')
     return float(found.group(1))
+
+
+def probe(net):
+    return f'v({MACRO}.{net.lower()})'
+
+
+def read_order():
+    address = lambda row, select: row << 2 | select
+    return [reads.Read(0, address(*SETTING), high=HIGH),
+            reads.Read(0, address(ROW, SELECT), high=HIGH)]
 
 
 # =============================================================================
@@ -119,27 +143,44 @@ def block_deck(vdd):
     return lines + control
 
 
+def cell_lambda(i_a, i_b, vdd):
+    """Drain slope of the 0-cell from its current at VDD and at 0.6 VDD, as
+    rom_model's i_cell_sat (1 + lambda (v - VDD))."""
+    if not 0.0 < i_b < i_a:
+        raise ModelError(f'0-cell currents {i_a:.4g} A at VDD and {i_b:.4g} A at 0.6 VDD '
+                         'are not those of a saturated transistor')
+    return (1.0 - i_b / i_a) / (0.4 * vdd)
+
+
 def block_parameters(log, vdd):
     value = lambda name: printed(log, name)
+
+    def magnitude(name):
+        found = abs(value(name))
+        if not found > 0.0:
+            raise ModelError(f'{name} is zero')
+        return found
+
     i_a, i_b, i_c = value('cell_a'), value('cell_b'), value('cell_c')
-    lam = (i_a / i_b - 1.0) / (0.4 * vdd) if i_b > 0 else 0.0
+    lam = cell_lambda(i_a, i_b, vdd)
     i_zero = i_a * (1.0 - lam * vdd)
-    g_zero = i_c / 0.05
+    if i_zero <= 0.0 or i_c <= 0.0:
+        raise ModelError(f'0-cell has no linear region ({i_zero:.4g} A at 0 V, {i_c:.4g} A at 50 mV)')
     params = {
         'vdd': vdd,
         'i_cell_sat': i_a,
         'cell_lambda': lam,
-        'cell_vdsat': 2.0 * i_zero / g_zero,
+        'cell_vdsat': 2.0 * i_zero / (i_c / 0.05),
         'i_leak': value('leak'),
-        'i_clamp_sat': abs(value('clamp_sat')),
-        'i_pre_sat': abs(value('pre_sat')),
-        'g_pre': abs(value('pre_lin')) / 0.05,
-        'r_mux': 0.05 / abs(value('mux_i')),
-        'i_dl_pre_sat': abs(value('dl_pre_sat')),
-        'g_dl_pre': abs(value('dl_pre_lin')) / 0.05,
+        'i_clamp_sat': magnitude('clamp_sat'),
+        'i_pre_sat': magnitude('pre_sat'),
+        'g_pre': magnitude('pre_lin') / 0.05,
+        'r_mux': 0.05 / magnitude('mux_i'),
+        'i_dl_pre_sat': magnitude('dl_pre_sat'),
+        'g_dl_pre': magnitude('dl_pre_lin') / 0.05,
         'vref_ratio0': value('vref0') / vdd,
         'vref_step': (value('vref7') - value('vref0')) / 7.0 / vdd,
-        'c_cell0': value('cdrain') / (2.0 * math.pi * AC_HZ),
+        'c_cell0': magnitude('cdrain') / (2.0 * math.pi * AC_HZ),
     }
 
     # clamp: the line of the parity that each read leaves clamped
@@ -155,106 +196,59 @@ def block_parameters(log, vdd):
 
 
 # =============================================================================
-# Pattern structure
+# Reduced macro
 # =============================================================================
-# The array of the load-case code with the drawn tile around the victims of
-# bits 12 and 13, rows 4 and both test rows in full and every other 0-cell
-# lumped, with clamps, muxes, rom_vref, rom_sedrv and 16 SAs. The control
-# nets are driven by the bench as rom_ctrl would drive them.
+# rom_macro of the load-case code with the drawn tile around the victims of
+# bits 12 and 13, rows 4 and 6 and both test rows in full and every other
+# 0-cell lumped. Its pins are driven as in the read bench, so rom_ctrl,
+# rom_wldrv and the word-line RC set every edge that the victims see.
 
-def core_netlist(cells, device):
-    lines = ['* load-case array for the model bench, written by benches/model.py']
-    lines += gen.core_lines(cells, TILE, FULL_ROWS, None, device)
-    lines.append('XSED CLK RDENB SE VDD VSS rom_sedrv')
-    lines.append('XVREF TRIM2 TRIM1 TRIM0 VREF VDD VSS rom_vref')
-    for bit in range(gen.BITS):
-        lines.append(f'XSA{bit} DL{bit} VREF SE Q{bit} VDD VSS rom_sense')
-        lines.append(f'CQ{bit} Q{bit} VSS {reads.Q_LOAD}')
-    return lines
-
-
-def supply_lines(vdd):
-    lines = [f'VSUP VDD 0 DC {vdd}', 'VGND VSS 0 DC 0']
-    for index in range(3):
-        level = 'VDD' if (TRIM_CODE >> index) & 1 else 'VSS'
-        lines.append(f'RTRIM{index} TRIM{index} {level} {spice.SOURCE_OHMS}')
-    return lines
-
-
-def events():
-    """(time, net, level) of every control change: the setting 0-read, then
-    the victim read."""
-    changes = []
-    for rise, (row, select) in ((FIRST, SETTING), (LAST, (ROW, SELECT))):
-        fall = rise + HIGH
-        window = (rise + PRE_OFF, fall + PRE_ON)
-        span = (rise + WL_ON, fall + READ_END)
-        clamp = 'CLMP_B_O' if select % 2 == 0 else 'CLMP_B_E'
-        changes += [(rise, 'CLK', 1), (fall, 'CLK', 0),
-                    (window[0], 'PRE_B', 1), (window[1], 'PRE_B', 0),
-                    (window[0], clamp, 0), (window[1], clamp, 1),
-                    (rise + SENSE_ON, 'RDENB', 0), (fall + READ_END, 'RDENB', 1),
-                    (span[0], f'WLB{row}', 0), (span[1], f'WLB{row}', 1),
-                    (span[0], f'Y{select}', 1), (span[1], f'Y{select}', 0),
-                    (span[0], f'YB{select}', 0), (span[1], f'YB{select}', 1)]
-    return sorted(changes)
-
-
-def initial_levels():
-    levels = {'CLK': 0, 'PRE_B': 0, 'CLMP_B_E': 1, 'CLMP_B_O': 1, 'RDENB': 1}
-    for k in range(gen.MUX):
-        levels[f'Y{k}'] = 0
-        levels[f'YB{k}'] = 1
-    for row in range(gen.ALL_ROWS):
-        levels[f'WLB{row}'] = 1
-    return levels
-
-
-def control_lines(vdd, static=False):
-    """Every control net through 50 ohm: PWL for the read, or held at its
-    idle level for the capacitance run."""
-    lines = []
-    changes = events()
-    for net, level in initial_levels().items():
-        mine = [(t, lv) for t, n, lv in changes if n == net]
-        if static or not mine:
-            lines += [f'V{net} {net}_src 0 DC {vdd * level:.6g}', f'R{net} {net}_src {net} {spice.SOURCE_OHMS}']
-            continue
-        levels = [level] + [lv for t, lv in mine]
-        times = [0.0] + [t for t, lv in mine]
-        lines += spice.pwl_source(net, net, spice.logic_points(levels, times, vdd))
-    return lines
+def macro_deck(macro_path, vdd):
+    return reads.macro_lines(macro_path, vdd, read_order(), FIRST, TRIM_CODE)
 
 
 def ac_lines(vdd):
-    """Small-signal drive on the tile's victim line, its neighbours held as
-    AC grounds, and DL of its bit alone."""
-    lines = [f'VAC{CAP_LINE} BL{CAP_LINE}_ac 0 DC {vdd} AC 1', f'RAC{CAP_LINE} BL{CAP_LINE}_ac BL{CAP_LINE} 1']
-    for step in (-2, -1, 1, 2):
+    """Small-signal drive on the victim line and DL of its bit, both through
+    1 ohm; the two lines either side are held as AC grounds to read their
+    couplings."""
+    # A source on xrom.bl52 reaches the macro's own net, because ngspice
+    # names each net of a flattened instance by its path.
+    bit = CAP_LINE // gen.MUX
+    lines = []
+    for step in (0, -2, -1, 1, 2):
         col = CAP_LINE + step
-        lines += [f'VAC{col} BL{col}_ac 0 DC {vdd}', f'RAC{col} BL{col}_ac BL{col} 1']
+        node = f'{MACRO}.bl{col}'
+        lines += [f'VAC{col} {node}_ac 0 DC {vdd} AC {1 if step == 0 else 0}', f'RAC{col} {node}_ac {node} 1']
+    node = f'{MACRO}.dl{bit}'
+    lines += [f'VDLAC {node}_ac 0 DC {vdd} AC 0', f'RDLAC {node}_ac {node} 1']
     return lines
 
 
-def capacitances(log):
+def ac_control():
+    sides = {'c_left1': -1, 'c_right1': 1, 'c_left2': -2, 'c_right2': 2}
+    lines = ['.control', 'set num_threads=1', f'ac lin 1 {AC_HZ:g} {AC_HZ:g}',
+             f'let c_total = abs(imag(i(VAC{CAP_LINE})))']
+    lines += [f'let {name} = abs(imag(i(VAC{CAP_LINE + step})))' for name, step in sides.items()]
+    lines += ['print c_total ' + ' '.join(sides),
+              f'alter @VAC{CAP_LINE}[acmag] = 0', 'alter @VDLAC[acmag] = 1',
+              f'ac lin 1 {AC_HZ:g} {AC_HZ:g}', 'let c_dl = abs(imag(i(VDLAC)))', 'print c_dl', '.endc']
+    return lines
+
+
+def line_capacitances(log, zeros, c_cell0):
+    """Ground, neighbour and next-but-one capacitance of the victim line as
+    rom_model splits them, each coupling the mean of its two sides."""
     omega = 2.0 * math.pi * AC_HZ
-    return {name: printed(log, name) / omega for name in ('c_total', 'c_adjacent', 'c_next', 'c_dl')}
-
-
-def ac_control(vdd):
-    bit = CAP_LINE // gen.MUX
-    return ['.control', 'set num_threads=1',
-            f'ac lin 1 {AC_HZ:g} {AC_HZ:g}',
-            f'let c_total = abs(imag(i(VAC{CAP_LINE})))',
-            f'let c_adjacent = abs(imag(i(VAC{CAP_LINE + 1})))',
-            f'let c_next = abs(imag(i(VAC{CAP_LINE + 2})))',
-            'print c_total c_adjacent c_next',
-            f'alter @VAC{CAP_LINE}[acmag] = 0',
-            'alter @VDLAC[acmag] = 1',
-            f'ac lin 1 {AC_HZ:g} {AC_HZ:g}',
-            'let c_dl = abs(imag(i(VDLAC)))',
-            'print c_dl',
-            '.endc', f'VDLAC DL{bit}_ac 0 DC {vdd} AC 0', f'RDLAC DL{bit}_ac DL{bit} 1']
+    c = {name: printed(log, name) / omega
+         for name in ('c_total', 'c_left1', 'c_right1', 'c_left2', 'c_right2', 'c_dl')}
+    result = {'c_adjacent': (c['c_left1'] + c['c_right1']) / 2.0,
+              'c_next': (c['c_left2'] + c['c_right2']) / 2.0,
+              'c_dl': c['c_dl']}
+    result['c_line'] = c['c_total'] - 2.0 * result['c_adjacent'] - 2.0 * result['c_next'] - zeros * c_cell0
+    for name, value in result.items():
+        if not value > 0.0:
+            raise ModelError(f'{name} of BL{CAP_LINE} is {value:.4g} F')
+    return result
 
 
 # =============================================================================
@@ -265,48 +259,138 @@ def victims():
     return [gen.column(bit, SELECT) for bit in VICTIM_BITS]
 
 
-def transistor_read(setting, core_path):
-    vectors = ['v(SE)', 'v(CLK)', f'v(WLB{ROW})', f'v(WL{ROW}_8)']
-    vectors += [f'v(BL{col})' for col in victims()]
-    vectors += [f'v(DL{bit})' for bit in VICTIM_BITS] + [f'v(Q{bit})' for bit in VICTIM_BITS]
-    body = [f'.include {core_path}'] + supply_lines(setting.vdd) + control_lines(setting.vdd)
-    body += reads.transient(STOP, STEP_MAX, vectors)
-    spice.run(setting, 'pattern', body)
-    waves = reads.table(setting, vectors)
-    time, vdd = waves['time'], setting.vdd
-    fall = LAST + HIGH
+def transistor_vectors():
+    vectors = ['v(CLK)', probe('SE'), probe('VREF'), probe(f'WL{ROW}_{gen.COLS // gen.TILE_COLS}')]
+    vectors += [probe(net) for net in CONTROL_NETS]
+    vectors += [probe(f'BL{col}') for col in victims()]
+    vectors += [probe(f'DL{bit}') for bit in VICTIM_BITS]
+    return vectors + reads.q_vectors()
 
-    se = wave.crossing(time, waves['v(SE)'], vdd / 2, fall - 0.1e-9, fall + 0.6e-9)
-    clk_fall = wave.crossing(time, waves['v(CLK)'], vdd / 2, fall - 0.1e-9, fall + 0.2e-9)
-    wlb = wave.crossing(time, waves[f'v(WLB{ROW})'], vdd / 2, LAST, fall)
-    wl = wave.crossing(time, waves[f'v(WL{ROW}_8)'], vdd / 2, LAST, fall)
-    if None in (se, clk_fall, wlb, wl):
-        raise ModelError('SE, CLK or the word line has no edge in its window')
-    droop = {col: vdd - wave.value_at(time, waves[f'v(BL{col})'], se) for col in victims()}
-    kick = max(wave.value_at(time, waves[f'v(DL{bit})'], se)
-               - wave.window_min(time, waves[f'v(DL{bit})'], se, se + KICK_WINDOW) for bit in VICTIM_BITS)
 
-    # SE to Q of the 1-reads, referred to the model's 100 mV input
-    delays, inputs = [], []
-    vref = vdd * (0.625 + 0.025 * TRIM_CODE)
-    errors = 0
+def logic_edges(time, values, vdd):
+    """Level at the start and (time, level) at every 50% crossing; a start
+    between 20% and 80% of VDD fails."""
+    start = reads.bit_level(values[0], vdd)
+    if start is None:
+        raise ModelError(f'starts at {values[0]:.3f} V, between logic levels')
+    side = values >= vdd / 2
+    changes = []
+    for i in np.nonzero(side[1:] != side[:-1])[0]:
+        t0, t1, v0, v1 = time[i], time[i + 1], values[i], values[i + 1]
+        changes.append((float(t0 + (vdd / 2 - v0) * (t1 - t0) / (v1 - v0)), int(side[i + 1])))
+    return start, changes
+
+
+def control_events(waves, vdd):
+    """(time, net, level) of CLK and every rom_ctrl output: each net's level
+    at time 0, then each 50% crossing, in time order."""
+    changes = []
+    for net, vector in [('CLK', 'v(CLK)')] + [(net, probe(net)) for net in CONTROL_NETS]:
+        if vector not in waves:
+            raise ModelError(f'{vector} was not saved')
+        try:
+            start, edges = logic_edges(waves['time'], waves[vector], vdd)
+        except ModelError as error:
+            raise ModelError(f'{net} {error}')
+        changes.append((0.0, net, start))
+        changes += [(at, net, level) for at, level in edges]
+    changes.append((0.0, 'TRIM', TRIM_CODE))
+    return sorted(changes, key=lambda change: change[0])
+
+
+def read_edge(changes, net, level, start, stop):
+    """Time of the single edge of net to level between start and stop."""
+    found = [at for at, name, value in changes if name == net and value == level and start < at < stop]
+    if len(found) != 1:
+        raise ModelError(f'{net} has {len(found)} edges to {level} between '
+                         f'{start * 1e9:.2f} and {stop * 1e9:.2f} ns, not one')
+    return found[0]
+
+
+def read_edges(changes, rise, stop):
+    """Edges of one read from its CLK rise, by the names of READ_EDGES."""
+    return {name: read_edge(changes, net, level, rise, stop) - rise for name, net, level in READ_EDGES}
+
+
+def read_timing(waves, changes, rise, stop, vdd):
+    """Word-line and SE delays of the read at rise, with its SE time."""
+    time = waves['time']
+    stop = min(stop, time[-1])
+    edges = read_edges(changes, rise, stop)
+    wlb = rise + edges['wl_on']
+    wl = wave.crossing(time, waves[probe(f'WL{ROW}_{gen.COLS // gen.TILE_COLS}')], vdd / 2, wlb, stop)
+    se_wave = waves[probe('SE')]
+    se = wave.crossing(time, se_wave, vdd / 2, rise, stop)
+    if wl is None or se is None or wave.value_at(time, se_wave, rise) > vdd / 2:
+        raise ModelError('the far end of the word line or SE does not rise in the victim read')
+    enabled = rise + max(edges['clk_fall'], edges['sense_on'])
+    if not (rise + edges['pre_off'] < se and wl < se and enabled < se):
+        raise ModelError('SE rises before the precharge is off, the word line is on or CLK has fallen')
+    return {'t_wl': wl - wlb, 't_se': se - enabled}, edges, se
+
+
+def sense_inputs(waves, se):
+    """Per victim bit, DL less VREF at their lowest in the window after SE,
+    and the dip of DL beyond that of VREF."""
+    time = waves['time']
+    vref = waves[probe('VREF')]
+    vref_low = wave.window_min(time, vref, se, se + KICK_WINDOW)
+    vref_kick = wave.value_at(time, vref, se) - vref_low
+    inputs, kicks = [], []
     for bit in VICTIM_BITS:
-        q = wave.crossing(time, waves[f'v(Q{bit})'], vdd / 2, se, STOP)
-        if q is None:
-            errors += 1
-            continue
-        delays.append(q - se)
-        inputs.append(wave.value_at(time, waves[f'v(DL{bit})'], se) - kick - vref)
-    timing = {'t_wl': wl - wlb, 't_se': se - clk_fall, 'v_kick': kick, 'tau_sa': TAU_SA}
+        dl = waves[probe(f'DL{bit}')]
+        dl_low = wave.window_min(time, dl, se, se + KICK_WINDOW)
+        inputs.append(dl_low - vref_low)
+        kicks.append(wave.value_at(time, dl, se) - dl_low - vref_kick)
+    return inputs, kicks
 
-    # A victim that reads 0 gives no SE-to-Q delay; the model keeps its
-    # default then, and the error is printed.
-    if delays:
-        slowest = max(range(len(delays)), key=lambda n: delays[n])
-        timing['t_se_q'] = delays[slowest] - TAU_SA * math.log(0.1 / max(inputs[slowest], 1e-3))
-    else:
-        timing['t_se_q'] = DEFAULT_T_SE_Q
-    return droop, timing, errors
+
+def se_to_q(waves, se, vdd):
+    """SE to the 50% rise of each victim's Q; a Q that does not rise fails."""
+    time = waves['time']
+    delays = []
+    for bit in VICTIM_BITS:
+        q = wave.crossing(time, waves[f'v(Q{bit})'], vdd / 2, se, time[-1])
+        if q is None:
+            raise ModelError(f'Q{bit} does not rise in the victim read')
+        delays.append(q - se)
+    return delays
+
+
+def referred_delay(delays, inputs):
+    """Longest SE-to-Q delay referred to the model's 100 mV input."""
+    if not delays or len(delays) != len(inputs):
+        raise ModelError(f'{len(delays)} delays for {len(inputs)} inputs')
+    if min(inputs) <= 0.0:
+        raise ModelError('a victim read 1 with DL at or below VREF')
+    return max(delay - TAU_SA * math.log(0.1 / level) for delay, level in zip(delays, inputs))
+
+
+def judge_reads(waves, cells, vdd):
+    """Every Q bit of both reads; a wrong word stops the bench before any
+    parameter is written."""
+    checks, passed = reads.judge(waves, read_order(), FIRST, cells, vdd)
+    spice.figure('read_errors', checks - passed)
+    if passed != checks:
+        raise ModelError(f'{checks - passed} of {checks} Q checks read wrong on transistors')
+    return checks
+
+
+def transistor_read(setting, macro_path, cells):
+    vdd = setting.vdd
+    vectors = transistor_vectors()
+    spice.run(setting, 'pattern', macro_deck(macro_path, vdd) + reads.transient(STOP, STEP_MAX, vectors))
+    waves = reads.table(setting, vectors)
+
+    judge_reads(waves, cells, vdd)
+    changes = control_events(waves, vdd)
+    timing, edges, se = read_timing(waves, changes, LAST, STOP, vdd)
+    inputs, kicks = sense_inputs(waves, se)
+    timing['v_kick'] = max(kicks)
+    timing['tau_sa'] = TAU_SA
+    timing['t_se_q'] = referred_delay(se_to_q(waves, se, vdd), inputs)
+    droop = {col: vdd - wave.value_at(waves['time'], waves[probe(f'BL{col}')], se) for col in victims()}
+    return droop, timing, changes, edges, se
 
 
 # =============================================================================
@@ -314,21 +398,30 @@ def transistor_read(setting, core_path):
 # =============================================================================
 
 MODEL_SOURCES = ('model/rom_model.sv', 'model/rom_model_tb.sv')
+PARAM_NAMES = ('vdd i_cell_sat cell_lambda cell_vdsat i_leak g_clamp i_clamp_sat g_pre i_pre_sat '
+               'g_dl_pre i_dl_pre_sat r_mux c_line c_adjacent c_next c_dl c_cell0 vref_ratio0 vref_step '
+               't_wl t_se t_se_q tau_sa v_kick').split()
 
 
-def write_events(path):
+def write_events(path, changes):
     with open(path, 'w') as handle:
-        for at, net, level in events():
+        for at, net, level in changes:
             handle.write(f'{at * 1e9:.4f} {net} {level}\n')
 
 
 def write_params(path, params):
-    names = ('vdd i_cell_sat cell_lambda cell_vdsat i_leak g_clamp i_clamp_sat g_pre i_pre_sat '
-             'g_dl_pre i_dl_pre_sat r_mux c_line c_adjacent c_next c_dl c_cell0 vref_ratio0 vref_step '
-             't_wl t_se t_se_q tau_sa v_kick').split()
+    missing = [name for name in PARAM_NAMES if name not in params]
+    if missing:
+        raise ModelError('no value for ' + ', '.join(missing))
     with open(path, 'w') as handle:
-        for name in names:
+        for name in PARAM_NAMES:
             handle.write(f'{name} {params[name]:.6e}\n')
+
+
+def write_edges(path, edges):
+    with open(path, 'w') as handle:
+        for name, net, level in READ_EDGES:
+            handle.write(f'{name} {edges[name] * 1e9:.4f}\n')
 
 
 def model_levels(log):
@@ -346,12 +439,12 @@ def model_levels(log):
     return found
 
 
-def model_read(folder, params, code=CODE, stop_ns=None):
+def model_read(folder, params, changes, code=CODE, stop_ns=None):
     params_path = os.path.join(folder, 'model_params.txt')
     events_path = os.path.join(folder, 'model_events.txt')
     binary = os.path.join(folder, 'model_tb.vvp')
     write_params(params_path, params)
-    write_events(events_path)
+    write_events(events_path, changes)
     stop_ns = stop_ns or STOP * 1e9
     build = ['iverilog', '-g2012', '-o', binary, '-s', 'rom_model_tb',
              f'-Prom_model_tb.CODE="{code}"', f'-Prom_model_tb.PARAMS="{params_path}"',
@@ -360,10 +453,18 @@ def model_read(folder, params, code=CODE, stop_ns=None):
     result = subprocess.run(build, capture_output=True, text=True)
     if result.returncode != 0:
         raise ModelError('iverilog: ' + (result.stderr.strip() or 'failed'))
-    result = subprocess.run(['vvp', '-n', binary], capture_output=True, text=True, timeout=MODEL_TIMEOUT)
+    result = subprocess.run(['vvp', '-n', binary], capture_output=True, text=True)
     if result.returncode != 0 or 'FATAL' in result.stdout or 'done' not in result.stdout:
         raise ModelError('vvp: ' + (result.stdout + result.stderr).strip()[-400:])
     return model_levels(result.stdout)
+
+
+def droop_error(transistor, modelled):
+    """Largest difference of the model's droop from the transistors' over
+    the victims; a victim missing on either side fails."""
+    if not transistor or set(transistor) != set(modelled):
+        raise ModelError('the model and the transistors name different victims')
+    return max(abs(modelled[col] - transistor[col]) for col in transistor)
 
 
 # =============================================================================
@@ -375,37 +476,32 @@ def main():
     vdd = setting.vdd
     cells = gen.cell_map(gen.read_code(CODE))
     device = gen.zero_cell_device(setting.netlist)
-    core_path = os.path.join(setting.folder, 'model_core.spice')
-    with open(core_path, 'w') as handle:
-        handle.write('\n'.join(core_netlist(cells, device)) + '\n')
+    macro_path = reads.write_macro(setting, cells, TILE, FULL_ROWS, None, device)
 
-    # blocks
+    # blocks, and the victim line at the macro's idle operating point
     params = block_parameters(spice.run(setting, 'blocks', block_deck(vdd)), vdd)
-    ac_body = [f'.include {core_path}'] + supply_lines(vdd) + control_lines(vdd, static=True)
-    caps = capacitances(spice.run(setting, 'lines', ac_body + ac_lines(vdd) + ac_control(vdd)))
-    zeros = gen.zero_cells(cells)
-    params['c_adjacent'] = caps['c_adjacent']
-    params['c_next'] = caps['c_next']
-    params['c_line'] = (caps['c_total'] - 2 * caps['c_adjacent'] - 2 * caps['c_next']
-                        - zeros[CAP_LINE] * params['c_cell0'])
-    params['c_dl'] = caps['c_dl']
+    lines_log = spice.run(setting, 'lines', macro_deck(macro_path, vdd) + ac_lines(vdd) + ac_control())
+    params.update(line_capacitances(lines_log, gen.zero_cells(cells)[CAP_LINE], params['c_cell0']))
 
-    # transistors, then the model, on the same read
-    droop, timing, victim_errors = transistor_read(setting, core_path)
+    # transistors, then the model on the same edges
+    droop, timing, changes, edges, se = transistor_read(setting, macro_path, cells)
     params.update(timing)
-    se_model, lines, dls = model_read(setting.folder, params)
+    se_model, lines, dls = model_read(setting.folder, params, changes)
+    if abs(se_model - se) > SE_MATCH:
+        raise ModelError(f'model SE at {se_model * 1e9:.3f} ns, transistors at {se * 1e9:.3f} ns')
+    write_edges(os.path.join(setting.folder, 'read_edges.txt'), edges)
 
-    for name in ('i_cell_sat', 'g_clamp', 'r_mux', 'c_line', 'c_adjacent', 'c_next', 'c_dl', 't_se', 't_se_q', 'v_kick'):
+    for name, value in edges.items():
+        print(f'edge {name} at rise + {value * 1e9:.3f} ns')
+    for name in ('i_cell_sat', 'cell_lambda', 'g_clamp', 'r_mux', 'c_line', 'c_adjacent', 'c_next', 'c_dl',
+                 't_wl', 't_se', 't_se_q', 'v_kick'):
         print(f'parameter {name} = {params[name]:.4g}')
-    errors = []
+    modelled = {col: vdd - lines[col] for col in victims()}
     for col in victims():
-        modelled = vdd - lines[col]
-        errors.append(abs(modelled - droop[col]))
-        print(f'victim BL{col}: droop {droop[col] * 1e3:.1f} mV transistors, {modelled * 1e3:.1f} mV model')
-    spice.figure('victim_errors', victim_errors)
+        print(f'victim BL{col}: droop {droop[col] * 1e3:.1f} mV transistors, {modelled[col] * 1e3:.1f} mV model')
     spice.figure('clamp_droop_mv', params['clamp_droop'] * 1e3)
     spice.figure('droop_mv', max(droop.values()) * 1e3)
-    spice.figure('droop_error_mv', max(errors) * 1e3)
+    spice.figure('droop_error_mv', droop_error(droop, modelled) * 1e3)
 
 
 if __name__ == '__main__':

@@ -17,6 +17,8 @@ CONFIG = 'signoff/rom.toml'
 MATRIX_SOURCES = ('model/rom_model.sv', 'model/droop_matrix_tb.sv')
 READ_SOURCES = tuple(logic.SOURCES) + (logic.BENCH,)
 TIMEOUT = 1800
+PARAMS_FILE = 'model_params.txt'
+EDGES_FILE = 'read_edges.txt'
 
 
 class RecordError(RuntimeError):
@@ -36,19 +38,21 @@ def run(command, **options):
 # -----------------------------------------------------------------------------
 
 def params(corner):
-    """Runs the model bench at one corner and keeps its parameter file."""
+    """Runs the model bench at one corner and keeps its parameter file and
+    the edges of its transistor read."""
     folder = os.path.join(OUT, corner)
     sim = os.path.join(folder, 'sim')
     shutil.rmtree(sim, ignore_errors=True)
     os.makedirs(folder, exist_ok=True)
     run(['signoff', 'sim', CONFIG, 'model', '--corner', corner, '--out', sim])
-    found = [os.path.join(root, 'model_params.txt') for root, dirs, files in os.walk(sim)
-             if 'model_params.txt' in files]
-    if len(found) != 1:
-        raise RecordError(f'{corner}: model bench left {len(found)} parameter files')
-    path = os.path.join(folder, 'model_params.txt')
-    shutil.copy(found[0], path)
-    return path
+    paths = []
+    for name in (PARAMS_FILE, EDGES_FILE):
+        found = [os.path.join(root, name) for root, dirs, files in os.walk(sim) if name in files]
+        if len(found) != 1:
+            raise RecordError(f'{corner}: model bench left {len(found)} files named {name}')
+        paths.append(os.path.join(folder, name))
+        shutil.copy(found[0], paths[-1])
+    return paths
 
 
 # -----------------------------------------------------------------------------
@@ -80,8 +84,8 @@ def parse_matrix(text):
     return droops
 
 
-def matrix(corner, binary, params_path):
-    droops = parse_matrix(run([binary, f'+rom_params={params_path}']))
+def matrix(corner, binary, params_path, edges_path):
+    droops = parse_matrix(run([binary, f'+rom_params={params_path}', f'+rom_edges={edges_path}']))
     path = os.path.join(OUT, corner, 'droop_matrix.csv')
     with open(path, 'w', newline='') as handle:
         writer = csv.writer(handle)
@@ -123,10 +127,10 @@ def main(argv=None):
         binary = verilate('droop_matrix_tb', MATRIX_SOURCES, os.path.join(OUT, 'obj_matrix'))
         reader = verilate('rom_ctrl_tb', READ_SOURCES, os.path.join(OUT, 'obj_read'))
         for corner in corners:
-            params_path = params(corner)
+            params_path, edges_path = params(corner)
             print(f'{corner}: CRC-16 code, every address and both test rows at 3.6 and 4.4 ns '
                   f'CLK high, {read_all(reader, params_path)} failed checks')
-            droops = matrix(corner, binary, params_path)
+            droops = matrix(corner, binary, params_path, edges_path)
             for clamps, label in ((1, 'clamps on'), (0, 'clamps off')):
                 value, victims, aggressors = worst(droops, clamps)
                 print(f'{corner}: {label}, worst victim droop {value:.1f} mV '

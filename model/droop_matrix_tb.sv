@@ -5,8 +5,9 @@
 // 1-cell on row READ_ROW, k = 1 and k = 3 are the aggressors, and k = 2 holds
 // 66 0-cells. One read is made for each victim count (0 to 65, the 1-cell
 // aside), aggressor count (0 to 66; from 1 on, one of them is on READ_ROW)
-// and clamp setting, with the read timing of the model bench. Each read
-// prints "droop clamps victims aggressors millivolts" for bit 8.
+// and clamp setting, with the edges of the model bench's transistor read
+// (+rom_edges=, one "name ns-after-rise" pair a line). Each read prints
+// "droop clamps victims aggressors millivolts" for bit 8.
 
 `timescale 1ns / 1ps
 
@@ -18,12 +19,6 @@ module droop_matrix_tb #(
   localparam int  READ_ROW = 4;
   localparam int  ROWS     = 66;
   localparam int  BIT      = 8;
-  localparam real HIGH     = 3.6;
-  localparam real PRE_OFF  = 0.25;
-  localparam real WL_ON    = 0.9;
-  localparam real SENSE_ON = 0.66;
-  localparam real READ_END = 0.66;
-  localparam real PRE_ON   = 0.9;
   localparam real PERIOD   = 8.0;
 
   logic        clk    = 1'b0;
@@ -40,6 +35,60 @@ module droop_matrix_tb #(
     .CLK (clk), .WLB (wlb), .PRE_B (pre_b), .CLMP_B_E (clmp_e), .CLMP_B_O (clmp_o),
     .Y (y), .YB (yb), .RDENB (rdenb), .TRIM (3'd3), .Q (q)
   );
+
+  // ---------------------------------------------------------------------------
+  // Read edges
+  // ---------------------------------------------------------------------------
+
+  localparam int EDGES = 13;
+
+  string edge_name [EDGES] = '{"clk_fall", "pre_off", "pre_on", "clamp_on", "clamp_off",
+                               "sense_on", "sense_off", "wl_on", "wl_off", "y_on", "y_off",
+                               "yb_on", "yb_off"};
+  real   edge_at   [EDGES];
+  logic  edge_seen [EDGES];
+
+  function automatic real at(input string name);
+    for (int n = 0; n < EDGES; n++)
+      if (edge_name[n] == name)
+        return edge_at[n];
+    $fatal(1, "droop_matrix_tb: no edge %s", name);
+    return 0.0;
+  endfunction
+
+  task automatic read_edges();
+    int    fd, count;
+    string path, name;
+    real   value;
+    logic  known;
+    if (!$value$plusargs("rom_edges=%s", path))
+      $fatal(1, "droop_matrix_tb: +rom_edges= names no edge file");
+    fd = $fopen(path, "r");
+    if (fd == 0)
+      $fatal(1, "droop_matrix_tb: cannot open %s", path);
+    for (int n = 0; n < EDGES; n++)
+      edge_seen[n] = 1'b0;
+    while (!$feof(fd)) begin
+      count = $fscanf(fd, "%s %f\n", name, value);
+      if (count == 0 || count == -1)
+        continue;
+      if (count != 2)
+        $fatal(1, "droop_matrix_tb: unreadable line in %s", path);
+      known = 1'b0;
+      for (int n = 0; n < EDGES; n++)
+        if (edge_name[n] == name) begin
+          edge_at[n]   = value;
+          edge_seen[n] = 1'b1;
+          known        = 1'b1;
+        end
+      if (!known)
+        $fatal(1, "droop_matrix_tb: unknown edge %s", name);
+    end
+    $fclose(fd);
+    for (int n = 0; n < EDGES; n++)
+      if (!edge_seen[n])
+        $fatal(1, "droop_matrix_tb: %s gives no %s", path, edge_name[n]);
+  endtask
 
   // ---------------------------------------------------------------------------
   // Pattern
@@ -82,18 +131,19 @@ module droop_matrix_tb #(
   task automatic read(input logic clamps);
     fork
       begin #(PERIOD); end
-      begin clk = 1'b1; #(HIGH); clk = 1'b0; end
-      begin #(PRE_OFF); pre_b = 1'b1; clmp_o = !clamps; #(HIGH + PRE_ON - PRE_OFF); pre_b = 1'b0; clmp_o = 1'b1; end
-      begin #(SENSE_ON); rdenb = 1'b0; #(HIGH + READ_END - SENSE_ON); rdenb = 1'b1; end
-      begin
-        #(WL_ON); wlb[READ_ROW] = 1'b0; y[0] = 1'b1; yb[0] = 1'b0;
-        #(HIGH + READ_END - WL_ON); wlb[READ_ROW] = 1'b1; y[0] = 1'b0; yb[0] = 1'b1;
-      end
+      begin clk = 1'b1; #(at("clk_fall")); clk = 1'b0; end
+      begin #(at("pre_off")); pre_b = 1'b1; #(at("pre_on") - at("pre_off")); pre_b = 1'b0; end
+      begin #(at("clamp_on")); clmp_o = !clamps; #(at("clamp_off") - at("clamp_on")); clmp_o = 1'b1; end
+      begin #(at("sense_on")); rdenb = 1'b0; #(at("sense_off") - at("sense_on")); rdenb = 1'b1; end
+      begin #(at("wl_on")); wlb[READ_ROW] = 1'b0; #(at("wl_off") - at("wl_on")); wlb[READ_ROW] = 1'b1; end
+      begin #(at("y_on")); y[0] = 1'b1; #(at("y_off") - at("y_on")); y[0] = 1'b0; end
+      begin #(at("yb_on")); yb[0] = 1'b0; #(at("yb_off") - at("yb_on")); yb[0] = 1'b1; end
       begin @(posedge u_core.se); droop = u_core.vdd - u_core.bl[4 * BIT]; end
     join
   endtask
 
   initial begin
+    read_edges();
     #20;
     for (int clamps = 1; clamps >= 0; clamps--)
       for (int victims = 0; victims < ROWS; victims++)

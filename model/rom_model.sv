@@ -61,7 +61,7 @@ module rom_model #(
   real t_se         = 0.15e-9;    // CLK fall to SE
   real t_se_q       = 0.30e-9;    // SE to Q at 100 mV input
   real tau_sa       = 40.0e-12;   // regeneration time constant
-  real v_kick       = 0.05;       // DL dip while the SA decides
+  real v_kick       = 0.05;       // DL dip beyond that of VREF while the SA decides
   real offset [BITS];             // SA input offsets, DL referred
 
   // ---------------------------------------------------------------------------
@@ -416,9 +416,10 @@ module rom_model #(
   // Sense amplifiers and Q
   // ---------------------------------------------------------------------------
   // At SE each SA compares DL, less the dip that its input pair's charge
-  // puts on DL, with VREF and its own offset. Q follows after the SE-to-Q
-  // delay, longer by the regeneration time for a small input. Q holds until
-  // the next decision and is unknown before the first.
+  // puts on DL beyond the dip of the shared VREF, with VREF and its own
+  // offset. Q follows after the SE-to-Q delay, longer by the regeneration
+  // time for a small input. Q holds until the next decision and is unknown
+  // before the first.
 
   real  decided [BITS];
   real  q_time  [BITS];
