@@ -1,5 +1,5 @@
 # =============================================================================
-# trim.py  Trim code and trimmed margins on sixteen bit slices
+# trim.py  Trim code and trimmed margins on the macro's own timing
 # =============================================================================
 
 import math
@@ -10,63 +10,75 @@ import subprocess
 import sys
 import time
 
-from rom import gen, slices, trim
-from benches import spice, wave
+import numpy as np
+
+from rom import cone, gen, procedure, slices, trim
+from benches import reads, spice, wave
 
 CODE = 'tests/cases/loadcases.hex'
+STDCELLS = 'ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'
 TRIM_TEMP = 27                 # production trim temperature, one code per die
-SEARCH_CODE = 4                # trip levels for the windows are found here
-RESOLUTION = 3e-3              # trip search, volts of held DL
-STEP_FIRST = 96e-3             # search step with no earlier trip; offsets seen reach +52 mV
-STEP_PRIOR = 3e-3              # search step around an earlier trip
-SEARCH_STEPS = 20
-BAND_LIMIT = 40e-3             # widest overlap of 1 and 0 decisions taken as a trip band
-STEP_MAX = 0.3e-9              # TMAX of every transient
-TRAN_STOP = 1e-6               # never reached; each run stops at its last cycle
-HOLD_CORNER = 0.1e-9           # last corner of every source past a batch
+T0, T1 = gen.ROWS, gen.ROWS + 1
+HEAVY_ROW = 6                  # 0-cells at k = 2, 66 of them on the lines of bits 11 to 15
+READ_ROWS = (HEAVY_ROW, T0, T1)
 
 # -----------------------------------------------------------------------------
 # Read timing
 # -----------------------------------------------------------------------------
-# The bench drives what rom_ctrl would: precharge off and the unselected
-# parity clamped at the rise, the word line and column select 0.9 ns later,
-# SE from rom_sedrv at the fall, SE and the word line off 0.66 ns after the
-# fall, then precharge. The CLK high time is the shortest allowed.
+# Every read is clocked at the macro's pins at 125 MHz with the shortest CLK
+# high time, so rom_ctrl, rom_wldrv and the word-line RC set when precharge
+# ends and the word line rises, and rom_sedrv fires SE at the fall.
 
-FIRST = 0.3e-9
-PERIOD = 8e-9
-HIGH = 3.6e-9
-PRE_OFF = 0.25e-9
-WL_ON = 0.9e-9
-SENSE_ON = 0.66e-9             # RDENB low, after the rise
-READ_END = 0.66e-9             # SE and word line off, after the fall
-PRE_ON = 0.9e-9                # after the fall
-Q_SAMPLE = 1.0e-9              # after the fall
+FIRST = 0.5e-9
+PERIOD = reads.PERIOD
+HIGH = reads.HIGH_MIN
+HOLD_AFTER = reads.HOLD_AFTER  # inputs change after each rise
+SAMPLE = reads.SAMPLE_NEW      # Q sampled after the rise, as a tester would
+Q_SETTLED = 1.0e-9             # SA decided, after the fall
 SE_WINDOW = 0.4e-9
-WL_OFF_FIRST = 0.06e-9         # earliest word-line-off time after WL_ON
+SUPPLY_RAMP = 20e-9            # tester supply edge, 12 mV/ns
+TRIM_EDGE = spice.PULSE_EDGE
+HOLD_CORNER = 0.1e-9           # last corner of every source past a batch
+VREF_LIMIT = 5e-3              # VREF from its tap after a wake-up wait
 Q_LOAD = '20f'
 
-# Search reads end early. A held level does not depend on how long the line
-# developed, so the fall comes SEARCH_HOLD after the word line is off at the
-# lowest level searched, and the next rise SEARCH_TAIL later, by which time
-# precharge has restored DL to within 0.1 mV.
+# The procedure only needs pass or fail of each read, so its transient lets
+# the step grow to 10 ns through the wake-up waits and runs at reltol 1e-2.
+# The margin reads need DL at SE to a few mV: at trtol 7 the far-end word
+# line rose 50 ps late at ss, -40 C and the heaviest 0-read sat 28 mV high
+# against reltol 1e-4 and trtol 1, so the margin transient takes trtol 2,
+# which holds DL within 4 mV of that run, with a 0.3 ns step.
+STEP_PROCEDURE = 10e-9
+STEP_MARGIN = 0.3e-9
+RELTOL_PROCEDURE = 1e-2
+TRTOL_PROCEDURE = 7
+RELTOL_MARGIN = 1e-3
+TRTOL_MARGIN = 2
+TRAN_STOP = 20e-6              # never reached; each batch stops at its last read
+OPTIONS = '.options klu method=gear'
+
+# -----------------------------------------------------------------------------
+# Trip search
+# -----------------------------------------------------------------------------
+# One search per run, at the run's temperature, on the hold row. The least
+# margins sit above 100 mV against 40 mV, so the search stops at 16 mV and
+# the margins take the far edge of each trip band.
+
+RESOLUTION = 16e-3
+STEP_FIRST = 32e-3             # offsets seen reach +57 mV, sigma near 18 mV
+SEARCH_STEPS = 10
+BAND_LIMIT = 40e-3             # widest overlap of 1 and 0 decisions taken as a trip band
+HOLD_LEAD = 0.05e-9            # hold driver input ahead of the array word line
+WL_OFF_FIRST = 0.06e-9         # earliest word-line-off time after it rises
+DROP_GUESS = 80e-3             # DL falls this far after the word line is off, first guess
+FLOOR_MARGIN = 30e-3           # hold row below the heavy 0-read's DL, allowed
 SEARCH_HOLD = 0.5e-9           # word line off to the CLK fall, least
 SEARCH_SPAN = 0.15             # lowest level searched, below VREF
-SEARCH_TAIL = 3.6e-9           # fall to the next rise
+SEARCH_TAIL = 2.4e-9           # fall to the next rise
 TIME_GRID = 0.1e-9             # search high times are whole multiples
-
-# -----------------------------------------------------------------------------
-# Reads (row, column select)
-# -----------------------------------------------------------------------------
-# Test rows read 1-cells in the worst pattern at their own select and 0-cells
-# at the other. Rows 4 to 7 of the load-case code hold the 1-reads of cases 1,
-# 32 and 63 (rows 4 and 5) and the heaviest 0-reads (rows 6 and 7).
-
-T0, T1 = gen.ROWS, gen.ROWS + 1
-TEST_READS = ((T0, 0), (T1, 1), (T0, 1), (T1, 0))
-CASE_READS = ((4, 0), (5, 1), (6, 2), (7, 3))
-SEARCH_READ = (T0, 1)
-FULL_ROWS = (4, 5, 6, 7, T0, T1)
+HOLD_GRID = 10e-12             # word-line-off times are whole multiples
+HOLD_EDGE = 0.2e-9             # hold word-line driver input edges
+WL_FAR = 'v(xrom.wl{row}_8)'   # far end of a word line
 
 
 class TrimBenchError(RuntimeError):
@@ -152,80 +164,6 @@ def printed_value(path, name):
 
 
 # =============================================================================
-# Control waveforms
-# =============================================================================
-
-class Cycle:
-    """One read: (row, select), its rise and CLK high time, and either None
-    or each slice's own word-line-off time. A search read is shorter."""
-
-    def __init__(self, read, rise, high=HIGH, wl_off=None):
-        self.read = read
-        self.rise = rise
-        self.high = high
-        self.wl_off = wl_off
-        self.period = PERIOD if wl_off is None else high + SEARCH_TAIL
-
-    @property
-    def fall(self):
-        return self.rise + self.high
-
-    @property
-    def end(self):
-        return self.fall + Q_SAMPLE + 0.05e-9
-
-
-def pulse_points(intervals, vdd, active_high=True):
-    """PWL corners of a signal that is active over each (start, stop)."""
-    idle, active = (0, 1) if active_high else (1, 0)
-    levels, times = [idle], [0.0]
-    for start, stop in intervals:
-        levels += [active, idle]
-        times += [start, stop]
-    return spice.logic_points(levels, times, vdd)
-
-
-def control_points(cycles, vdd, full_rows=FULL_ROWS):
-    """PWL points of every driven net over a list of Cycle."""
-    rises = [cycle.rise for cycle in cycles]
-    falls = [cycle.fall for cycle in cycles]
-    reads = [cycle.read for cycle in cycles]
-    read_window = [(rise + PRE_OFF, fall + PRE_ON) for rise, fall in zip(rises, falls)]
-    points = {
-        'CLK': pulse_points(list(zip(rises, falls)), vdd),
-        'PRE_B': pulse_points(read_window, vdd),
-        'RDENB': pulse_points([(rise + SENSE_ON, fall + READ_END) for rise, fall in zip(rises, falls)],
-                              vdd, active_high=False),
-    }
-
-    # the clamped parity is the one that the select does not have
-    for net, parity in (('CLMP_B_E', 1), ('CLMP_B_O', 0)):
-        chosen = [span for span, (row, select) in zip(read_window, reads) if select % 2 == parity]
-        points[net] = pulse_points(chosen, vdd, active_high=False)
-
-    selects = [(rise + WL_ON, fall + READ_END) for rise, fall in zip(rises, falls)]
-    for k in range(gen.MUX):
-        chosen = [span for span, (row, select) in zip(selects, reads) if select == k]
-        points[f'Y{k}'] = pulse_points(chosen, vdd)
-        points[f'YB{k}'] = pulse_points(chosen, vdd, active_high=False)
-
-    for row in full_rows:
-        for bit in range(gen.BITS):
-            chosen = []
-            for span, cycle in zip(selects, cycles):
-                if cycle.read[0] == row:
-                    chosen.append((span[0], span[1] if cycle.wl_off is None else cycle.wl_off[bit]))
-            points[slices.word_line(row, bit)] = pulse_points(chosen, vdd)
-    return points
-
-
-def pwl_body(points):
-    """PWL corners at full time precision. Six digits round a corner after
-    100 ns to 1 ps, which moves a held level by about 2 mV."""
-    return ' '.join(f'{t:.12g} {v:.6g}' for t, v in points)
-
-
-# =============================================================================
 # Measurements
 # =============================================================================
 
@@ -248,11 +186,11 @@ def sample_reads(waves, falls, vdd, undecided_ok=False):
         levels.append([wave.value_at(time_points, waves[f'v(dl{bit})'], at) for bit in range(gen.BITS)])
         row = []
         for bit in range(gen.BITS):
-            q = wave.value_at(time_points, waves[f'v(q{bit})'], fall + Q_SAMPLE)
+            q = wave.value_at(time_points, waves[f'v(q{bit})'], fall + Q_SETTLED)
             if 0.2 * vdd < q < 0.8 * vdd:
                 if not undecided_ok:
                     raise wave.WaveError(f'cycle {index}: Q{bit} is undecided ({q:.3f} V) '
-                                         f'{Q_SAMPLE * 1e9:.2g} ns after the fall')
+                                         f'{Q_SETTLED * 1e9:.2g} ns after the fall')
                 row.append(None)
             else:
                 row.append(q > vdd / 2)
@@ -275,15 +213,6 @@ def worst_margins(levels, expected, trips):
     if not ones or not zeros:
         raise ValueError('margins need at least one 1-read and one 0-read')
     return min(ones), min(zeros)
-
-
-def code_passes(levels, expected, offsets, vref):
-    """A code passes when every 1-read DL lies above and every 0-read DL
-    below the slice's trip level at that code's VREF."""
-    bands = [offset if isinstance(offset, tuple) else (offset, offset) for offset in offsets]
-    trips = [(vref + low, vref + high) for low, high in bands]
-    margin_one, margin_zero = worst_margins(levels, expected, trips)
-    return margin_one > 0 and margin_zero > 0
 
 
 # -----------------------------------------------------------------------------
@@ -427,14 +356,19 @@ class HoldMap:
         return found - self.seed_rise
 
 
-def search_high(seed_time, seed_values, seed_rise, lowest):
+def on_grid(offset):
+    """Word-line-off time on HOLD_GRID, so that bits share breakpoints."""
+    return HOLD_GRID * round(offset / HOLD_GRID) if HOLD_GRID else offset
+
+
+def search_high(seed_time, seed_values, seed_rise, hold_on, lowest):
     """CLK high time of the search reads: SEARCH_HOLD after the latest
-    slice's seed DL reaches the lowest level searched, on TIME_GRID, never
+    bit's seed DL reaches the lowest level searched, on TIME_GRID, never
     beyond HIGH."""
     latest = seed_rise + HIGH - SEARCH_HOLD
-    high = WL_ON + WL_OFF_FIRST + SEARCH_HOLD
+    high = hold_on + WL_OFF_FIRST + SEARCH_HOLD
     for values in seed_values:
-        found = wave.crossing(seed_time, values, lowest, seed_rise + WL_ON, latest)
+        found = wave.crossing(seed_time, values, lowest, seed_rise + hold_on, latest)
         if found is None:
             return HIGH
         high = max(high, found - seed_rise + SEARCH_HOLD)
@@ -456,96 +390,423 @@ def tap_nodes(netlist):
     names = [f'TAP{code}' for code in range(trim.CODES)]
     if not set(names) <= taps:
         raise TrimBenchError(f'{netlist}: rom_vref has no nodes {", ".join(n for n in names if n not in taps)}')
-    return [f'v(xs.xvref.{name.lower()})' for name in names]
+    return [f'v(xrom.xvref.{name.lower()})' for name in names]
 
 
 # =============================================================================
-# Bench
+# Pin waveforms
 # =============================================================================
-# Each condition (temperature, supply, trim code) is one transient that
-# starts from an operating point and is extended a cycle or a few at a time
-# by stop and resume, so the trip search pays for no further operating point.
 
-class Condition:
+class Cycle:
+    """One read at the pins: TEST, address, rise and CLK high time. A hold
+    read also gives the hold word line's rise and each bit's off time, both
+    from the cycle's rise."""
 
-    def __init__(self, bench, temp, vdd, code):
-        self.bench = bench
-        self.session = bench.session
-        self.temp, self.vdd, self.code = temp, vdd, code
+    def __init__(self, test, address, rise, high=HIGH, hold_on=None, hold_off=None):
+        self.test = test
+        self.address = address
+        self.rise = rise
+        self.high = high
+        self.hold_on = hold_on
+        self.hold_off = hold_off
+        self.period = PERIOD if hold_off is None else high + SEARCH_TAIL
+
+    @property
+    def fall(self):
+        return self.rise + self.high
+
+    @property
+    def row(self):
+        return T0 + ((self.address >> 2) & 1) if self.test else self.address >> 2
+
+    @property
+    def select(self):
+        return self.address & 3
+
+
+def address_of(row, select):
+    """(TEST, A) of a row and column select."""
+    if row >= gen.ROWS:
+        return 1, ((row - gen.ROWS) << 2) | select
+    return 0, (row << 2) | select
+
+
+def step_points(points, at, level, edge=spice.PULSE_EDGE):
+    """Append a step of a PWL list to level, starting at 'at'."""
+    before = points[-1][1]
+    if level != before:
+        points += [(at, before), (at + edge, level)]
+
+
+def supplied(points, supply):
+    """PWL corners of a unit-level signal times the supply. A level edge
+    must not fall inside a supply ramp, where the product is not linear."""
+    times = np.array(sorted({t for t, v in points} | {t for t, v in supply}))
+    unit_times, unit_levels = zip(*points)
+    supply_times, supply_levels = zip(*supply)
+    values = np.interp(times, unit_times, unit_levels) * np.interp(times, supply_times, supply_levels)
+    kept = [i for i in range(len(times))
+            if i in (0, len(times) - 1) or not values[i - 1] == values[i] == values[i + 1]]
+    return [(float(times[i]), float(values[i])) for i in kept]
+
+
+def pwl_body(points):
+    """PWL corners at full time precision. Six digits round a corner after
+    100 ns to 1 ps, which moves a held level by about 2 mV."""
+    return ' '.join(f'{t:.12g} {v:.6g}' for t, v in points)
+
+
+class Stimulus:
+    """Supply, TRIM and read cycles of one transient, as unit-level PWL
+    corners that follow the supply."""
+
+    def __init__(self, vdd, code):
+        self.now = 0.0
+        self.vdd = vdd
+        self.code = code
+        self.supply = [(0.0, vdd)]
+        self.trim = [[(0.0, float((code >> index) & 1))] for index in range(3)]
         self.cycles = []
-        self.waves = None
-        self.taps = None
 
-    def run(self, reads, high=HIGH, wl_off=None):
-        """Append reads and simulate to their end; return the new cycles.
-        A search read gives its CLK high time and each slice's word-line-off
-        time from the rise."""
-        first = len(self.cycles)
-        for read in reads:
-            rise = self.cycles[-1].rise + self.cycles[-1].period if self.cycles else FIRST
-            off = None if wl_off is None else [rise + offset for offset in wl_off]
-            self.cycles.append(Cycle(read, rise, high, off))
-        # Each source ends on a corner just past this batch. Once the run has
-        # passed a source's last corner, ngspice stops reading its list, so
-        # the corners that a later alter adds would not be breakpoints.
-        commands = []
-        end = self.cycles[-1].end + HOLD_CORNER
-        for net, points in control_points(self.cycles, self.vdd, self.bench.full_rows).items():
-            points = points + [(end, points[-1][1])]
-            commands.append(f'alter @v{net.lower()}[pwl] = [ {pwl_body(points)} ]')
-        commands += ['delete all', f'stop when time > {self.cycles[-1].end:.12g}']
-        if first == 0:
-            commands = ([f'option temp={self.temp:g}', f'alter vsup dc = {self.vdd:.6g}']
-                        + self.bench.code_commands(self.code, self.vdd) + commands
-                        + ['destroy all', 'save ' + ' '.join(self.bench.vectors),
-                           f'tran 10p {TRAN_STOP:.6g} 0 {STEP_MAX:.3g}'])
+    def set_supply(self, volts):
+        if volts != self.vdd:
+            step_points(self.supply, self.now, volts, SUPPLY_RAMP)
+            self.now += SUPPLY_RAMP
+            self.vdd = volts
+
+    def set_code(self, code):
+        if code not in range(trim.CODES):
+            raise TrimBenchError(f'trim code {code!r} does not exist')
+        if code != self.code:
+            for index, points in enumerate(self.trim):
+                step_points(points, self.now, float((code >> index) & 1), TRIM_EDGE)
+            self.now += TRIM_EDGE
+            self.code = code
+
+    def add(self, row, select, high=HIGH, hold_on=None, hold_off=None):
+        rise = max(self.now, FIRST)
+        if self.cycles:
+            rise = max(rise, self.cycles[-1].rise + self.cycles[-1].period)
+        test, address = address_of(row, select)
+        cycle = Cycle(test, address, rise, high, hold_on, hold_off)
+        self.cycles.append(cycle)
+        self.now = rise + cycle.period
+        return cycle
+
+    def units(self):
+        """Unit-level corners of every pin source, by net."""
+        clock = [(0.0, 0.0)]
+        for cycle in self.cycles:
+            step_points(clock, cycle.rise, 1.0)
+            step_points(clock, cycle.fall, 0.0)
+        points = {'CLK': clock, 'CEN': [(0.0, 0.0)]}
+
+        # inputs of each read settle just after the rise before it
+        times = [0.0] + [cycle.rise + HOLD_AFTER for cycle in self.cycles[:-1]]
+        levels = {'TEST': [cycle.test for cycle in self.cycles]}
+        for bit in range(8):
+            levels[f'A{bit}'] = [(cycle.address >> bit) & 1 for cycle in self.cycles]
+        for net, values in levels.items():
+            points[net] = [(0.0, float(values[0]))] if values else [(0.0, 0.0)]
+            for at, value in zip(times[1:], values[1:]):
+                step_points(points[net], at, float(value))
+
+        # hold word lines, off unless a hold read turns them on
+        for bit in range(gen.BITS):
+            hold = [(0.0, 1.0)]
+            for cycle in self.cycles:
+                if cycle.hold_off is not None:
+                    step_points(hold, cycle.rise + cycle.hold_on, 0.0, HOLD_EDGE)
+                    step_points(hold, cycle.rise + cycle.hold_off[bit], 1.0, HOLD_EDGE)
+            points[slices.hold_input(bit)] = hold
+        for index, unit in enumerate(self.trim):
+            points[f'TRIM{index}'] = unit
+        return points
+
+    def sources(self, stop):
+        """PWL corners of every source by source name, in volts, each held
+        to a last corner just past the stop. Once the run passes a source's
+        last corner, ngspice reads its list no more, so corners that a later
+        alter adds would not be breakpoints."""
+        points = {f'V{net}': supplied(unit, self.supply) for net, unit in self.units().items()}
+        points['VSUP'] = list(self.supply)
+        for corners in points.values():
+            corners.append((stop + HOLD_CORNER, corners[-1][1]))
+        return points
+
+
+# -----------------------------------------------------------------------------
+# Deck
+# -----------------------------------------------------------------------------
+# The supply node is not named VDD, because ngspice turns a node that shares
+# its name with a parameter into '{vdd}' on an instance line of 100 or more
+# nodes. TRIM pins are driven without the 50 ohm resistor: behind it each was
+# a node with PSP gate charge alone, on which Newton iteration failed.
+
+def pin_lines(vdd):
+    lines = [f'VSUP SUPPLY 0 PWL(0 {vdd:.6g})']
+    nets = ['CLK', 'CEN', 'TEST'] + [f'A{bit}' for bit in range(8)]
+    nets += [slices.hold_input(bit) for bit in range(gen.BITS)]
+    for net in nets:
+        lines += spice.pwl_source(net, net, [(0.0, 0.0)])
+    for index in range(3):
+        lines.append(f'VTRIM{index} TRIM{index} 0 PWL(0 0)')
+    for bit in range(gen.BITS):
+        lines.append(f'CQ{bit} Q{bit} 0 {Q_LOAD}')
+    holds = ' '.join(slices.hold_input(bit) for bit in range(gen.BITS))
+    pins = gen.MACRO_PORTS.replace(' VDD VSS', f' {holds} SUPPLY 0')
+    lines.append(f'XROM {pins} {slices.MACRO}')
+    return lines
+
+
+def write_macro(setting, cells):
+    """Cone of rom_ctrl and the reduced macro in the run folder."""
+    library = os.path.join(setting.pdk_root, STDCELLS)
+    rows = READ_ROWS
+    text, ports = cone.cone_netlist(setting.netlist, library, 'rom_ctrl', slices.cone_outputs(rows),
+                                    slices.CONE)
+    device = gen.zero_cell_device(setting.netlist)
+    path = os.path.join(setting.folder, 'rom_trim_macro.spice')
+    with open(path, 'w') as handle:
+        handle.write(text + slices.macro_netlist(cells, rows, device, ports))
+    return path
+
+
+def write_deck(setting, macro_path):
+    deck = os.path.join(setting.folder, 'trim.sp')
+    text = ['trim bench of rom256x16',
+            f'.include {setting.header}',
+            f'.include {setting.netlist}',
+            f'.include {macro_path}',
+            OPTIONS]
+    text += pin_lines(setting.vdd_min)
+    text.append('.end')
+    with open(deck, 'w') as handle:
+        handle.write('\n'.join(text) + '\n')
+    spice.write_spiceinit(setting.folder, setting.pdk_root)
+    return deck
+
+
+# =============================================================================
+# Transients
+# =============================================================================
+# One transient runs from an operating point at its temperature and first
+# supply and code. Each batch rewrites every source up to its new stop and
+# resumes, so the die keeps its mismatch draw and state throughout.
+
+class Transient:
+
+    def __init__(self, bench, temp, vdd, code, step_max, tolerances, vectors):
+        self.bench = bench
+        self.reltol, self.trtol = tolerances
+        self.session = bench.session
+        self.temp = temp
+        self.stimulus = Stimulus(vdd, code)
+        self.step_max = step_max
+        self.vectors = vectors
+        self.started = False
+        self.stop = 0.0
+
+    def advance(self, stop, after=()):
+        """Simulate to stop, then run the commands in after."""
+        commands = [f'alter @{name.lower()}[pwl] = [ {pwl_body(points)} ]'
+                    for name, points in self.stimulus.sources(stop).items()]
+        commands += ['delete all', f'stop when time > {stop:.12g}']
+        if not self.started:
+            commands = ([f'option temp={self.temp:g}', f'option reltol={self.reltol:g}',
+                         f'option trtol={self.trtol:g}'] + commands
+                        + ['destroy all', 'save ' + ' '.join(self.vectors),
+                           f'tran 10p {TRAN_STOP:.6g} 0 {self.step_max:.3g}'])
         else:
             commands.append('resume')
-        path = os.path.join(self.bench.setting.folder, 'waves.txt')
-        text = self.session.batch(commands + wave.write_lines(path, self.bench.vectors))
-        if first == 0:
+        text = self.session.batch(commands + list(after))
+        if not self.started:
             self.bench.check_temperature(text, self.temp)
-        self.bench.transients += first == 0
-        self.bench.cycles += len(reads)
-        self.waves = wave.load(path, self.bench.vectors)
-        if self.waves['time'][-1] < self.cycles[-1].end - 1e-12:
-            raise TrimBenchError(f'transient stopped at {self.waves["time"][-1] * 1e9:.4g} ns, '
-                                 f'before the end of its reads')
-        if first == 0:
-            self.taps = [float(self.waves[node][0]) for node in self.bench.taps]
-            vref = float(self.waves['v(vref)'][0])
-            if abs(vref - self.taps[self.code]) > 1e-3:
-                raise TrimBenchError(f'VREF {vref:.4f} V at code {self.code} is not tap '
-                                     f'{self.code} ({self.taps[self.code]:.4f} V)')
-        return self.cycles[first:]
+            self.bench.transients += 1
+            self.started = True
+        self.stop = stop
+        return text
 
-    def reads(self, reads):
-        cycles = self.run(reads)
-        return sample_reads(self.waves, [cycle.fall for cycle in cycles], self.vdd)
+    def waves(self):
+        """Waveforms so far, with the macro's nodes under short names."""
+        path = os.path.join(self.bench.setting.folder, 'waves.txt')
+        self.session.batch(wave.write_lines(path, self.vectors))
+        table = wave.load(path, self.vectors)
+        if table['time'][-1] < self.stop - 1e-12:
+            raise TrimBenchError(f'transient stopped at {table["time"][-1] * 1e9:.4g} ns, '
+                                 f'before {self.stop * 1e9:.4g} ns')
+        return {short_name(name): values for name, values in table.items()}
 
-    def search(self, seed_index, seed_levels, ceilings, prior_offsets=None):
-        """Trip level of every SA at this condition's code, by word-line-off
-        time on the search read. The seed is the same read at full
-        development, earlier in this transient."""
-        vref = self.taps[self.code]
-        step = STEP_PRIOR if prior_offsets else STEP_FIRST
-        searches = []
-        for bit in range(gen.BITS):
-            guess = vref + sum(prior_offsets[bit]) / 2 + step / 2 if prior_offsets else vref
-            searches.append(TripSearch(guess, step, floor=seed_levels[bit], ceiling=ceilings[bit]))
-        seed_time = self.waves['time'].copy()
-        seed = [self.waves[f'v(dl{bit})'].copy() for bit in range(gen.BITS)]
-        seed_rise = self.cycles[seed_index].rise
-        high = search_high(seed_time, seed, seed_rise, vref - SEARCH_SPAN)
-        maps = [HoldMap(seed_time, seed[bit], seed_rise, WL_ON + WL_OFF_FIRST, high - SEARCH_HOLD,
-                        self.bench.corrections[bit]) for bit in range(gen.BITS)]
+
+def short_name(vector):
+    return vector.replace('xrom.', '')
+
+
+# -----------------------------------------------------------------------------
+# Procedure on the macro
+# -----------------------------------------------------------------------------
+
+class MacroTester(procedure.Tester):
+    """The procedure's tester on the simulated macro. Supply and TRIM
+    changes and waits move the tester's clock; each read appends its cycle
+    and resumes the transient to its Q sample."""
+
+    def __init__(self, bench, vdd, code=0, temp=TRIM_TEMP):
+        vectors = ['v(xrom.se)', 'v(xrom.vref)'] + bench.taps + [f'v(q{bit})' for bit in range(gen.BITS)]
+        self.bench = bench
+        self.run = Transient(bench, temp, vdd, code, STEP_PROCEDURE, (RELTOL_PROCEDURE, TRTOL_PROCEDURE), vectors)
+        self.stimulus = self.run.stimulus
+        self.settled_check = True
+        self.worst_vref = 0.0
+        self.count = 0
+        self.trace_path = os.path.join(bench.setting.folder, 'reads.txt')
+        with open(self.trace_path, 'a') as handle:
+            handle.write('read vdd code row select rise_ns se_ns vref_v word cpu_s\n')
+
+    def set_supply(self, volts):
+        if volts != self.stimulus.vdd:
+            self.settled_check = True
+        self.stimulus.set_supply(volts)
+
+    def set_code(self, code):
+        if code != self.stimulus.code:
+            self.settled_check = True
+        self.stimulus.set_code(code)
+
+    def wait(self, seconds):
+        self.stimulus.now += seconds
+
+    def read(self, row, select):
+        row = T0 + row
+        cycle = self.stimulus.add(row, select)
+        vdd, code = self.stimulus.vdd, self.stimulus.code
+        sample = cycle.rise + SAMPLE
+        index = self.count
+        self.count += 1
+        self.bench.cycles += 1
+
+        # SE must fire at the fall, VREF sit on its tap, every Q at a clean level
+        names = [f'r{index}se', f'r{index}vref', f'r{index}tap'] + [f'r{index}q{bit}' for bit in range(gen.BITS)]
+        measures = [f'meas tran {names[0]} when v(xrom.se)={vdd / 2:.6g} rise=1 '
+                    f'from={cycle.rise:.12g} to={cycle.fall + SE_WINDOW:.12g}',
+                    f'meas tran {names[1]} find v(xrom.vref) at={cycle.rise:.12g}',
+                    f'meas tran {names[2]} find {self.bench.taps[code]} at={cycle.rise:.12g}']
+        measures += [f'meas tran {name} find v(q{bit}) at={sample:.12g}' for bit, name in enumerate(names[3:])]
+        path = os.path.join(self.bench.setting.folder, 'read.txt')
+        measures.append(f'print {" ".join(names)} > {path}')
+        self.run.advance(sample + 0.05e-9, measures)
+        values = [printed_value(path, name) for name in names]
+        os.remove(path)
+
+        if values[0] < cycle.fall:
+            raise TrimBenchError(f'read {index}: SE rose {(cycle.fall - values[0]) * 1e9:.3f} ns '
+                                 f'before the CLK fall')
+        word = judged_word(values[3:], vdd, f'read {index} (row {row} at k = {select}, code {code}, {vdd:g} V)')
+        if self.settled_check:
+            error = abs(values[1] - values[2])
+            self.worst_vref = max(self.worst_vref, error)
+            if error > VREF_LIMIT:
+                raise TrimBenchError(f'VREF {values[1]:.4f} V at code {code}, {vdd:g} V after the '
+                                     f'wake-up time is not its tap ({values[2]:.4f} V)')
+            self.settled_check = False
+        with open(self.trace_path, 'a') as handle:
+            handle.write(f'{index} {vdd:g} {code} {row} {select} {cycle.rise * 1e9:.3f} '
+                         f'{(values[0] - cycle.fall) * 1e9:.3f} {values[1]:.5f} 0x{word:04X} '
+                         f'{process_cpu(self.bench.session.process):.1f}\n')
+        return word
+
+
+def judged_word(volts, vdd, where):
+    """Q levels as a word, bit 0 first; a level between 20% and 80% of
+    VDD cannot be judged."""
+    if len(volts) != gen.BITS:
+        raise TrimBenchError(f'{where}: {len(volts)} Q levels, expected {gen.BITS}')
+    word = 0
+    for bit, value in enumerate(volts):
+        level = reads.bit_level(value, vdd)
+        if level is None:
+            raise TrimBenchError(f'{where}: Q{bit} is undecided ({value:.3f} V)')
+        word |= level << bit
+    return word
+
+
+def process_cpu(process):
+    """CPU seconds of a running child, from /proc."""
+    with open(f'/proc/{process.pid}/stat') as handle:
+        fields = handle.read().rsplit(')', 1)[1].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf('SC_CLK_TCK')
+
+
+def check_rows(cells):
+    """The test rows must hold the words that the procedure expects."""
+    for row, select, expected in procedure.READS:
+        word = gen.expected_word(cells, T0 + row, select)
+        if word != expected:
+            raise TrimBenchError(f'T{row} at k = {select} holds 0x{word:04X}, '
+                                 f'the procedure expects 0x{expected:04X}')
+
+
+# =============================================================================
+# Margins at the run's temperature
+# =============================================================================
+
+class MarginRun:
+    """Reads at the chosen code with DL at SE, then the trip search of every
+    SA on the hold row, in one transient."""
+
+    def __init__(self, bench, temp, vdd, code):
+        vectors = (['v(xrom.se)', 'v(xrom.vref)', WL_FAR.format(row=HEAVY_ROW)]
+                   + [f'v(xrom.dl{bit})' for bit in range(gen.BITS)] + [f'v(q{bit})' for bit in range(gen.BITS)])
+        self.bench = bench
+        self.vdd = vdd
+        self.code = code
+        self.vref = None
+        self.run = Transient(bench, temp, vdd, code, STEP_MARGIN, (RELTOL_MARGIN, TRTOL_MARGIN), vectors)
+        self.stimulus = self.run.stimulus
+
+    def cycles(self, cycles, undecided_ok=False):
+        self.run.advance(cycles[-1].fall + Q_SETTLED + 0.05e-9)
+        self.bench.cycles += len(cycles)
+        waves = self.run.waves()
+        levels, decisions = sample_reads(waves, [cycle.fall for cycle in cycles], self.vdd, undecided_ok)
+        return waves, levels, decisions
+
+    def reads(self, order):
+        cycles = [self.stimulus.add(row, select) for row, select in order]
+        waves, levels, decisions = self.cycles(cycles)
+        self.vref = float(waves['v(vref)'][0])
+        return cycles, waves, levels, decisions
+
+    def word_line_rise(self, waves, cycle):
+        """Far-end word line of a read row at 50%, from the rise."""
+        found = wave.crossing(waves['time'], waves[WL_FAR.format(row=cycle.row).replace('xrom.', '')],
+                              self.vdd / 2, cycle.rise, cycle.fall)
+        if found is None:
+            raise TrimBenchError(f'word line {cycle.row} does not rise before the CLK fall')
+        return found - cycle.rise
+
+    def search(self, seed, waves, floors, ceilings):
+        """Trip band of every SA by word-line-off time on the hold row. The
+        seed is the heavy 0-read, whose lines carry the same 0-cells as the
+        hold row's, so its DL maps an off time to a level until held levels
+        correct the map."""
+        vref = self.vref
+        hold_on = self.word_line_rise(waves, seed) - HOLD_LEAD
+        searches = [TripSearch(vref, STEP_FIRST, floor=floor - FLOOR_MARGIN, ceiling=ceiling)
+                    for floor, ceiling in zip(floors, ceilings)]
+        seed_time = waves['time'].copy()
+        seed_levels = [waves[f'v(dl{bit})'].copy() for bit in range(gen.BITS)]
+        high = search_high(seed_time, seed_levels, seed.rise, hold_on, vref - SEARCH_SPAN)
+        maps = [HoldMap(seed_time, values, seed.rise, hold_on + WL_OFF_FIRST, high - SEARCH_HOLD, -DROP_GUESS)
+                for values in seed_levels]
+
         for _ in range(SEARCH_STEPS):
             if all(search.done() for search in searches):
                 break
             targets = [search.trip() if search.done() else search.target() for search in searches]
-            offsets = [hold.time_for(target) for hold, target in zip(maps, targets)]
-            cycle, = self.run([SEARCH_READ], high, offsets)
-            levels, decisions = sample_reads(self.waves, [cycle.fall], self.vdd, undecided_ok=True)
+            offsets = [on_grid(hold.time_for(target)) for hold, target in zip(maps, targets)]
+            cycle = self.stimulus.add(slices.HOLD_ROW, slices.HOLD_SELECT, high, hold_on, offsets)
+            waves, levels, decisions = self.cycles([cycle], undecided_ok=True)
             # An SA still undecided 1 ns after the fall sits within a few mV
             # of its trip level; it counts as a 0, which errs high.
             for bit, search in enumerate(searches):
@@ -559,39 +820,34 @@ class Condition:
         if open_bits:
             raise TrimBenchError(f'trip search of SA {", ".join(map(str, open_bits))} did not reach '
                                  f'{RESOLUTION * 1e3:g} mV in {SEARCH_STEPS} steps')
-        self.bench.corrections = [hold.nearest_correction(search.trip()) for hold, search in zip(maps, searches)]
         return [search.band() for search in searches], max(search.steps for search in searches)
 
 
+# =============================================================================
+# Bench
+# =============================================================================
+
 class TrimBench:
 
-    def __init__(self, setting, session, cells, full_rows=FULL_ROWS):
+    def __init__(self, setting, session, cells):
         self.setting = setting
         self.session = session
         self.cells = cells
-        self.full_rows = full_rows
         self.taps = tap_nodes(setting.netlist)
-        self.vectors = (['v(se)', 'v(vref)'] + [f'v(dl{bit})' for bit in range(gen.BITS)]
-                        + [f'v(q{bit})' for bit in range(gen.BITS)] + self.taps)
         self.transients = 0
         self.cycles = 0
-        self.corrections = [0.0] * gen.BITS
         self.trace_path = os.path.join(setting.folder, 'search.txt')
         with open(self.trace_path, 'w') as handle:
             handle.write('temp vdd code bit step target_v wl_off_ns held_v reads\n')
 
-    def trace(self, condition, bit, step, target, offset, held, decision):
+    def trace(self, run, bit, step, target, offset, held, decision):
         with open(self.trace_path, 'a') as handle:
-            handle.write(f'{condition.temp:g} {condition.vdd:g} {condition.code} {bit} {step} {target:.5f} '
+            handle.write(f'{run.run.temp:g} {run.vdd:g} {run.code} {bit} {step} {target:.5f} '
                          f'{offset * 1e9:.4f} {held:.5f} {"-" if decision is None else int(decision)}\n')
 
-    def expected(self, reads):
+    def expected(self, order):
         return [[int(self.cells[row, gen.column(bit, select)]) for bit in range(gen.BITS)]
-                for row, select in reads]
-
-    @staticmethod
-    def code_commands(code, vdd):
-        return [f'alter vtrim{index} dc = {vdd if (code >> index) & 1 else 0:.6g}' for index in range(3)]
+                for row, select in order]
 
     @staticmethod
     def check_temperature(text, temp):
@@ -599,139 +855,62 @@ class TrimBench:
         if abs(seen - temp) > 1e-6:
             raise TrimBenchError(f'analysis ran at {seen:g} C, expected {temp:g} C')
 
-    def trip_levels(self, condition, reads, levels, prior_offsets=None):
-        """Trip levels at the condition's code, seeded by a full search read
-        among reads, and as offsets from its VREF."""
-        if any(self.expected([SEARCH_READ])[0]):
-            raise TrimBenchError('the search read must read 0-cells only')
-        seed = reads.index(SEARCH_READ)
-        expected = self.expected(reads)
-        ceilings = [min(level[bit] for level, cell in zip(levels, expected) if cell[bit]) if
-                    any(cell[bit] for cell in expected) else None for bit in range(gen.BITS)]
-        trips, steps = condition.search(seed, levels[seed], ceilings, prior_offsets)
-        vref = condition.taps[condition.code]
-        return trips, [(low - vref, high - vref) for low, high in trips], steps
 
-
-# -----------------------------------------------------------------------------
-# Deck
-# -----------------------------------------------------------------------------
-
-def deck_lines(setting, slices_path, vdd, full_rows=FULL_ROWS):
-    # The supply node is not named VDD because ngspice turns a node that
-    # shares its name with a parameter into '{vdd}' on an instance line of
-    # 100 or more nodes, which leaves the slices unpowered.
-    lines = [f'.include {slices_path}',
-             f'VSUP SUPPLY 0 DC {vdd}']
-
-    # TRIM pins are static and are driven without the 50 ohm resistor. Behind
-    # it each pin was a node with no capacitance but PSP gate charge, on which
-    # Newton iteration failed during the trip search ('timestep too small',
-    # trouble with node trim0).
-    for index in range(3):
-        lines.append(f'VTRIM{index} TRIM{index} 0 DC 0')
-    for net, points in control_points([Cycle(SEARCH_READ, FIRST)], vdd, full_rows).items():
-        lines += spice.pwl_source(net, net, points)
-    for bit in range(gen.BITS):
-        lines.append(f'CQ{bit} Q{bit} 0 {Q_LOAD}')
-    nodes = slices.ports(full_rows).rsplit(' ', 2)[0]
-    lines.append(f'XS {nodes} SUPPLY 0 rom_slices')
-    return lines
-
-
-# The charge tolerance is a tenth of the default. At the default the step
-# control let the held level of a bit line vary from read to read with the
-# step sequence, so the same word-line-off time held DL at levels that
-# scattered by +-5 mV and the trip search of some SAs did not close to 3 mV.
-# At 1e-16 C the same reads repeat to 0.5 mV, at about 2.5 times the CPU.
-def write_deck(setting, slices_path, full_rows=FULL_ROWS):
-    deck = os.path.join(setting.folder, 'trim.sp')
-    text = ['trim bench of rom256x16',
-            f'.include {setting.header}',
-            f'.include {setting.netlist}',
-            '.options klu method=gear reltol=1e-4 chgtol=1e-15']
-    text += deck_lines(setting, slices_path, setting.vdd_min, full_rows)
-    text.append('.end')
-    with open(deck, 'w') as handle:
-        handle.write('\n'.join(text) + '\n')
-    spice.write_spiceinit(setting.folder, setting.pdk_root)
-    return deck
-
-
-# =============================================================================
-# Main
-# =============================================================================
-
-def describe_bands(offsets):
-    return (f'{min(low for low, high in offsets) * 1e3:+.1f} to {max(high for low, high in offsets) * 1e3:+.1f} mV '
-            f'(widest band {max(high - low for low, high in offsets) * 1e3:.1f} mV)')
-
-
-class LevelTrim:
-    """Production trim at TRIM_TEMP judged from DL levels against the trip
-    levels found at SEARCH_CODE: the window and taps at each supply, the
-    chosen code, and the trip offsets found at vdd_min."""
-
-    def __init__(self, bench, vdd_min, vdd_max):
-        self.passes, self.taps, self.offsets = {}, {}, None
-        for vdd in (vdd_min, vdd_max):
-            condition = Condition(bench, TRIM_TEMP, vdd, SEARCH_CODE)
-            levels, decisions = condition.reads(TEST_READS)
-            trips, offsets, steps = bench.trip_levels(condition, TEST_READS, levels, self.offsets)
-            self.offsets = self.offsets or offsets
-            expected = bench.expected(TEST_READS)
-            self.passes[vdd] = [code_passes(levels, expected, offsets, condition.taps[code])
-                                for code in range(trim.CODES)]
-            self.taps[vdd] = condition.taps
-            print(f'trim at {vdd:g} V, {TRIM_TEMP} C: window {trim.describe(self.passes[vdd])} (code 0 first), '
-                  f'taps {" ".join(f"{tap:.4f}" for tap in condition.taps)} V, '
-                  f'trip offsets {describe_bands(offsets)}, {steps} search steps')
-        self.code = trim.choose(self.passes[vdd_min], self.passes[vdd_max])
-
-
-def write_slices(setting, cells, full_rows=FULL_ROWS):
-    device = gen.zero_cell_device(setting.netlist)
-    path = os.path.join(setting.folder, 'rom_slices.spice')
-    with open(path, 'w') as handle:
-        handle.write(slices.slices_netlist(cells, full_rows, device))
-    return path
+def describe_bands(bands, vref):
+    return (f'{min(low for low, high in bands) * 1e3 - vref * 1e3:+.1f} to '
+            f'{max(high for low, high in bands) * 1e3 - vref * 1e3:+.1f} mV from VREF '
+            f'(widest band {max(high - low for low, high in bands) * 1e3:.1f} mV)')
 
 
 def main():
     setting = spice.Setting()
     started = time.monotonic()
     cells = gen.cell_map(gen.read_code(CODE))
-    slices_path = write_slices(setting, cells)
-    session = Session(setting.folder, write_deck(setting, slices_path))
+    check_rows(cells)
+    session = Session(setting.folder, write_deck(setting, write_macro(setting, cells)))
     try:
         bench = TrimBench(setting, session, cells)
 
         # production trim at one temperature
-        level = LevelTrim(bench, setting.vdd_min, setting.vdd_max)
-        code, prior = level.code, level.offsets
+        tester = MacroTester(bench, setting.vdd_min)
+        result = procedure.run(tester, setting.vdd_min, setting.vdd_max)
+        code = result.code
+        print(f'trim at {TRIM_TEMP} C: windows {result.describe()} (code 0 first), code {code}, '
+              f'{tester.count} reads, VREF within {tester.worst_vref * 1e3:.2f} mV of its tap after each wait')
 
         # margins at the run temperature, code held
-        condition = Condition(bench, setting.temp, setting.vdd_min, code)
-        reads = CASE_READS + (SEARCH_READ,)
-        levels, decisions = condition.reads(reads)
-        trips, offsets, steps = bench.trip_levels(condition, reads, levels, prior)
-        margin_one, margin_zero = worst_margins(levels[:len(CASE_READS)], bench.expected(CASE_READS), trips)
-        print(f'margins at {setting.vdd_min:g} V, {setting.temp:g} C, code {code}: VREF '
-              f'{condition.taps[code]:.4f} V, trip offsets {describe_bands(offsets)}, {steps} search steps')
+        run = MarginRun(bench, setting.temp, setting.vdd_min, code)
+        order = ((T0, 0), (T1, 1), (HEAVY_ROW, 2))
+        cycles, waves, levels, decisions = run.reads(order)
+        expected = bench.expected(order)
+        errors = sum(decision != bool(cell) for row_d, row_c in zip(decisions, expected)
+                     for decision, cell in zip(row_d, row_c))
+        ceilings = [min(level[bit] for level, cell in zip(levels, expected) if cell[bit]) for bit in range(gen.BITS)]
+        floors = [level for level, cell in zip(levels[-1], expected[-1])]
+        if any(expected[-1]):
+            raise TrimBenchError(f'row {HEAVY_ROW} at k = 2 must hold 0-cells only')
+        bands, steps = run.search(cycles[-1], waves, floors, ceilings)
+        margin_one, margin_zero = worst_margins(levels, expected, bands)
+        vref = run.vref
+        print(f'margins at {setting.vdd_min:g} V, {setting.temp:g} C, code {code}: VREF {vref:.4f} V, '
+              f'trip levels {describe_bands(bands, vref)}, {steps} search steps, {errors} read errors')
     finally:
         session.close()
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f'ngspice CPU {usage.ru_utime + usage.ru_stime:.1f} s for {bench.transients} transients '
           f'of {bench.cycles} cycles, wall {time.monotonic() - started:.1f} s')
     spice.figure('code', code)
+    spice.figure('read_errors', errors)
+    spice.figure('band_max_mv', max(high - low for low, high in bands) * 1e3)
     spice.figure('margin_one_mv', margin_one * 1e3)
     spice.figure('margin_zero_mv', margin_zero * 1e3)
+    spice.figure('cpu_s', usage.ru_utime + usage.ru_stime)
 
 
 if __name__ == '__main__':
     try:
         main()
     except (TrimBenchError, spice.BenchError, gen.CodeError, wave.WaveError, trim.TrimError,
-            ValueError, OSError) as error:
+            cone.ConeError, slices.SliceError, ValueError, OSError) as error:
         print(f'trim: {error}', file=sys.stderr)
         sys.exit(1)

@@ -72,23 +72,73 @@ def supply_window(tester, volts, label, reads=READS, wake_up=WAKE_UP):
     for code in range(trim.CODES):
         tester.set_code(code)
         tester.wait(wake_up)
-        passed = True
-        for row, select, expected in reads:
-            where = f'{label}, code {code}, T{row} at k = {select}'
-            word = checked_word(tester.read(row, select), where)
-            if word != expected:
-                passed = False
-                failures.append((label, code, row, select, word))
-        passes.append(passed)
+        failed = read_all(tester, reads, label, code)
+        failures += failed
+        passes.append(not failed)
     return passes, failures
 
 
-def run(tester, vdd_min, vdd_max, reads=READS, wake_up=WAKE_UP):
+def read_all(tester, reads, label, code):
+    """Every read of a list at the present code; the failed ones."""
+    failures = []
+    for row, select, expected in reads:
+        word = checked_word(tester.read(row, select), f'{label}, code {code}, T{row} at k = {select}')
+        if word != expected:
+            failures.append((label, code, row, select, word))
+    return failures
+
+
+def edge_window(tester, volts, label, reads=READS, wake_up=WAKE_UP):
+    """Pass or fail of codes 0 to 7 at one supply from the two edges of its
+    window. VREF rises with the code, so a 1-read that passes at one code
+    passes at every lower code and a 0-read at every higher one. The 1-reads
+    are swept from code 7 down and the 0-reads from code 0 up, each until
+    they pass, so VREF still settling from the code before makes a read
+    harder, never easier."""
+    ones = [read for read in reads if read[2] == WORD_MASK]
+    zeros = [read for read in reads if read[2] != WORD_MASK]
+    if not ones or not zeros:
+        raise trim.TrimError('an edge sweep needs 1-reads and 0-reads')
+    failures = []
+    tester.set_supply(volts)
+
+    high = None
+    for code in reversed(range(trim.CODES)):
+        tester.set_code(code)
+        tester.wait(wake_up)
+        failed = read_all(tester, ones, label, code)
+        failures += failed
+        if not failed:
+            high = code
+            break
+
+    low = None
+    for code in range(trim.CODES if high is None else high + 1):
+        tester.set_code(code)
+        tester.wait(wake_up)
+        failed = read_all(tester, zeros, label, code)
+        failures += failed
+        if not failed:
+            low = code
+            break
+
+    passes = [high is not None and low is not None and low <= code <= high for code in range(trim.CODES)]
+    return passes, failures
+
+
+SWEEPS = {'full': supply_window, 'edges': edge_window}
+
+
+def run(tester, vdd_min, vdd_max, reads=READS, wake_up=WAKE_UP, sweep='edges'):
     """Trim one die: the window at each supply end, then the centre of their
-    overlap. A die whose windows have a gap, or do not overlap, fails."""
+    overlap. A die whose windows have a gap, or do not overlap, fails. The
+    edge sweep is the production flow; the full sweep reads every code and
+    serves to check it."""
+    if sweep not in SWEEPS:
+        raise trim.TrimError(f'unknown sweep {sweep!r}')
     passes, failures = {}, []
     for label, volts in (('vdd_min', vdd_min), ('vdd_max', vdd_max)):
-        passes[label], failed = supply_window(tester, volts, label, reads, wake_up)
+        passes[label], failed = SWEEPS[sweep](tester, volts, label, reads, wake_up)
         failures += failed
     try:
         code = trim.choose(passes['vdd_min'], passes['vdd_max'])

@@ -1,112 +1,118 @@
 # =============================================================================
-# slices.py  Bit-slice structure of the trim testbench
+# slices.py  Reduced macro of the trim testbenches
 # =============================================================================
-"""Sixteen bit slices, each holding the six lines (columns 4b-2 .. 4b+3) that
-the reads of its bit at k = 0 and k = 1 couple to. A slice keeps its own
-copies of the two lines it shares with the slice below it. Rows named in
-full_rows are cell instances; every other 0-cell of a line is one off kit
-transistor with m = count."""
+"""The trim benches read a few rows of the macro many times, so they hold the
+macro with its own control, drivers and periphery but only the read rows in
+full: rom_ctrl cut to the cone of those rows' word lines, rom_wldrv and the
+word-line RC on those rows alone, every other 0-cell of a line lumped. One
+more row, the hold row, is a measuring fixture: the cells of its select get
+a word line of their own in each bit, driven from the bench, so a word line
+turned off early holds each SA's DL at a chosen level while it decides."""
+
+import re
 
 from rom import gen
 
-SPAN = (-2, 4)                 # window of a slice around column 4b
+HOLD_ROW = 7                   # 0-cells at k = 3 in every bit of the load-case code
+HOLD_SELECT = 3
+MACRO = 'rom_trim_macro'
+CONE = 'rom_ctrl_cone'
+
+
+class SliceError(ValueError):
+    pass
 
 
 # -----------------------------------------------------------------------------
 # Names
 # -----------------------------------------------------------------------------
 
-def window(bit):
-    """Array columns of a slice; lines beyond the array edge are left out."""
-    first = gen.MUX * bit
-    return [c for c in range(first + SPAN[0], first + SPAN[1]) if 0 <= c < gen.COLS]
+def hold_input(bit):
+    return f'WLBH{bit}'
 
 
-def bit_line(bit, col):
-    return f'BL{bit}_{col}'
+def hold_line(bit):
+    return f'WLH{bit}'
 
 
-def word_line(row, bit):
-    return f'WL{row}_{bit}'
+def cone_outputs(rows):
+    """rom_ctrl outputs that a bench reading these rows needs."""
+    return ([f'WLB{row}' for row in sorted(rows)] + ['PRE_B', 'CLMP_B_E', 'CLMP_B_O']
+            + [f'Y{k}' for k in range(gen.MUX)] + [f'YB{k}' for k in range(gen.MUX)] + ['RDENB'])
 
 
-def ports(full_rows):
-    wls = ' '.join(word_line(row, bit) for row in full_rows for bit in range(gen.BITS))
-    buses = ' '.join(f'{name}{i}' for name in ('Y', 'YB') for i in range(gen.MUX))
-    data = ' '.join(f'DL{bit}' for bit in range(gen.BITS))
-    qs = ' '.join(f'Q{bit}' for bit in range(gen.BITS))
-    return (f'{wls} PRE_B CLMP_B_E CLMP_B_O {buses} CLK RDENB TRIM2 TRIM1 TRIM0 '
-            f'SE VREF {data} {qs} VDD VSS')
+def ports():
+    holds = ' '.join(hold_input(bit) for bit in range(gen.BITS))
+    return gen.MACRO_PORTS.replace(' VDD VSS', f' {holds} VDD VSS')
 
 
 # -----------------------------------------------------------------------------
 # Netlist
 # -----------------------------------------------------------------------------
 
-def slice_lines(cells, bit, full_rows, device):
+def driven_only(lines, rows):
+    """Core lines less the word-line drivers and poly of rows not in rows."""
+    pattern = re.compile(r'^X(WD|RW|CWL)(\d+)[ _]')
+    kept = []
+    for line in lines:
+        found = pattern.match(line)
+        if found and int(found.group(2)) not in rows:
+            continue
+        kept.append(line)
+    return kept
+
+
+def take_from_lumps(lines, columns):
+    """Core lines with one 0-cell taken out of the lump of each column."""
+    pattern = re.compile(r'^XLUMP(\d+) (.*) m=(\d+)$')
+    wanted, kept = set(columns), []
+    for line in lines:
+        found = pattern.match(line)
+        if found and int(found.group(1)) in wanted:
+            wanted.discard(int(found.group(1)))
+            count = int(found.group(3)) - 1
+            if count:
+                kept.append(f'XLUMP{found.group(1)} {found.group(2)} m={count}')
+            continue
+        kept.append(line)
+    if wanted:
+        raise SliceError(f'no lumped 0-cells on columns {sorted(wanted)}')
+    return kept
+
+
+def hold_lines(cells):
+    """Hold-row cells of the hold select, each bit with its own driver and
+    word line over its four columns."""
     lines = []
-    cols = window(bit)
-
-    # cells on the full rows, the rest of each line lumped
-    for col in cols:
-        line = bit_line(bit, col)
-        for row in full_rows:
-            kind = 'rom_cell1' if cells[row, col] else 'rom_cell0'
-            lines.append(f'XC{bit}_{row}_{col} {line} {word_line(row, bit)} VSS {kind}')
-        lumped = sum(1 for row in range(gen.ALL_ROWS)
-                     if row not in full_rows and not cells[row, col])
-        if lumped:
-            lines.append(f'XLUMP{bit}_{col} {line} VSS VSS VSS {device} m={lumped}')
-
-    # clamps and mux
-    for col in cols:
-        lines.append(f'XPC{bit}_{col} {bit_line(bit, col)} PRE_B {gen.clamp_net(col)} VDD rom_pchclamp')
-    bls = ' '.join(bit_line(bit, gen.column(bit, k)) for k in range(gen.MUX))
-    ys = ' '.join(f'Y{k}' for k in range(gen.MUX))
-    ybs = ' '.join(f'YB{k}' for k in range(gen.MUX))
-    lines.append(f'XMX{bit} {bls} {ys} {ybs} PRE_B DL{bit} VDD VSS rom_colmux4')
-    lines.append(f'XSA{bit} DL{bit} VREF SE Q{bit} VDD VSS rom_sense')
-
-    # Couplings to a line outside the window go to VDD. Inside the array that
-    # line is either clamped or two columns away from the selected one, so the
-    # total load of every line is kept and only far aggressors are lost.
-    caps = gen.Caps(f'CW{bit}_')
-    for col in cols:
-        line = bit_line(bit, col)
-        caps.add(line, 'VSS', gen.C_BL_GROUND_FF * gen.ALL_ROWS + gen.C_BL_END_FF)
-        for step, per_row in ((1, gen.C_BL_ADJACENT_FF), (2, gen.C_BL_NEXT_FF)):
-            for other in (col - step, col + step):
-                if other in cols:
-                    if other > col:
-                        caps.add(line, bit_line(bit, other), per_row * gen.ALL_ROWS)
-                else:
-                    caps.add(line, 'VDD', per_row * gen.ALL_ROWS)
-    lines += caps.lines()
-
-    # poly of each word line across the bit's four columns
-    for row in full_rows:
-        lines.append(f'XCWL{bit}_{row} {word_line(row, bit)} VSS cparasitic '
-                     f'c={gen.C_WL_FF * gen.MUX:.4g}f')
+    for bit in range(gen.BITS):
+        col = gen.column(bit, HOLD_SELECT)
+        if cells[HOLD_ROW, col]:
+            raise SliceError(f'hold row {HOLD_ROW} holds a 1-cell at column {col}')
+        lines += [f'XHD{bit} {hold_input(bit)} {hold_line(bit)} VDD VSS rom_wldrv',
+                  f'XHC{bit} BL{col} {hold_line(bit)} VSS rom_cell0',
+                  f'XHW{bit} {hold_line(bit)} VSS cparasitic c={gen.C_WL_FF * gen.MUX:.4g}f']
     return lines
 
 
-def slices_netlist(cells, full_rows, device, name='rom_slices'):
-    """The sixteen slices with one rom_vref and rom_sedrv shared by all."""
-    full_rows = sorted(set(full_rows))
-    lines = [f'* {name}: generated by rom/slices.py from a code file; do not edit',
-             f'* full rows {", ".join(str(row) for row in full_rows)}',
-             f'.subckt {name} {ports(full_rows)}',
+def macro_netlist(cells, rows, device, cone_ports):
+    """rom_trim_macro: the read rows in full with their drivers, the hold row,
+    and rom_ctrl as the cone subcircuit whose ports are cone_ports."""
+    rows = set(rows)
+    if HOLD_ROW in rows:
+        raise SliceError(f'row {HOLD_ROW} is the hold row and cannot be read')
+    holds = hold_lines(cells)
+    core = gen.core_lines(cells, None, sorted(rows), None, device)
+    core = driven_only(core, rows)
+    core = take_from_lumps(core, [gen.column(bit, HOLD_SELECT) for bit in range(gen.BITS)])
+    lines = [f'* {MACRO}: generated by rom/slices.py from a code file; do not edit',
+             f'* rows {", ".join(str(row) for row in sorted(rows))} in full, hold row {HOLD_ROW}',
+             f'.subckt {MACRO} {ports()}',
+             f'XCTRL {" ".join(cone_ports)} {CONE}',
              'XSED CLK RDENB SE VDD VSS rom_sedrv',
              'XVREF TRIM2 TRIM1 TRIM0 VREF VDD VSS rom_vref']
+    lines += core
+    lines += holds
     for bit in range(gen.BITS):
-        lines += slice_lines(cells, bit, full_rows, device)
-
-    # Control wires across the macro width. CLK and RDENB get their wire from
-    # rom_ctrl too: a 50 ohm bench source into nothing but PSP gate charge
-    # stopped ngspice ('timestep too small', trouble with node clk).
-    nets = ['PRE_B', 'CLMP_B_E', 'CLMP_B_O', 'SE', 'VREF', 'CLK', 'RDENB']
-    nets += [f'{name}{k}' for name in ('Y', 'YB') for k in range(gen.MUX)]
-    for net in nets:
-        lines.append(f'XCL_{net} {net} VSS cparasitic c={gen.C_CONTROL_FF:.4g}f')
-    lines.append(f'.ends {name}')
+        lines.append(f'XSA{bit} DL{bit} VREF SE Q{bit} VDD VSS rom_sense')
+    lines.append(f'.ends {MACRO}')
     return '\n'.join(lines) + '\n'

@@ -5,8 +5,6 @@
 import pytest
 
 from rom import procedure, trim
-from benches import trim_full
-from benches.trim import TrimBenchError
 
 VDD_MIN, VDD_MAX = 1.08, 1.32
 WAKE = procedure.WAKE_UP
@@ -78,9 +76,9 @@ class FakeTester(procedure.Tester):
         return [call for call in self.calls if call[0] == 'read']
 
 
-def trim_die(at_min, at_max, **options):
+def trim_die(at_min, at_max, sweep='full', **options):
     tester = FakeTester({VDD_MIN: at_min, VDD_MAX: at_max}, **options)
-    return procedure.run(tester, VDD_MIN, VDD_MAX), tester
+    return procedure.run(tester, VDD_MIN, VDD_MAX, sweep=sweep), tester
 
 
 def window(first, last):
@@ -127,7 +125,7 @@ def test_windows_that_differ_in_both_orders(at_min, at_max, code):
 
 def test_each_supply_window_is_read_at_its_own_supply():
     tester = FakeTester({VDD_MIN: codes(0, 2), VDD_MAX: codes(2, 7)})
-    result = procedure.run(tester, VDD_MIN, VDD_MAX)
+    result = procedure.run(tester, VDD_MIN, VDD_MAX, sweep='full')
     assert result.code == 2
     supplies = [call[1] for call in tester.calls if call[0] == 'supply']
     assert supplies == [VDD_MIN, VDD_MAX]
@@ -229,29 +227,75 @@ def test_call_sequence_of_one_supply():
 def test_the_fake_fails_a_read_before_wake_up():
     tester = FakeTester({VDD_MIN: codes(0, 7), VDD_MAX: codes(0, 7)})
     with pytest.raises(trim.TrimError, match='vdd_min: no code passes'):
-        procedure.run(tester, VDD_MIN, VDD_MAX, wake_up=WAKE * 0.99)
+        procedure.run(tester, VDD_MIN, VDD_MAX, wake_up=WAKE * 0.99, sweep='full')
 
 
 # -----------------------------------------------------------------------------
-# Bench tester helpers
+# Edge sweep
 # -----------------------------------------------------------------------------
 
-def test_bench_judges_q_levels_into_a_word():
-    volts = [1.3 if bit in (0, 5, 15) else 0.02 for bit in range(16)]
-    assert trim_full.judged_word(volts, 1.32, 'read') == 0x8021
-    assert trim_full.judged_word([1.07] * 16, 1.08, 'read') == 0xFFFF
-    volts[7] = 0.60
-    with pytest.raises(TrimBenchError, match='Q7 is undecided'):
-        trim_full.judged_word(volts, 1.32, 'read')
-    with pytest.raises(TrimBenchError, match='15 Q levels'):
-        trim_full.judged_word([0.0] * 15, 1.08, 'read')
+WINDOWS = [codes(first, last) for first in range(trim.CODES) for last in range(first, trim.CODES)]
 
 
-def test_bench_scales_control_levels_with_the_supply():
-    supply = [(0.0, 1.08), (100e-9, 1.08), (120e-9, 1.32)]
-    unit = [(0.0, 1.0), (50e-9, 1.0), (50.05e-9, 0.0), (150e-9, 0.0), (150.05e-9, 1.0)]
-    points = trim_full.supplied(unit, supply)
-    assert points == [(0.0, 1.08), (50e-9, 1.08), (50.05e-9, 0.0), (150e-9, 0.0), (150.05e-9, 1.32)]
-    high = trim_full.supplied([(0.0, 1.0)], supply)
-    assert high == [(0.0, 1.08), (100e-9, 1.08), (120e-9, 1.32)]
-    assert trim_full.supplied([(0.0, 0.0)], supply) == [(0.0, 0.0), (120e-9, 0.0)]
+@pytest.mark.parametrize('at_min', WINDOWS[::3])
+@pytest.mark.parametrize('at_max', WINDOWS[1::4])
+def test_edges_give_the_code_of_the_full_sweep(at_min, at_max):
+    try:
+        full = trim_die(at_min, at_max)[0].code
+    except trim.TrimError as error:
+        with pytest.raises(trim.TrimError, match='do not overlap'):
+            trim_die(at_min, at_max, sweep='edges')
+        assert 'do not overlap' in str(error)
+        return
+    result, tester = trim_die(at_min, at_max, sweep='edges')
+    assert result.code == full
+    assert result.passes == {'vdd_min': [c in at_min for c in range(trim.CODES)],
+                             'vdd_max': [c in at_max for c in range(trim.CODES)]}
+
+
+def test_edge_sweep_reads_ones_downward_then_zeros_upward():
+    tester = FakeTester({VDD_MIN: codes(2, 5)})
+    passes, failures = procedure.edge_window(tester, VDD_MIN, 'vdd_min')
+    assert passes == window(2, 5)
+    expected = [('supply', VDD_MIN)]
+    for code in (7, 6, 5):
+        expected += [('code', code), ('wait', WAKE), ('read', 0, 0), ('read', 1, 1)]
+    for code in (0, 1, 2):
+        expected += [('code', code), ('wait', WAKE), ('read', 0, 1), ('read', 1, 0)]
+    assert tester.calls == expected
+    assert sorted((code, row, select) for label, code, row, select, word in failures) == [
+        (0, 0, 1), (0, 1, 0), (1, 0, 1), (1, 1, 0), (6, 0, 0), (6, 1, 1), (7, 0, 0), (7, 1, 1)]
+
+
+def test_an_open_window_takes_two_codes_a_supply():
+    result, tester = trim_die(codes(0, 7), codes(0, 7), sweep='edges')
+    assert result.code == 3
+    assert len(tester.reads()) == 2 * 2 * 2
+    assert [call[1] for call in tester.calls if call[0] == 'code'] == [7, 0, 7, 0]
+
+
+def test_edge_sweep_fails_a_die_with_no_code():
+    with pytest.raises(trim.TrimError, match='vdd_max: no code passes'):
+        trim_die(codes(0, 7), set(), sweep='edges')
+    with pytest.raises(trim.TrimError, match='vdd_min: no code passes'):
+        trim_die(set(), codes(0, 7), sweep='edges')
+
+
+def test_edge_sweep_fails_a_garbled_read_and_an_unknown_sweep():
+    with pytest.raises(trim.TrimError, match=r'vdd_min, code 7, T1 at k = 1: read returned None'):
+        trim_die(codes(0, 7), codes(0, 7), sweep='edges', garbled={(VDD_MIN, 7, 1, 1): None})
+    with pytest.raises(trim.TrimError, match='unknown sweep'):
+        trim_die(codes(0, 7), codes(0, 7), sweep='middle')
+
+
+def test_edge_sweep_waits_after_every_change():
+    result, tester = trim_die(codes(1, 6), codes(2, 7), sweep='edges')
+    since_change = None
+    for call in tester.calls:
+        if call[0] in ('supply', 'code'):
+            since_change = 0.0
+        elif call[0] == 'wait':
+            since_change += call[1]
+        else:
+            assert since_change is not None and since_change >= WAKE
+    assert result.code == 4

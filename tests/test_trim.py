@@ -7,10 +7,9 @@ import pytest
 
 from rom import gen, slices, trim
 from benches import trim as bench
-from benches import wave
+from benches import spice, wave
 
 P, F = True, False
-SEARCH = bench.SEARCH_READ
 
 
 def passes(first, last):
@@ -93,14 +92,6 @@ def test_margins_refuse_missing_input():
         bench.worst_margins([[1.0, 0.2]], [[1, 0]], [0.7])         # a trip missing
 
 
-def test_code_passes_on_its_own_trip_level():
-    levels = [[1.00], [0.40]]
-    expected = [[1], [0]]
-    assert bench.code_passes(levels, expected, [0.10], 0.80)       # trip 0.90
-    assert not bench.code_passes(levels, expected, [0.25], 0.80)   # trip above the 1
-    assert not bench.code_passes(levels, expected, [-0.45], 0.80)  # trip below the 0
-
-
 # -----------------------------------------------------------------------------
 # Waveform sampling
 # -----------------------------------------------------------------------------
@@ -108,7 +99,7 @@ def test_code_passes_on_its_own_trip_level():
 def read_waves(dl_one=1.0, dl_zero=0.3, q=1.2, se_delay=0.1e-9, vdd=1.2):
     """One cycle: DL falls linearly through the read, SE rises se_delay
     after the CLK fall."""
-    fall = bench.Cycle(SEARCH, bench.FIRST).fall
+    fall = bench.Cycle(0, 0x1F, bench.FIRST).fall
     time = np.linspace(0, fall + 1.5e-9, 3001)
     se = np.clip((time - fall - se_delay) / 50e-12 + 0.5, 0, 1) * vdd
     waves = {'time': time, 'v(se)': se}
@@ -165,7 +156,7 @@ def run_search(trip, guess, step, floor=0.0, ceiling=1.2):
 def test_search_finds_a_known_trip_level(trip):
     search = run_search(trip, guess=0.80, step=0.032)
     assert search.done()
-    assert search.upper - search.lower <= bench.RESOLUTION
+    assert search.upper - search.lower <= bench.RESOLUTION + 1e-9
     assert search.trip() == pytest.approx(trip, abs=bench.RESOLUTION / 2)
 
 
@@ -196,36 +187,136 @@ def test_search_refuses_a_wide_overlap_and_an_open_result():
 
 
 # -----------------------------------------------------------------------------
-# Slice structure
+# Reduced macro
 # -----------------------------------------------------------------------------
 
-def test_slices_hold_the_lines_of_both_reads():
-    assert slices.window(0) == [0, 1, 2, 3]
-    assert slices.window(5) == list(range(18, 24))
-    assert slices.window(15) == list(range(58, 64))
+DEVICE = 'sg13_lv_nmos w=0.15u l=0.2u'
+CONE_PORTS = ['CLK', 'CEN', 'TEST', 'A0', 'WLB6', 'PRE_B', 'VDD', 'VSS']
 
 
-def test_slice_netlist_lumps_the_other_zero_cells():
-    cells = gen.cell_map([0x0000] * 256)
-    text = slices.slices_netlist(cells, (gen.ROWS, gen.ROWS + 1), 'sg13_lv_nmos w=0.15u l=0.2u')
-    lumps = [line for line in text.splitlines() if line.startswith('XLUMP3_13 ')]
-    assert lumps == ['XLUMP3_13 BL3_13 VSS VSS VSS sg13_lv_nmos w=0.15u l=0.2u m=64']
-    assert 'XC3_64_12 BL3_12 WL64_3 VSS rom_cell1' in text      # T0 at k = 0
-    assert 'XC3_65_12 BL3_12 WL65_3 VSS rom_cell0' in text
-    assert text.count(' rom_sense') == gen.BITS
-    assert text.count(' rom_colmux4') == gen.BITS
-    assert text.count(' rom_vref') == 1 and text.count(' rom_sedrv') == 1
-    assert not any('m=' in line for line in text.splitlines() if line.split()[-1].startswith('rom_'))
+def reduced(words=None):
+    cells = gen.cell_map(gen.read_code(bench.CODE) if words is None else words)
+    return cells, slices.macro_netlist(cells, bench.READ_ROWS, DEVICE, CONE_PORTS).splitlines()
 
 
-def test_every_bench_driven_control_net_has_a_wire_load():
-    cells = gen.cell_map([0x0000] * 256)
-    text = slices.slices_netlist(cells, bench.FULL_ROWS, 'sg13_lv_nmos w=0.15u l=0.2u')
-    loaded = {line.split()[1] for line in text.splitlines() if line.startswith('XCL_')}
-    driven = set(bench.control_points([bench.Cycle(bench.SEARCH_READ, bench.FIRST)], 1.2))
-    word_lines = {slices.word_line(row, bit) for row in bench.FULL_ROWS for bit in range(gen.BITS)}
-    assert driven - word_lines <= loaded
-    assert {'CLK', 'RDENB'} <= loaded
+def test_only_the_read_rows_have_word_line_drivers():
+    cells, lines = reduced()
+    drivers = sorted(line.split()[0] for line in lines if line.endswith(' rom_wldrv') and line.startswith('XWD'))
+    assert drivers == ['XWD6', 'XWD64', 'XWD65']
+    assert not any(line.startswith(('XRW7_', 'XCWL7_', 'XRW0_')) for line in lines)
+    assert sum(line.startswith('XRW6_') for line in lines) == gen.COLS // gen.TILE_COLS
+    assert 'XCTRL CLK CEN TEST A0 WLB6 PRE_B VDD VSS rom_ctrl_cone' in lines
+
+
+def test_hold_row_cells_have_a_word_line_a_bit():
+    cells, lines = reduced()
+    holds = [line for line in lines if line.startswith('XHC')]
+    assert len(holds) == gen.BITS
+    assert 'XHC5 BL23 WLH5 VSS rom_cell0' in holds
+    assert 'XHD5 WLBH5 WLH5 VDD VSS rom_wldrv' in lines
+    assert not any(' WL7_' in line for line in lines)
+
+
+def test_hold_cells_leave_the_lumps():
+    cells, lines = reduced()
+    lumps = {line.split()[0]: int(line.rsplit('m=', 1)[1]) for line in lines if line.startswith('XLUMP')}
+    zeros = gen.zero_cells(cells)
+    for col in (23, 60, 1):
+        full = sum(1 for row in bench.READ_ROWS if not cells[row, col])
+        held = 1 if col % gen.MUX == slices.HOLD_SELECT else 0
+        assert lumps.get(f'XLUMP{col}', 0) == zeros[col] - full - held
+
+
+def test_a_hold_row_with_a_one_cell_or_read_fails():
+    words = gen.read_code(bench.CODE)
+    words[slices.HOLD_ROW * gen.MUX + slices.HOLD_SELECT] = 0x0001
+    with pytest.raises(slices.SliceError, match='1-cell at column 3'):
+        reduced(words)
+    cells = gen.cell_map(gen.read_code(bench.CODE))
+    with pytest.raises(slices.SliceError, match='hold row'):
+        slices.macro_netlist(cells, (slices.HOLD_ROW,), DEVICE, CONE_PORTS)
+
+
+def test_cone_outputs_name_the_rows_and_every_control():
+    outputs = slices.cone_outputs((65, 6, 64))
+    assert outputs[:3] == ['WLB6', 'WLB64', 'WLB65']
+    assert {'PRE_B', 'CLMP_B_E', 'CLMP_B_O', 'RDENB', 'Y3', 'YB0'} <= set(outputs)
+
+
+# -----------------------------------------------------------------------------
+# Pin waveforms
+# -----------------------------------------------------------------------------
+
+def test_addresses_of_test_and_array_rows():
+    assert bench.address_of(bench.T0, 0) == (1, 0x00)
+    assert bench.address_of(bench.T1, 1) == (1, 0x05)
+    assert bench.address_of(6, 2) == (0, 0x1A)
+    cycle = bench.Cycle(1, 0x05, 0.0)
+    assert (cycle.row, cycle.select) == (bench.T1, 1)
+
+
+def test_inputs_change_after_the_rise_before_their_read():
+    stimulus = bench.Stimulus(1.2, 3)
+    first = stimulus.add(bench.T0, 0)
+    second = stimulus.add(6, 2)
+    units = stimulus.units()
+    assert second.rise == pytest.approx(first.rise + bench.PERIOD)
+    assert units['TEST'][0] == (0.0, 1.0)
+    change = first.rise + bench.HOLD_AFTER
+    assert units['TEST'][1:] == [(change, 1.0), (change + spice.PULSE_EDGE, 0.0)]
+    assert units['A1'][1:] == [(change, 0.0), (change + spice.PULSE_EDGE, 1.0)]
+    assert units['A0'] == [(0.0, 0.0)]
+    assert units['CLK'][1:3] == [(first.rise, 0.0), (first.rise + spice.PULSE_EDGE, 1.0)]
+    assert (first.fall + spice.PULSE_EDGE, 0.0) in units['CLK']
+
+
+def test_hold_word_lines_turn_on_only_in_hold_reads():
+    stimulus = bench.Stimulus(1.08, 0)
+    stimulus.add(bench.T0, 0)
+    offs = [1.5e-9 + 0.01e-9 * bit for bit in range(gen.BITS)]
+    hold = stimulus.add(slices.HOLD_ROW, slices.HOLD_SELECT, 2.5e-9, 1.0e-9, offs)
+    assert hold.period == pytest.approx(2.5e-9 + bench.SEARCH_TAIL)
+    units = stimulus.units()
+    line = units[slices.hold_input(7)]
+    edge = bench.HOLD_EDGE
+    assert line == [(0.0, 1.0), (hold.rise + 1.0e-9, 1.0), (hold.rise + 1.0e-9 + edge, 0.0),
+                    (hold.rise + offs[7], 0.0), (hold.rise + offs[7] + edge, 1.0)]
+
+
+def test_waits_and_changes_move_the_next_read():
+    stimulus = bench.Stimulus(1.08, 0)
+    stimulus.set_supply(1.32)
+    stimulus.set_code(5)
+    stimulus.now += 100e-9
+    cycle = stimulus.add(bench.T0, 0)
+    assert cycle.rise == pytest.approx(bench.SUPPLY_RAMP + bench.TRIM_EDGE + 100e-9)
+    sources = stimulus.sources(cycle.rise + 5e-9)
+    assert sources['VSUP'][:3] == [(0.0, 1.08), (0.0, 1.08), (bench.SUPPLY_RAMP, 1.32)]
+    assert sources['VTRIM0'][-1] == (cycle.rise + 5e-9 + bench.HOLD_CORNER, 1.32)
+    assert sources['VTRIM1'][-1][1] == 0.0
+    with pytest.raises(bench.TrimBenchError, match='does not exist'):
+        stimulus.set_code(8)
+
+
+def test_bench_scales_control_levels_with_the_supply():
+    supply = [(0.0, 1.08), (100e-9, 1.08), (120e-9, 1.32)]
+    unit = [(0.0, 1.0), (50e-9, 1.0), (50.05e-9, 0.0), (150e-9, 0.0), (150.05e-9, 1.0)]
+    points = bench.supplied(unit, supply)
+    assert points == [(0.0, 1.08), (50e-9, 1.08), (50.05e-9, 0.0), (150e-9, 0.0), (150.05e-9, 1.32)]
+    high = bench.supplied([(0.0, 1.0)], supply)
+    assert high == [(0.0, 1.08), (100e-9, 1.08), (120e-9, 1.32)]
+    assert bench.supplied([(0.0, 0.0)], supply) == [(0.0, 0.0), (120e-9, 0.0)]
+
+
+def test_bench_judges_q_levels_into_a_word():
+    volts = [1.3 if bit in (0, 5, 15) else 0.02 for bit in range(16)]
+    assert bench.judged_word(volts, 1.32, 'read') == 0x8021
+    assert bench.judged_word([1.07] * 16, 1.08, 'read') == 0xFFFF
+    volts[7] = 0.60
+    with pytest.raises(bench.TrimBenchError, match='Q7 is undecided'):
+        bench.judged_word(volts, 1.32, 'read')
+    with pytest.raises(bench.TrimBenchError, match='15 Q levels'):
+        bench.judged_word([0.0] * 15, 1.08, 'read')
 
 
 def test_first_search_spans_the_offsets_seen_in_few_steps():
@@ -244,11 +335,12 @@ def test_first_search_spans_the_offsets_seen_in_few_steps():
 # the first search of a run).
 
 RISE = 10e-9
+WL_ON = 0.9e-9
 
 
 def seed_curve():
     time = np.linspace(0, RISE + 4e-9, 4001)
-    values = np.clip(1.08 - (time - RISE - bench.WL_ON) * 1e9, 0.1, 1.08)
+    values = np.clip(1.08 - (time - RISE - WL_ON) * 1e9, 0.1, 1.08)
     return time, values
 
 
@@ -259,12 +351,12 @@ def plant(offset):
 
 def hold_map(correction=0.0):
     time, values = seed_curve()
-    return bench.HoldMap(time, values, RISE, bench.WL_ON + bench.WL_OFF_FIRST, 2.5e-9, correction)
+    return bench.HoldMap(time, values, RISE, WL_ON + bench.WL_OFF_FIRST, 2.5e-9, correction)
 
 
 def test_hold_map_first_guess_follows_the_seed_curve():
     offset = hold_map().time_for(0.80)
-    assert offset == pytest.approx(bench.WL_ON + 0.28e-9, abs=1e-13)
+    assert offset == pytest.approx(WL_ON + 0.28e-9, abs=1e-13)
     # a known correction moves the guess by the seed's slope
     assert hold_map(-0.170).time_for(0.80) == pytest.approx(offset - 0.17e-9, abs=1e-13)
 
@@ -293,8 +385,8 @@ def test_hold_map_ignores_a_garbled_pair_and_clamps():
     hold.add(1.10e-9, 0.80)
     hold.add(1.20e-9, 0.81)                      # held level rose: noise
     assert hold._pair(0.805) is None
-    assert bench.WL_ON < hold.time_for(0.805) < 2.5e-9
-    assert hold_map().time_for(1.5) == pytest.approx(bench.WL_ON + bench.WL_OFF_FIRST)
+    assert WL_ON < hold.time_for(0.805) < 2.5e-9
+    assert hold_map().time_for(1.5) == pytest.approx(WL_ON + bench.WL_OFF_FIRST)
     assert hold_map().time_for(0.0) == pytest.approx(2.5e-9)
 
 
@@ -313,23 +405,10 @@ def test_plant_search_converges_in_few_steps():
 
 def test_search_high_ends_the_hold_on_the_grid():
     time, values = seed_curve()
-    high = bench.search_high(time, [values, values - 0.01], RISE, 0.63)
+    high = bench.search_high(time, [values, values - 0.01], RISE, WL_ON, 0.63)
     # the lower curve reaches 0.63 V 0.44 ns after WL_ON; 0.5 ns of hold
     assert high == pytest.approx(1.9e-9)
-    assert bench.search_high(time, [values], RISE, 0.05) == bench.HIGH
-
-
-def test_search_cycles_are_shorter_and_keep_their_word_line_times():
-    full = bench.Cycle(bench.SEARCH_READ, bench.FIRST)
-    search = bench.Cycle(bench.SEARCH_READ, full.rise + full.period, 1.9e-9,
-                         [full.rise + full.period + 1.2e-9] * gen.BITS)
-    assert full.period == bench.PERIOD
-    assert search.period == pytest.approx(1.9e-9 + bench.SEARCH_TAIL)
-    points = bench.control_points([full, search], 1.2)
-    word_line = points[slices.word_line(bench.SEARCH_READ[0], 3)]
-    assert (search.rise + 1.2e-9, 1.2) in word_line
-    assert (search.rise + 1.2e-9 + 50e-12, 0.0) in word_line
-    assert (search.fall, 1.2) in points['CLK']
+    assert bench.search_high(time, [values], RISE, WL_ON, 0.05) == bench.HIGH
 
 
 def test_pwl_corners_keep_sub_ps_times_after_100_ns():
