@@ -144,12 +144,12 @@ def plot_access(out, supplies=(1.0, 1.08, 1.2, 1.32)):
 
 def windows(path, supplies=(1.08, 1.32)):
     """Pass and fail of codes 0 to 7 at each supply end, from the trim_full
-    line 'procedure windows P... at vdd_min, P... at vdd_max'."""
+    line 'full sweep: windows P... at vdd_min, P... at vdd_max'."""
     with open(path) as handle:
         text = handle.read()
-    match = re.search(r'^procedure windows ([PF]{8}) at vdd_min, ([PF]{8}) at vdd_max', text, re.MULTILINE)
+    match = re.search(r'^full sweep: windows ([PF]{8}) at vdd_min, ([PF]{8}) at vdd_max', text, re.MULTILINE)
     if not match:
-        raise PlotError(f'{path}: no procedure windows line')
+        raise PlotError(f'{path}: no full sweep windows line')
     return {vdd: [mark == 'P' for mark in marks] for vdd, marks in zip(supplies, match.groups())}
 
 

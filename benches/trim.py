@@ -242,10 +242,13 @@ class TripSearch:
         return self.upper is not None and self.lower is not None and \
             self.upper - self.lower <= self.resolution * (1 + 1e-6)
 
-    def band(self):
+    def bracketed(self):
+        return self.upper is not None and self.lower is not None
+
+    def band(self, converged=True):
         """Trip band (low, high): a 1-read must lie above high, a 0-read
-        below low."""
-        if not self.done():
+        below low. Without converged, any bracket is taken as it stands."""
+        if not (self.done() if converged else self.bracketed()):
             raise ValueError('trip search has not converged')
         return min(self.upper, self.lower), max(self.upper, self.lower)
 
@@ -354,6 +357,34 @@ class HoldMap:
         if found is None:
             return self.earliest if self.seed_level(self.earliest) < level else self.latest
         return found - self.seed_rise
+
+
+def settled(searches, ones, zeros):
+    """SAs whose search can stop: those within resolution, and bracketed
+    ones whose margins at the far edge of their band lie above the margins
+    of another SA at the near edge of its own. Narrowing a band only raises
+    its far-edge margins, so such an SA cannot set the least margin of
+    either side. ones and zeros hold each SA's lowest 1-read and highest
+    0-read DL."""
+    near_one, near_zero = [], []
+    for bit, search in enumerate(searches):
+        if search.bracketed():
+            low, high = search.band(converged=False)
+            near_one.append((ones[bit] - low, bit))
+            near_zero.append((high - zeros[bit], bit))
+    result = []
+    for bit, search in enumerate(searches):
+        if search.done():
+            result.append(True)
+            continue
+        if not search.bracketed():
+            result.append(False)
+            continue
+        low, high = search.band(converged=False)
+        below_one = any(value <= ones[bit] - high for value, other in near_one if other != bit)
+        below_zero = any(value <= low - zeros[bit] for value, other in near_zero if other != bit)
+        result.append(below_one and below_zero)
+    return result
 
 
 def on_grid(offset):
@@ -789,7 +820,8 @@ class MarginRun:
         """Trip band of every SA by word-line-off time on the hold row. The
         seed is the heavy 0-read, whose lines carry the same 0-cells as the
         hold row's, so its DL maps an off time to a level until held levels
-        correct the map."""
+        correct the map. floors and ceilings are each SA's highest 0-read
+        and lowest 1-read DL."""
         vref = self.vref
         hold_on = self.word_line_rise(waves, seed) - HOLD_LEAD
         searches = [TripSearch(vref, STEP_FIRST, floor=floor - FLOOR_MARGIN, ceiling=ceiling)
@@ -801,26 +833,29 @@ class MarginRun:
                 for values in seed_levels]
 
         for _ in range(SEARCH_STEPS):
-            if all(search.done() for search in searches):
+            stopped = settled(searches, ceilings, floors)
+            if all(stopped):
                 break
-            targets = [search.trip() if search.done() else search.target() for search in searches]
+            targets = [search.band(converged=False)[0] if stop else search.target()
+                       for search, stop in zip(searches, stopped)]
             offsets = [on_grid(hold.time_for(target)) for hold, target in zip(maps, targets)]
             cycle = self.stimulus.add(slices.HOLD_ROW, slices.HOLD_SELECT, high, hold_on, offsets)
             waves, levels, decisions = self.cycles([cycle], undecided_ok=True)
             # An SA still undecided 1 ns after the fall sits within a few mV
             # of its trip level; it counts as a 0, which errs high.
             for bit, search in enumerate(searches):
-                if search.done():
+                if stopped[bit]:
                     continue
                 held = levels[0][bit]
                 maps[bit].add(offsets[bit], held)
                 search.add(held, bool(decisions[0][bit]))
                 self.bench.trace(self, bit, search.steps, targets[bit], offsets[bit], held, decisions[0][bit])
-        open_bits = [bit for bit, search in enumerate(searches) if not search.done()]
+        stopped = settled(searches, ceilings, floors)
+        open_bits = [bit for bit, stop in enumerate(stopped) if not stop]
         if open_bits:
             raise TrimBenchError(f'trip search of SA {", ".join(map(str, open_bits))} did not reach '
                                  f'{RESOLUTION * 1e3:g} mV in {SEARCH_STEPS} steps')
-        return [search.band() for search in searches], max(search.steps for search in searches)
+        return [search.band(converged=False) for search in searches], max(search.steps for search in searches)
 
 
 # =============================================================================
@@ -858,8 +893,7 @@ class TrimBench:
 
 def describe_bands(bands, vref):
     return (f'{min(low for low, high in bands) * 1e3 - vref * 1e3:+.1f} to '
-            f'{max(high for low, high in bands) * 1e3 - vref * 1e3:+.1f} mV from VREF '
-            f'(widest band {max(high - low for low, high in bands) * 1e3:.1f} mV)')
+            f'{max(high for low, high in bands) * 1e3 - vref * 1e3:+.1f} mV from VREF')
 
 
 def main():
@@ -891,9 +925,14 @@ def main():
             raise TrimBenchError(f'row {HEAVY_ROW} at k = 2 must hold 0-cells only')
         bands, steps = run.search(cycles[-1], waves, floors, ceilings)
         margin_one, margin_zero = worst_margins(levels, expected, bands)
+        one_bit = min(range(gen.BITS), key=lambda bit: ceilings[bit] - bands[bit][1])
+        zero_bit = min(range(gen.BITS), key=lambda bit: bands[bit][0] - floors[bit])
+        setting_bands = [bands[one_bit], bands[zero_bit]]
         vref = run.vref
         print(f'margins at {setting.vdd_min:g} V, {setting.temp:g} C, code {code}: VREF {vref:.4f} V, '
-              f'trip levels {describe_bands(bands, vref)}, {steps} search steps, {errors} read errors')
+              f'trip levels {describe_bands(bands, vref)}, {steps} search steps, {errors} read errors; '
+              f'least 1-margin on SA {one_bit}, least 0-margin on SA {zero_bit}, '
+              f'their bands {" and ".join(f"{(high - low) * 1e3:.1f}" for low, high in setting_bands)} mV')
     finally:
         session.close()
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -901,7 +940,7 @@ def main():
           f'of {bench.cycles} cycles, wall {time.monotonic() - started:.1f} s')
     spice.figure('code', code)
     spice.figure('read_errors', errors)
-    spice.figure('band_max_mv', max(high - low for low, high in bands) * 1e3)
+    spice.figure('band_max_mv', max(high - low for low, high in setting_bands) * 1e3)
     spice.figure('margin_one_mv', margin_one * 1e3)
     spice.figure('margin_zero_mv', margin_zero * 1e3)
     spice.figure('cpu_s', usage.ru_utime + usage.ru_stime)

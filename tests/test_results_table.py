@@ -38,10 +38,10 @@ def test_table_places_each_corner_and_refuses_garbage(tmp_path):
 def test_trim_windows_of_the_procedure_line(tmp_path):
     from benches import plots
     path = tmp_path / 'command.log'
-    path.write_text('x\nprocedure windows FPPPPPPF at vdd_min, PPPPPPPP at vdd_max (code 0 first)\n')
+    path.write_text('x\nfull sweep: windows FPPPPPPF at vdd_min, PPPPPPPP at vdd_max (code 0 first), code 3\n')
     found = plots.windows(str(path))
     assert found[1.08] == [False] + [True] * 6 + [False]
     assert found[1.32] == [True] * 8
-    path.write_text('procedure windows FPP at vdd_min\n')
+    path.write_text('full sweep: windows FPP at vdd_min\n')
     with pytest.raises(plots.PlotError):
         plots.windows(str(path))

@@ -416,3 +416,36 @@ def test_pwl_corners_keep_sub_ps_times_after_100_ns():
     times = [float(word) for word in body.split()[::2]]
     assert times[0] == pytest.approx(1.0591312345e-07, abs=1e-16)
     assert times[1] - times[0] == pytest.approx(50e-12, abs=1e-16)
+
+
+# -----------------------------------------------------------------------------
+# Searches that stop early
+# -----------------------------------------------------------------------------
+
+def bracket(lower, upper, done=False):
+    search = bench.TripSearch(0.75, 0.032)
+    search.add(lower, False)
+    search.add(upper, True)
+    assert search.done() == done
+    return search
+
+
+def test_a_band_that_cannot_set_a_least_margin_stops():
+    # SA 0 sets both least margins; SA 1's far edges lie above SA 0's near edges
+    searches = [bracket(0.760, 0.790), bracket(0.700, 0.730)]
+    ones, zeros = [1.07, 1.07], [0.60, 0.40]
+    assert bench.settled(searches, ones, zeros) == [False, True]
+    # swapped order gives the same answer
+    assert bench.settled(searches[::-1], ones[::-1], zeros[::-1]) == [True, False]
+
+
+def test_an_open_or_close_band_keeps_searching():
+    # SA 1 could still set the least 0-margin, since its DL is high
+    searches = [bracket(0.760, 0.790), bracket(0.700, 0.730)]
+    assert bench.settled(searches, [1.07, 1.07], [0.60, 0.66]) == [False, False]
+    # an SA with one bound only is never settled
+    single = bench.TripSearch(0.75, 0.032)
+    single.add(0.70, True)
+    assert bench.settled([single, bracket(0.70, 0.71, done=True)], [1.07, 1.07], [0.3, 0.3]) == [False, True]
+    with pytest.raises(ValueError):
+        single.band(converged=False)
