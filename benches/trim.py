@@ -43,14 +43,15 @@ VREF_LIMIT = 5e-3              # VREF from its tap after a wake-up wait
 Q_LOAD = '20f'
 
 # The procedure only needs pass or fail of each read, so its transient lets
-# the step grow to 10 ns through the wake-up waits and runs at reltol 1e-2.
+# the step grow to 10 ns through the wake-up waits. At reltol 1e-2 it ran
+# 30% faster, but one die in 40 stopped with a time step too small at CLK.
 # The margin reads need DL at SE to a few mV: at trtol 7 the far-end word
 # line rose 50 ps late at ss, -40 C and the heaviest 0-read sat 28 mV high
 # against reltol 1e-4 and trtol 1, so the margin transient takes trtol 2,
 # which holds DL within 4 mV of that run, with a 0.3 ns step.
 STEP_PROCEDURE = 10e-9
 STEP_MARGIN = 0.3e-9
-RELTOL_PROCEDURE = 1e-2
+RELTOL_PROCEDURE = 1e-3
 TRTOL_PROCEDURE = 7
 RELTOL_MARGIN = 1e-3
 TRTOL_MARGIN = 2
