@@ -14,7 +14,7 @@ LEAF_SPICE := $(addprefix build/spice/,$(addsuffix .spice,$(LEAVES)))
 
 CONFIGS    := $(filter-out %.limits.toml signoff/dev_%,$(wildcard signoff/*.toml))
 
-.PHONY: all deps netlist ctrl gen test signoff check clean trim-record model-records
+.PHONY: all deps netlist ctrl gen test signoff check clean model-records wire-fit
 
 all: netlist ctrl gen layout
 
@@ -119,16 +119,12 @@ doc/rom_tile16x8.png: build/gen/tile_via2.csv layout/tile.py
 # -----------------------------------------------------------------------------
 # Records outside CI
 # -----------------------------------------------------------------------------
-# The trim bench at ss, both temperature ends, SAMPLES fixed seeds on JOBS
-# cores. Its results go in doc/design_notes.rst by hand.
+# Fit of rom_gen's bit-line loads: the drawn tile and three 32-row variants,
+# extracted by Magic and measured by AC at tt (build/wire-fit). The fitted
+# values go beside the constants in rom/gen.py by hand.
 
-SAMPLES ?= 40
-JOBS    ?= 2
-
-trim-record: deps all
-	cat signoff/rom.toml benches/trim.toml > build/rom_trim.toml
-	signoff sim build/rom_trim.toml trim --corner ss --samples $(SAMPLES) -j $(JOBS) \
-	  --out build/signoff/trim-record
+wire-fit: deps all
+	$(PYTHON) -m benches.wire_fit
 
 # Model records at every corner: the model bench's parameters, then the
 # victim droop over victim and aggressor 0-cell counts with and without

@@ -82,7 +82,7 @@ The code of the macro is a file of 256 hex words, one a line, with # comments; `
 
 Records outside CI:
 
-    make trim-record       # trim bench, SAMPLES fixed seeds at ss, both temperature ends
     make model-records     # model bench at every corner, then CRC-16 reads and the droop matrix with the model
+    make wire-fit          # rom_gen's bit-line loads fitted from the tile extracted at 16 and 32 rows
 
 The logic bench needs Verilator and Icarus Verilog, and the flow bench OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME (default /opt/orfs/flow); .ci/run checks that they are installed.
