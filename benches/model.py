@@ -367,13 +367,11 @@ def referred_delay(delays, inputs):
 
 
 def judge_reads(waves, cells, vdd):
-    """Every Q bit of both reads; a wrong word stops the bench before any
-    parameter is written."""
+    """Every Q bit of both reads, printed as read_errors; the number of
+    wrong checks."""
     checks, passed = reads.judge(waves, read_order(), FIRST, cells, vdd)
     spice.figure('read_errors', checks - passed)
-    if passed != checks:
-        raise ModelError(f'{checks - passed} of {checks} Q checks read wrong on transistors')
-    return checks
+    return checks - passed
 
 
 def transistor_read(setting, macro_path, cells):
@@ -382,7 +380,9 @@ def transistor_read(setting, macro_path, cells):
     spice.run(setting, 'pattern', macro_deck(macro_path, vdd) + reads.transient(STOP, STEP_MAX, vectors))
     waves = reads.table(setting, vectors)
 
-    judge_reads(waves, cells, vdd)
+    errors = judge_reads(waves, cells, vdd)
+    if errors:
+        return None
     changes = control_events(waves, vdd)
     timing, edges, se = read_timing(waves, changes, LAST, STOP, vdd)
     inputs, kicks = sense_inputs(waves, se)
@@ -483,8 +483,16 @@ def main():
     lines_log = spice.run(setting, 'lines', macro_deck(macro_path, vdd) + ac_lines(vdd) + ac_control())
     params.update(line_capacitances(lines_log, gen.zero_cells(cells)[CAP_LINE], params['c_cell0']))
 
-    # transistors, then the model on the same edges
-    droop, timing, changes, edges, se = transistor_read(setting, macro_path, cells)
+    spice.figure('clamp_droop_mv', params['clamp_droop'] * 1e3)
+
+    # A victim read wrong on transistors gives no model parameters and no
+    # droop figures, and row victim_reads fails on its read errors. The bench
+    # still ends normally, so that the block figures above are judged.
+    result = transistor_read(setting, macro_path, cells)
+    if result is None:
+        print('model: the transistor reads are wrong, so no model parameters are written')
+        return
+    droop, timing, changes, edges, se = result
     params.update(timing)
     se_model, lines, dls = model_read(setting.folder, params, changes)
     if abs(se_model - se) > SE_MATCH:
@@ -499,7 +507,6 @@ def main():
     modelled = {col: vdd - lines[col] for col in victims()}
     for col in victims():
         print(f'victim BL{col}: droop {droop[col] * 1e3:.1f} mV transistors, {modelled[col] * 1e3:.1f} mV model')
-    spice.figure('clamp_droop_mv', params['clamp_droop'] * 1e3)
     spice.figure('droop_mv', max(droop.values()) * 1e3)
     spice.figure('droop_error_mv', droop_error(droop, modelled) * 1e3)
 

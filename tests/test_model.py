@@ -321,12 +321,11 @@ def q_waves(cells, flip_bit=None):
     return waves
 
 
-def test_reads_are_judged_and_a_wrong_bit_stops_the_bench(capsys):
+def test_reads_are_judged_and_a_wrong_bit_is_counted(capsys):
     cells = gen.cell_map(gen.read_code(model.CODE))
-    assert model.judge_reads(q_waves(cells), cells, VDD) == 48
+    assert model.judge_reads(q_waves(cells), cells, VDD) == 0
     assert 'read_errors = 0' in capsys.readouterr().out
-    with pytest.raises(model.ModelError):
-        model.judge_reads(q_waves(cells, flip_bit=13), cells, VDD)
+    assert model.judge_reads(q_waves(cells, flip_bit=13), cells, VDD) == 1
     assert 'read_errors = 1' in capsys.readouterr().out
 
 
