@@ -62,10 +62,10 @@ OPTIONS = '.options klu method=gear'
 # Trip search
 # -----------------------------------------------------------------------------
 # One search per run, at the run's temperature, on the hold row. The least
-# margins sit above 100 mV against 40 mV, so the search stops at 16 mV and
+# margins sit above 60 mV against 40 mV, so the search stops at 20 mV and
 # the margins take the far edge of each trip band.
 
-RESOLUTION = 16e-3
+RESOLUTION = 20e-3
 STEP_FIRST = 32e-3             # offsets seen reach +57 mV, sigma near 18 mV
 SEARCH_STEPS = 10
 BAND_LIMIT = 40e-3             # widest overlap of 1 and 0 decisions taken as a trip band
