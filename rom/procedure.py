@@ -88,6 +88,20 @@ def read_all(tester, reads, label, code):
     return failures
 
 
+def first_pass(tester, codes, reads, label, wake_up):
+    """The first of codes at which every read passes, or None, and the
+    failed reads on the way."""
+    failures = []
+    for code in codes:
+        tester.set_code(code)
+        tester.wait(wake_up)
+        failed = read_all(tester, reads, label, code)
+        failures += failed
+        if not failed:
+            return code, failures
+    return None, failures
+
+
 def edge_window(tester, volts, label, reads=READS, wake_up=WAKE_UP):
     """Pass or fail of codes 0 to 7 at one supply from the two edges of its
     window. VREF rises with the code, so a 1-read that passes at one code
@@ -102,25 +116,10 @@ def edge_window(tester, volts, label, reads=READS, wake_up=WAKE_UP):
     failures = []
     tester.set_supply(volts)
 
-    high = None
-    for code in reversed(range(trim.CODES)):
-        tester.set_code(code)
-        tester.wait(wake_up)
-        failed = read_all(tester, ones, label, code)
-        failures += failed
-        if not failed:
-            high = code
-            break
-
-    low = None
-    for code in range(trim.CODES if high is None else high + 1):
-        tester.set_code(code)
-        tester.wait(wake_up)
-        failed = read_all(tester, zeros, label, code)
-        failures += failed
-        if not failed:
-            low = code
-            break
+    high, failed = first_pass(tester, reversed(range(trim.CODES)), ones, label, wake_up)
+    failures += failed
+    low, failed = first_pass(tester, range(trim.CODES if high is None else high + 1), zeros, label, wake_up)
+    failures += failed
 
     passes = [high is not None and low is not None and low <= code <= high for code in range(trim.CODES)]
     return passes, failures
