@@ -211,7 +211,7 @@ The table below gives the worst figure of every row of the specification and of 
    * - sense_margin
      - >= 200 mV
      -
-     - 457
+     - 446
      -
      -
      -
@@ -224,6 +224,22 @@ The table below gives the worst figure of every row of the specification and of 
      -
      -
      - read
+   * - trimmed_margin_one
+     - >= 40 mV
+     -
+     - 249
+     -
+     -
+     -
+     - trim
+   * - trimmed_margin_zero
+     - >= 40 mV
+     -
+     - 66.1
+     -
+     -
+     -
+     - trim
    * - trim_step_min
      - >= 25 mV
      - 30
@@ -242,7 +258,7 @@ The table below gives the worst figure of every row of the specification and of 
      - vref
    * - supply_power
      - <= 4 mW
-     - 2.601
+     - 2.64
      -
      -
      -
@@ -250,11 +266,11 @@ The table below gives the worst figure of every row of the specification and of 
      - power
    * - model_droop
      - <= 15 mV
-     - 4.104
-     - 4.174
-     - 4.015
-     - 3.759
-     - 4.969
+     - 8.204
+     - 9.414
+     - 7.253
+     - 9.28
+     - 6.063
      - model
    * - logic_verilator
      - <= 0 checks
@@ -320,6 +336,22 @@ The table below gives the worst figure of every row of the specification and of 
      - 26.8
      - 52.2
      - model
+   * - victim_reads
+     - <= 0 bits
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - model
+   * - wire_loads
+     - <= 5 %
+     - 4.065
+     - 5.298
+     - 5.321
+     - 4.137
+     - 4.362
+     - wires
    * - trim_full_code
      - <= 0 codes
      - 0
@@ -345,59 +377,9 @@ The table below gives the worst figure of every row of the specification and of 
      - 0
      - sense
 
-Count rows (errors, failures, violations, unknowns, codes) are expected minus passed checks, so 0 means every check passed. The whole bench reads the CRC-16 code after a supply ramp and the wake-up time, 400 checks a corner. The read bench makes 304 checks a corner on the load cases, and low_supply_read (stretch) is met at 1.0 V with 0 errors (clock to data 5.01 ns there, which is outside the specified range).
+At ss, -40 C, a 0 after a 1 also reads correctly at codes 0 and 7, with clock to data 4.92 and 4.85 ns (read bench figures that no row judges).
 
-The table below gives the read bench's levels at SE at each corner: the smallest 0-read swing and the largest 1-read swing at DL, their difference (the sensing margin) and the deepest dip of DL during the 150 ps after SE on a 1-read.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Clock to data (ns)
-     - dV0 min (mV)
-     - dV1 max (mV)
-     - Margin (mV)
-     - DL dip after SE (mV)
-   * - tt
-     - 4.70
-     - 1112
-     - 32.2
-     - 1080
-     - 43.0
-   * - ss, -40 C
-     - 4.87
-     - 486
-     - 22.6
-     - 463
-     - 49.3
-   * - ss, 105 C
-     - 4.87
-     - 482
-     - 25.1
-     - 457
-     - 37.4
-   * - ff
-     - 4.63
-     - 1296
-     - 51.0
-     - 1245
-     - 40.4
-   * - sf
-     - 4.78
-     - 678
-     - 23.9
-     - 654
-     - 32.8
-   * - fs
-     - 4.64
-     - 1318
-     - 35.8
-     - 1282
-     - 61.5
-
-At ss, -40 C, a 0 after a 1 also reads correctly at codes 0 and 7, with clock to data 4.92 and 4.85 ns.
-
-The trimmed-margin rows (trimmed_margin_one and trimmed_margin_zero, 40 fixed-seed samples of sense-amplifier and bit-cell mismatch at ss, 1.08 V, both temperature ends) are not run in CI, because one sample of the trim bench costs 11 to 14 CPU-minutes. They stay open in signoff/pending. The record made outside CI is given in section 7.
+The trimmed-margin rows are judged in CI over 40 fixed seeds of sense-amplifier and bit-cell mismatch at ss, 1.08 V, at -40 C and at 105 C (section 7).
 
 6. Bit-line shielding
 ---------------------
@@ -406,7 +388,7 @@ The figure below gives the droop of a 1-cell line with 63 0-cells at SE, against
 
 .. image:: droop_vs_aggressors.png
 
-The table below gives the worst droop over the whole matrix of victim counts (0 to 65, the 1-cell aside) and aggressor counts (0 to 66) at each corner, and the agreement of the model with the transistors on load case 63 (row model_droop, model bench, schematic blocks with the extracted tile). The same records read every word of the CRC-16 code and both test rows with the model at both CLK high times, with no failed check at any corner.
+The table below gives the worst droop over the whole matrix of victim counts (0 to 65, the 1-cell aside) and aggressor counts (0 to 66) at each corner, and the agreement of the model with the transistors on load case 63 (row model_droop, model bench in the clean-clone CI run, the reduced macro read at its pins, schematic blocks with the extracted tile). The droop columns come from the model records, which were made with the model bench before its victims were read at the macro's pins and were not made again. The same records read every word of the CRC-16 code and both test rows with the model at both CLK high times, with no failed check at any corner.
 
 .. list-table::
    :header-rows: 1
@@ -418,23 +400,23 @@ The table below gives the worst droop over the whole matrix of victim counts (0 
    * - tt
      - 26.6
      - 461.4
-     - 4.10
+     - 8.20
    * - ss
      - 21.1
      - 418.4
-     - 4.17
+     - 9.41
    * - ff
      - 33.6
      - 502.5
-     - 4.01
+     - 7.25
    * - sf
      - 20.3
      - 417.9
-     - 3.76
+     - 9.28
    * - fs
      - 32.6
      - 502.9
-     - 4.97
+     - 6.06
 
 With the clamps off, the neighbours discharge with their 0-cells and the victim falls by 418 to 503 mV, more than a third of the supply. With the clamps on it falls by 34 mV at most, because the clamped neighbours move only by their own droop against an ON 0-cell (clamp_hold, 52 mV at fs).
 
@@ -447,16 +429,40 @@ The figure below gives DL of every sense amplifier at SE for the margin reads of
 
 VREF is a fraction of VDD set by TRIM, in steps of VDD / 40 (27 mV at 1.08 V and 33 mV at 1.32 V). The code of a die is found once, at the production test temperature, by the procedure below (rom/procedure.py).
 
-1. At vdd_min (1.08 V) and then at vdd_max (1.32 V), each of codes 0 to 7 is set, and the wake-up time is waited after every code or supply change.
-2. At each code, T0 is read at k = 0 and T1 at k = 1 (16 1-cells each, expected 0xFFFF), and each test row is read at a 0-cell column select (expected 0x0000). A code passes when every read returns its expected word.
-3. The passing codes at each supply form a window. A window with a gap, or no passing code, fails the die.
+1. At vdd_min (1.08 V) and then at vdd_max (1.32 V), the two 1-reads (T0 at k = 0 and T1 at k = 1, 16 1-cells each, expected 0xFFFF) are made at code 7 and then at each lower code until both pass. That code is the top of the supply's window.
+2. The two 0-reads (T0 at k = 1 and T1 at k = 0, expected 0x0000) are made at code 0 and then at each higher code until both pass. That code is the bottom of the window. A supply at which no code passes fails the die.
+3. The wake-up time is waited after every code or supply change. VREF rises with the code, so a 1-read that passes at a code passes at every lower one and a 0-read at every higher one, and VREF still settling from the code before makes a read harder, never easier.
 4. The two windows are intersected. An empty overlap fails the die. The code is the centre of the overlap, the lower of the two middle codes for an even count.
 
-The trim_full bench runs this procedure read by read on the sixteen bit slices at tt (``signoff sim signoff/rom.toml trim_full --corner tt``, schematic): 64 reads over 2,005 ns, with the supply stepped between the two ends on a 20 ns ramp and each wait simulated. Every code passes at both supplies, so the procedure returns code 3, which is the code of the level-based trim of the same die (row trim_full_code) and the code at which the read, whole, power and model benches run (row nominal_code). The figure below shows the two windows.
+The trim_full bench runs this edge sweep and then a full sweep (all four reads at every code) read by read on the same die at tt (``signoff sim signoff/rom.toml trim_full --corner tt``, schematic blocks and the yosys netlist of rom_ctrl, reads at the macro's pins): 8 and 64 reads, with the supply stepped between the two ends on a 20 ns ramp and each wait simulated. Every code passes at both supplies, so both sweeps return code 3 (row trim_full_code), which is the code at which the read, whole, power and model benches run (row nominal_code). The figure below shows the windows of the full sweep.
 
 .. image:: trim_window.png
 
-The remaining margin at the trimmed code, including each sense amplifier's offset and kick, is measured by the trim bench on the sixteen bit slices with fixed-seed mismatch of the sense amplifiers and bit cells: each sample is trimmed at 27 C at both supply ends, and its code is held at ss, 1.08 V, -40 C, where the trip level of every SA is found with the word line turned off before SE. In the record of 40 samples at -40 C (outside CI, schematic, design notes section 4), every sample was trimmed to code 3, and the least margins were 254.5 mV for a 1-cell and 137.7 mV for a 0-cell, against 40 mV. Ten of the samples stopped in a first run and were run again after a repair of the bench's breakpoints. The 105 C end has one sample (289.0 and 208.7 mV), so the rows stay open.
+The remaining margin at the trimmed code, including each sense amplifier's offset and kick, is judged in CI by the trim bench (benches/trim.py) on 40 fixed seeds of sense-amplifier and bit-cell mismatch at ss, 1.08 V, at -40 C and at 105 C (the clean-clone run of .ci/run, ``signoff run signoff/rom.toml``, schematic blocks and the yosys netlist of rom_ctrl). Each die is trimmed at 27 C by the edge sweep above on reads simulated at the macro's pins, and its code is held at the run's temperature. There T0 at k = 0 and T1 at k = 1 give the 1-reads and row 6 at k = 2 the heaviest 0-read, with the macro's own timing at the shortest CLK high time, and the trip level of every SA is found on the hold row to 16 mV, taking the far edge of each band. The table gives the figures of that run in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - Least 1-margin
+     - Median 1-margin
+     - Least 0-margin
+     - Median 0-margin
+     - Codes chosen
+   * - -40 C
+     - 253.8 (seed 25)
+     - 278.9
+     - 66.1 (seed 30)
+     - 115.9
+     - 3
+   * - 105 C
+     - 248.8 (seed 25)
+     - 281.0
+     - 75.0 (seed 10)
+     - 109.7
+     - 3
+
+Every die was trimmed to code 3, because every code passes at both supplies at 27 C. The widest trip band behind a least margin was 16.0 mV. The bench took a median of 165 CPU-s a sample (135 to 226 s, 224 core-minutes for the 80 runs, eight at a time), against a goal of 90 s that stays open in signoff/pending.
 
 8. Supply power
 ---------------

@@ -27,7 +27,7 @@ Operating points with latches
    Operating points of the vref bench with 16 powered SA latches hung or reported 748 uA of latch crowbar current as string current at tt. The SAs are unpowered in the operating-point sweep and ramp with VDD in the transient. A 0 V current-sense source in the string's supply stalled the tt transient, so a 1 ohm sense resistor is used instead.
 
 Trim bench cost
-   The trim bench runs one ngspice process per sample in pipe mode, so that the mismatch draw holds through the trim at 27 C at both supplies, the margins at the run's temperature and three trip searches. A read cycle of the 1,350-device slices costs about 9 s, and the first cut took 48 cycles, about 450 s a sample against 30 s. With reltol 1e-3 the 1 and 0 decisions of one SA overlapped by 12 mV and a CLK fall stopped with a time step too small, so the bench keeps reltol 1e-4. The trimmed-margin rows are run outside CI (section 4).
+   The trim bench runs one ngspice process per sample in pipe mode, so that the mismatch draw holds through the trim at 27 C at both supplies, the margins at the run's temperature and three trip searches. A read cycle of the 1,350-device slices costs about 9 s, and the first cut took 48 cycles, about 450 s a sample against 30 s. With reltol 1e-3 the 1 and 0 decisions of one SA overlapped by 12 mV and a CLK fall stopped with a time step too small, so that bench kept reltol 1e-4 and ran outside CI. Section 4 gives the trim bench that replaced it, in CI.
 
 VREF bench vectors
    Vectors made by let vanish when the next op makes a new plot, so the tap voltages are carried in shell variables. Two values in parentheses make one complex number in ngspice, not a vector.
@@ -98,6 +98,36 @@ Input setup against select races
 Time step too small in the read bench
    The read bench stopped at ss, 1.2 V, -40 C (inside the operating range, though not a corner of CI) with a time step too small on an internal node of a rom_ctrl cell at 6.1 ns, after the tile's shield loads were added. A rerun of the same deck with an iteration limit of 50 per time point failed in the same way, and one with a largest step of 0.4 ns instead of 0.5 ns passed. The read bench now steps at 0.4 ns at most.
 
+Word-line edge at the default truncation tolerance
+   On the trim bench's reduced macro at ss, -40 C, the far end of row 6's word line reached 50% at rise + 1.158 ns with reltol 1e-3 and ngspice's default trtol of 7, against 1.104 ns with reltol 1e-4 and trtol 1. The step control took about 95 points in an 8 ns read and smeared the edge through rom_ctrl, rom_wldrv and the poly. The heaviest 0-read then sat 28 mV high at SE. trtol 2 holds DL at SE within 4 mV of the tight run at twice the points, and the margin transient uses it. The read, whole, power and model benches keep the default, so their word lines are late by about as much and their 0-side margins lean low.
+
+First hold read far from its aim
+   The first search read aimed at VREF and landed 60 to 90 mV below it, because DL goes on falling to meet its bit line after the word line turns off. The first aim is now 80 mV higher on the seed curve, and the first landing errs by up to 38 mV either way, which follows each hold cell's own current.
+
+Time step too small with loose tolerances
+   A margin transient at trtol 40 stopped at CLK with a time step of 4e-22 s at ss, -40 C. The procedure's transient, which only needs pass or fail, then ran at reltol 1e-2 and trtol 7, 30% faster than at reltol 1e-3, until seed 23 of a 40-seed run stopped at CLK 0.2 ns after a resume at 1.32 V (time step 1.25e-20 s), at both temperature ends, since its trim at 27 C is the same. At reltol 1e-3 the same die runs through, and the procedure's transient keeps ngspice's default tolerances.
+
+Truncation tolerance between batches
+   A search run with trtol changed from 1 to 7 between the reads and the search gave exactly the figures of a run that kept trtol 1, so ngspice does not take a new trtol in a transient that is resumed. Each transient of the trim bench sets its tolerances before it starts.
+
+Bit-line loads below the array
+   The 16-row tile holds about 15 um of each line through the clamp and mux region, which rom_gen had spread into its per-row values, so lines outside the tile coupled by 4.8 fF over 16 rows against 7.3 to 7.9 fF extracted. The tile is now also extracted at 32 rows, its extra rows all 0-cells, all 1-cells or alternating, so the array per row and the run below it are fitted apart (``make wire-fit``). Over one row a pair of 0-cell lines couples by 0.313 fF, and a 1-cell, whose island floats, drops that to 0.15 fF. Below the array each pair couples by 2.6 to 2.9 fF and next-but-one lines by 0.2 fF. A VSS shield stands in for the line across a tile edge, so the outer lines are no longer loaded twice, and the tile's DLs carry the 4 fF route of the others.
+
+Fit extracted without pre_layout=0
+   The first wire-load fit gave every line 0.95 fF more ground than the wires bench measured. signoff marks extracted transistors pre_layout=0, so the kit's model adds no estimated layout parasitics, and a raw Magic netlist does not. The fit script now appends pre_layout=0.
+
+One value a row for a line's load
+   Neighbour coupling per row was 0.285 to 0.313 fF and next-but-one 0.21 to 0.26 fF, depending on the 1-cells nearby. A 1-cell's floating island halves the coupling to its neighbours and passes some to the line beyond. The per-row loads now follow the cells of each row, fitted from 32-row variants of the tile with known patterns. The fit gave -0.044 fF of ground per 1-cell row, because rom_cell1's own 0.08 fF island capacitor gives more than the drawn island, and that value is held at zero.
+
+One value for the run below the array
+   A single value for the clamp and mux run missed the extraction by 11% next-but-one and 6% to ground, because the run repeats with the mux. It is now kept by the line's place in the mux.
+
+Load test comparing nothing
+   The landed test that the tile moves a line's load without changing it compared zero with zero, because its parser expected four words on a cparasitic line, which has five. It is replaced by per-line load tests.
+
+Model victim read cut short at ss
+   The first ss run of the model bench on the macro found no edge of PRE_B back to 0 in the victim read. The run ended 5.6 ns after the victim read's rise, as it had with the bench's own control sources, while at ss, -40 C rom_ctrl turns precharge back on 5.77 ns after the rise. The run now holds the victim read's whole cycle, and its measurement windows end at the last time point that ngspice wrote.
+
 2. Attempts on the kickback
 ---------------------------
 
@@ -158,110 +188,26 @@ The crossings that the specification's ranges allow were run once outside CI, ea
 
 No block stopped working and no row was missed at a crossing, so no crossing was added as a row. One bench failed: at ss with bcs passives, the sense bench's 0-read at code 0 read a 1, because its word line rose only 1.65 ns before SE while the extracted line loads and the DL hold capacitor slow the discharge. The same happened at plain ss. The bench's word line now rises 2.55 ns before SE, the shortest development that a 3.6 ns CLK high time leaves, and DL reaches 0.33 to 0.49 V at SE with no error at either point. Wake-up is 83 ns at worst, inside the stated 100 ns.
 
-4. Trim records
----------------
+4. Trimmed margins
+------------------
 
-The trimmed-margin rows run outside CI (``make trim-record``, or the same bench through ``signoff sim`` with ``--samples``), on schematic netlists at ss, 1.08 V. Each sample is trimmed at 27 C at 1.08 V and 1.32 V, and the code found there is held at the run's temperature.
+The trimmed-margin rows run in CI, 40 fixed seeds at ss, 1.08 V, at -40 C and at 105 C, on the trim bench (benches/trim.py, schematic blocks and the yosys netlist of rom_ctrl). Each run is one die. It is trimmed at 27 C by the procedure's edge sweep (rom/procedure.py) on simulated reads at the macro's pins, at 1.08 V and 1.32 V, and the code found there is held at the run's temperature. There the die reads T0 at k = 0 and T1 at k = 1 (the 1-reads in the worst shielding pattern) and row 6 at k = 2 (the heaviest 0-read, 66 0-cells on the lines of bits 11 to 15), and the trip level of every SA is found on the hold row. The margins are the least distances of the 1-read DL levels above, and of the 0-read levels below, the far edge of each SA's trip band.
 
-The last record ran all 40 samples at -40 C (``signoff sim build/rom_trim.toml trim --corner ss --at temp=-40 --samples 40 -j 3``, the bench as it stood before the breakpoint repair below). The table gives its result. Every complete sample passed every code at both supplies at 27 C, so the chooser returned 3, the lower middle code.
+The netlist is the reduced macro of rom/slices.py: rom_ctrl cut to the cone of WLB6, WLB64, WLB65 and the column, clamp, precharge and sense-enable outputs (53 of its 157 cells, 620 transistors, with the gate load of the other 104 cells lumped on the kept nets), rom_wldrv and the word-line RC on the three read rows, all 64 lines with their clamps, muxes and lumped 0-cells, rom_vref, rom_sedrv and 16 SAs, 1,722 transistors in all.
 
-.. list-table::
-   :header-rows: 1
+The hold row is a measuring fixture. Its cells at k = 3 get a word line of their own in each bit, driven by a rom_wldrv from the bench, because no pin of the macro holds a DL level. A search read addresses row 7 at k = 3, so rom_ctrl makes every edge of the read but no array word line, and each bit's hold word line rises with the array's and falls at its own time before SE. The held level is measured at SE, so the search never relies on where it aimed.
 
-   * - Figure
-     - Complete samples
-     - Least
-     - Median
-     - Largest
-   * - margin_one_mv
-     - 30 of 40
-     - 254.5 (seed 12)
-     - 278.1
-     - 300.7
-   * - margin_zero_mv
-     - 30 of 40
-     - 137.7 (seed 37)
-     - 194.6
-     - 271.2
+Cost
+   The goal is 90 CPU-seconds a sample, the median of the 80 runs. Three attempts were recorded on seed 1 at ss, -40 C (``python3 -m benches.trim`` with the header and netlist of a ``signoff sim`` run, three to four runs sharing the machine):
 
-Ten samples gave no figure in that run. Eight stopped with a time step too small at node clk (seeds 8, 14, 16, 28, 33, 34, 36 and 39), one stopped without a figure (seed 38), and in one the trip search of SA 3 did not reach 3 mV in 20 steps (seed 2). At 105 C, one sample (seed 1) was run earlier, with margins of 289.0 mV (one) and 208.7 mV (zero). They were run again after the repair below.
+   1. First cut of the bench as described above, with a full seed read on the hold row, a 12 mV search with a 48 mV first step, and ngspice's default tolerances in both transients: 160 s in 19 cycles, 66 s of them in the 8 procedure reads. The search needed 7 steps, because its first read landed 60 to 90 mV below its aim.
+   2. The heaviest 0-read as the search's seed, whose lines carry the hold row's 0-cells, and a first aim 80 mV above the target, which saved the seed read and one step: 118 s. A paired run then showed that this transient's default truncation tolerance put the far-end word line 50 ps late and the heaviest 0-read 28 mV high. At trtol 1 the same die took 220 s.
+   3. trtol 2 for the margin transient (DL within 4 mV of a run at reltol 1e-4 and trtol 1), reltol 1e-2 for the procedure's pass-or-fail reads, a 16 mV search with a 32 mV first step, hold word-line edges of 0.2 ns on a 10 ps grid, so that bits share breakpoints, and a search that stops for an SA whose band can no longer set a least margin: 132 s on seed 1 and 146 s on seed 4 (172 s before the last change). Setting trtol between batches of one transient has no effect in ngspice, and a search in a second transient at trtol 7 moved trip levels down by up to 13 mV, so neither was kept. reltol 1e-2 then failed on one die in 40 (section 1), and back at reltol 1e-3 the procedure's 8 reads take about 65 s of a sample.
 
-Breakpoints lost between batches
-   The trim bench appends each batch of reads to one transient with alter and resume. Once the run has passed a PWL source's last corner, ngspice no longer reads that source's list, so the corners that a later alter adds are not breakpoints, and edges were stepped over with long steps. This was found while building the trim_full bench, which ends every source on a corner just past each batch, and it is the likely cause of the time step failures at node clk. The trim bench now does the same. After the repair, the stopped seeds were run again one by one (``python3 -m benches.trim`` with the header and netlist of the seed's run in the record). Their results are below, and the figures of the other 30 samples come from the bench before the repair.
+   The 90 s goal is missed. Most of the CPU goes to the search cycles, whose 16 word-line-off times each restart ngspice's step control, and to rom_ctrl's cone. Cutting rom_ctrl at its flip-flops would save about a fifth of the transistors, but the bench would then drive the selects itself, and the remaining lever is fewer search steps at a coarser resolution. The cost stays in signoff/pending.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Seed
-     - Code
-     - margin_one_mv
-     - margin_zero_mv
-     - ngspice CPU time
-   * - 2
-     - 3
-     - 268.9
-     - 188.3
-     - 816 s
-   * - 8
-     - 3
-     - 266.8
-     - 199.7
-     - 801 s
-   * - 14
-     - 3
-     - 275.8
-     - 219.3
-     - 753 s
-   * - 16
-     - 3
-     - 268.0
-     - 189.2
-     - 780 s
-   * - 28
-     - 3
-     - 272.5
-     - 163.2
-     - 777 s
-   * - 33
-     - 3
-     - 291.1
-     - 150.7
-     - 778 s
-   * - 34
-     - 3
-     - 281.7
-     - 195.2
-     - 783 s
-   * - 36
-     - 3
-     - 275.8
-     - 216.5
-     - 616 s
-   * - 38
-     - 3
-     - 264.9
-     - 194.4
-     - 672 s
-   * - 39
-     - 3
-     - 282.2
-     - 244.8
-     - 657 s
-
-All ten ran to the end, the search of seed 2 included, so all 40 samples at -40 C now have figures: the least margins stay 254.5 mV (one, seed 12) and 137.7 mV (zero, seed 37). The 105 C end has one sample, and the rows stay open because none of these runs is in CI.
-
-Three faults stopped earlier runs of the trim bench:
-
-Trip search did not converge
-   With ngspice's default charge tolerance, one word-line-off time gave held DL levels scattered by 5 mV either way, so the bisection of seed 1 never reached 3 mV. With chgtol 1e-15 the same reads repeat within 0.5 mV. The search also places each word-line-off time by a line through the held levels already measured, because DL keeps falling 55 to 80 mV after the word line turns off.
-
-Time step too small on the TRIM pins
-   Seeds 2, 3 and 4 stopped with a time step too small at node trim0. The static TRIM pins were driven through 50 ohm into nothing but gate charge. They are now driven directly from their DC sources, which a paired run showed to pass where the 50 ohm drive failed.
-
-Time step too small on CLK
-   Seed 3 then stopped at node clk, which had no wire load. CLK and RDENB now carry the 10 fF control-wire load of the other control nets, and a test checks that every bench-driven net has one.
-
-The tighter charge tolerance costs about 2.5 times more per read, so a run now takes 10.6 to 12.4 CPU-minutes in 32 to 35 reads, against 7.5 minutes in about 46 reads before. Attempts to cut the cost: shorter search reads (6.2 ns instead of 8 ns), a first guess at VREF with a 96 mV first step, and a start from the previous search's correction. The 80 runs of the rows would take about 900 core-minutes, against 120 for the whole of CI.
+CI figures
+   The clean-clone run of .ci/run judged all 80 runs: every die trimmed to code 3, the least margins 248.8 mV (1-cell, seed 25 at 105 C) and 66.1 mV (0-cell, seed 30 at -40 C) against 40 mV, 4 to 7 search steps, and a median of 165 CPU-s a sample (135 to 226 s, 224 core-minutes in all, eight runs sharing the machine). Section 7 of the datasheet gives the table.
 
 5. Simulation cost
 ------------------
@@ -300,8 +246,8 @@ The table gives the CPU time of one run at one corner against the plan's budget 
      - 3 s
      - none in the plan
    * - model
-     - ``signoff sim signoff/rom.toml model --corner ss``, block operating points, one AC point, two reads of the load-case array and one Icarus model run
-     - 0.3 min
+     - model bench in the clean-clone CI run, block operating points, one AC point of the reduced macro, two reads of the reduced macro at its pins and one Icarus model run
+     - 1.1 min
      - 1.6 min
    * - logic
      - ``signoff sim signoff/rom.toml logic --corner tt``, Verilator build and run, Icarus bench and reset test
@@ -312,18 +258,24 @@ The table gives the CPU time of one run at one corner against the plan's budget 
      - 1.2 min
      - 2 min, with logic and layout
    * - trim_full
-     - ``signoff sim signoff/rom.toml trim_full --corner tt``, level-based trim then 64 reads over 2,005 ns
-     - 7.3 to 7.6 min
+     - trim_full bench in the clean-clone CI run, edge sweep (8 reads) then full sweep (64 reads) on the reduced macro
+     - 7.6 min (4.1 min alone on an idle machine)
      - 5 min
    * - trim
-     - ``signoff sim`` of the trim bench, one sample at ss -40 C, 32 to 35 reads (outside CI)
-     - 10.6 to 13.6 min
+     - trim bench in the clean-clone CI run, one sample at ss, 14 to 17 cycles
+     - 2.8 min median (2.3 to 3.8 min)
      - 30 s
+   * - wires
+     - ``signoff sim`` of the wires bench, AC of the extracted tile and of its devices alone
+     - 4 s
+     - none in the plan
 
-The whole bench is 1.2 times its budget, the read bench 1.5 times and trim_full 1.5 times. The read bench's time above was taken before its largest step was cut from 0.5 to 0.4 ns, and was not measured again alone. A clean-clone run of .ci/run (``HOME=$(mktemp -d) CI=true bash .ci/run`` on an otherwise idle machine) took 17.8 minutes on 8 cores and 92.5 CPU-minutes in all, builds, pytest, the sign-off of both configurations and the five planted faults included, inside the 120 core-minutes that CI allows. The read bench runs twice at ss, -40 C, because load_cases names the plain corner and access_time names its temperature.
+The whole bench is 1.2 times its budget, the read bench 1.5 times and trim_full 1.5 times. Most of CI's load is now the trim bench's 80 runs. A clean-clone run of .ci/run (``HOME=$(mktemp -d) CI=true bash .ci/run`` on an otherwise idle machine) took 47.5 minutes on 8 cores and 316.8 CPU-minutes in all, builds, pytest, the sign-off of both configurations and the five planted faults included, of which the trim bench took 224. That is over the 40 minutes and 200 core-minutes that CI aims at, and it stays open in signoff/pending. The read bench runs twice at ss, -40 C, because load_cases names the plain corner and access_time names its temperature. The first clean-clone run with the trim bench in CI, at a 16 mV search resolution, took 47.5 minutes and 316.8 CPU-minutes (the trim bench 224 of them), over the 45 minutes that the cost allows when the 90 s goal is missed, so the search resolution was opened to 20 mV.
 
 6. Model records
 ----------------
+
+The records below were made with the model bench as it stood before its victims were read at the macro's pins (section 1, Model victim read cut short at ss), and they were not made again with the present bench. One droop matrix at fs from the present bench's parameters and edges (one Verilator run, with rom_gen's wire loads before their refit) gives a worst droop of 31.7 mV with the clamps on and 515.6 mV with them off, against the 32.6 and 502.9 mV of the earlier bench.
 
 ``make model-records`` runs the model bench at each corner (``signoff sim signoff/rom.toml model --corner C``, schematic blocks with the extracted tile) and uses its parameter file for two records in Verilator, outside CI. The first reads every address of the CRC-16 code and both test rows at every column select, at 3.6 and 4.4 ns CLK high, with the logic bench (tb/rom_ctrl_tb.sv). The second reads a 1-cell line for every victim count from 0 to 65 and aggressor count from 0 to 66, with the clamps on and held off, and writes build/records/CORNER/droop_matrix.csv, from which benches/plots.py draws the datasheet's droop figure. The table gives the last run, made at the nominal code 3 with the tile's shield loads in place.
 

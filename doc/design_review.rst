@@ -144,7 +144,52 @@ The landed netlists were read and the landed whole deck was rerun at ss, 1.08 V.
      - Every command bench lists the blocks that it simulates in its cell key, and includes only what signoff supplies.
      - signoff/rom.toml.
 
-4. Deviations from the plan
+4. Review of the second and third landings
+------------------------------------------
+
+The landed benches, records and documents were read, and the read bench was rerun at ss, 1.08 V, -40 C with the control edges saved. The table gives each finding that this work meets, the fix as built and the test or run that covers it. Findings that the table does not list are open in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - M1
+     - The trim bench drove precharge, clamps, column select and each word line from PWL sources at fixed times (word line and Y at rise + 0.90 ns), while the macro at ss, -40 C, 3.6 ns high releases precharge at 0.72 ns and raises its far-end word lines at 1.04 ns (test rows) and 1.17 ns (row 4). Every line had 0.14 to 0.27 ns more development than in the macro.
+     - Margin
+     - The trim bench holds a reduced macro read at its pins: rom_ctrl cut to the fan-in cone of the rows it reads (rom/cone.py, from the netlist that signoff supplies, with the gate load of the dropped cells put back as lumped kit transistors), rom_sedrv, rom_wldrv and rom_gen's word-line RC on rows 6, T0 and T1, every line of the array with its clamp and mux, and 16 SAs. The trip search holds each SA's DL with the hold row, a fixture row whose cells at k = 3 get a word line of their own in each bit, since no pin of the macro can hold a level. The model bench's transistor victims are the reduced macro of the read bench, and every model edge is taken from the same run.
+     - trim and trim_full benches; pytest test_cone.py and the reduced-macro cases of test_trim.py; model_droop and victim_reads at every corner.
+   * - M1a
+     - At ngspice's default truncation tolerance (trtol 7) the far-end word line of row 6 rose 50 ps late at ss, -40 C, and the heaviest 0-read sat 28 mV high at SE against a run at reltol 1e-4 and trtol 1.
+     - Margin
+     - The margin transient of the trim bench runs at trtol 2, which holds DL at SE within 4 mV of the tight run. The other benches keep the default, and their figures carry this error (design notes, section 1).
+     - Paired runs of seed 1 at ss, -40 C, recorded in the design notes.
+   * - M3
+     - 30 of the 40 recorded samples at -40 C came from the trim bench before its breakpoint repair, and 105 C had one sample, so no figure of the trimmed-margin rows stood.
+     - Blocks
+     - signoff/rom.toml holds the trim bench, and every CI run makes the 80 runs (40 seeds at -40 C and 105 C).
+     - trimmed_margin_one and trimmed_margin_zero in CI.
+   * - M4
+     - The trim bench cost 10.6 to 13.6 CPU-minutes a sample, ten times its budget.
+     - Blocks CI
+     - The production trim is the procedure's edge sweep on simulated reads (8 reads when the window is open), one trip search at the run's temperature seeded by the heaviest 0-read, which stops at 20 mV, or earlier for an SA that cannot set a least margin, with the far edge of each band taken, and loose tolerances where only pass or fail is read. The 90 s goal is missed after three recorded attempts (design notes, section 4), and the cost stays in signoff/pending.
+     - cpu_s of the trim bench, printed by every run.
+   * - M5
+     - rom_gen's neighbour coupling outside the tile was 4.8 fF over 16 rows against 7.3 to 7.9 fF extracted, the 15 um run below the array had no coupling, the tile's outer lines were loaded twice and the tile's DLs lacked their route.
+     - Margin
+     - Per-row loads that follow the cells of each row and a run below the array kept by place in the mux, fitted from the tile extracted at 16 and 32 rows (benches/wire_fit.py). A VSS shield stands in for the line across a tile edge, and the tile's DLs get the 4 fF route.
+     - wire_loads (wires bench, every corner); pytest per-line load and sum cases in test_gen.py and test_wires.py.
+   * - M7
+     - The model bench passed with wrong transistor reads, wrote a default t_se_q into the records' parameters, computed cell_lambda off by the factor i_a / i_b, and took the SA input from the nominal VREF.
+     - Test gap
+     - Every Q bit of the model bench's two reads is judged (row victim_reads), a wrong read stops the bench before its parameter file is written, no default is written, cell_lambda is (1 - i_b / i_a) / (0.4 VDD) with currents outside 0 < i_b < i_a refused, and the SA input is DL less the simulated VREF.
+     - victim_reads; pytest test_model.py with known answers.
+
+5. Deviations from the plan
 ---------------------------
 
 The plan's column mux passes DL precharge through the selected bit line. In the design, rom_colmux4 holds its own DL precharge PMOS, so DL starts every read at VDD whichever line was selected before.

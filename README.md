@@ -39,7 +39,7 @@ A, CEN and TEST are captured by rising-edge flip-flops with 0.5 ns setup and 0.3
 
 ## 3. Results
 
-The table lists each row with its worst figure from `make check` in a clean clone (`signoff run signoff/rom.toml`, every corner of the limits file). The read and model benches simulate the drawn tile rom_tile16x8 extracted and the other blocks from their schematics (xschem leaves, the yosys netlist of rom_ctrl, the rom_gen array); the whole, power, vref, sense and trim_full benches simulate schematics. The datasheet, doc/datasheet.rst, gives every corner.
+The table lists each row with its worst figure from `make check` in a clean clone (`signoff run signoff/rom.toml`, every corner of the limits file). The read, model and wires benches simulate the drawn tile rom_tile16x8 extracted and the other blocks from their schematics (xschem leaves, the yosys netlist of rom_ctrl, the rom_gen array); the whole, power, vref, sense, trim and trim_full benches simulate schematics, the last two on a reduced macro read at its pins (rom_ctrl cut to the cone of the rows read). The datasheet, doc/datasheet.rst, gives every corner.
 
 | Row | Limit | Worst figure | Where | Netlist |
 |-----|-------|--------------|-------|---------|
@@ -48,21 +48,24 @@ The table lists each row with its worst figure from `make check` in a clean clon
 | access_time | 5.0 ns or less | 4.87 ns | ss, 105 C (4.87 ns at -40 C) | schematic, extracted tile |
 | load_cases | 0 bits | 0 bits of 304 checks | every corner | schematic, extracted tile |
 | load_cases_slow_hot | 0 bits | 0 bits | ss, 105 C | schematic, extracted tile |
-| sense_margin | 200 mV or more | 457 mV | ss, 105 C (463 mV at -40 C) | schematic, extracted tile |
+| sense_margin | 200 mV or more | 446 mV | ss, 105 C (451 mV at -40 C) | schematic, extracted tile |
 | low_supply_read (stretch) | 0 bits | 0 bits | ss, 1.0 V, -40 C | schematic, extracted tile |
 | trim_step_min | 25 mV or more | 27.0 mV | sf | schematic |
 | trim_step_max | 35 mV or less | 33.0 mV | fs | schematic |
-| supply_power | 4.0 mW or less | 2.60 mW | tt | schematic |
-| model_droop | 15 mV or less | 4.97 mV | fs | model against schematic, extracted tile |
+| supply_power | 4.0 mW or less | 2.64 mW | tt | schematic |
+| model_droop | 15 mV or less | 9.41 mV | ss | model against schematic, extracted tile |
 | logic_verilator, logic_icarus | 0 checks | 0 failures (5,840 and 1,616 checks) | RTL with the model | RTL |
 | logic_reset | 0 bits | 0 unknown bits of 94 | Icarus | RTL |
 | flow_route | 0 violations | 0 | slow and fast | routed rom_ctrl |
 | flow_setup, flow_hold | 0 ns or more | 0.053 ns, 0.069 ns | fast, slow | routed rom_ctrl |
 | clamp_hold (project row) | 60 mV or less | 52.2 mV | fs | schematic |
-| trim_full_code, nominal_code (project rows) | 0 codes | 0 (code 3) | tt | schematic |
+| trim_full_code, nominal_code (project rows) | 0 codes | 0 (code 3, edge and full sweeps) | tt | schematic |
 | vref_wakeup (project row) | 100 ns or less | 65 ns | ff | schematic |
 | sense_reads (project row) | 0 bits | 0 bits | every corner | schematic |
-| trimmed_margin_one, trimmed_margin_zero | 40 mV or more | not run in CI, see signoff/pending and the datasheet's section 7 | ss | schematic |
+| trimmed_margin_one | 40 mV or more | 248.8 mV (seed 25, 105 C) | ss, 40 seeds at -40 C and 105 C | schematic |
+| trimmed_margin_zero | 40 mV or more | 66.1 mV (seed 30, -40 C) | ss, 40 seeds at -40 C and 105 C | schematic |
+| victim_reads (project row) | 0 bits | 0 bits of 48 checks | every corner | schematic, extracted tile |
+| wire_loads (project row) | 5% or less | 4.06% at tt, 5.32% at ff (open, signoff/pending) | every corner | extracted tile |
 
 The drawn tile has its own configuration, signoff/tile.toml, which ends in SIGNOFF PASS: DRC clean, LVS matched (162 devices), and a victim 1-cell line droops 37 to 55 mV in 3 ns beside discharging neighbours with the clamps on, against 542 to 687 mV with the clamps held off (tile bench, extracted, every corner). The read margin of the tile alone, from the victim 1-cell line to a 0-cell line of the same parity after 3 ns, is 1069 mV or more with the clamps and 581 mV at worst (ss) without them. The tile is 6.12 um by 31.18 um (190.8 um2) with a 0.51 um by 0.895 um cell.
 
