@@ -227,7 +227,7 @@ The table below gives the worst figure of every row of the specification and of 
    * - trimmed_margin_one
      - >= 40 mV
      -
-     - 249
+     - 245
      -
      -
      -
@@ -235,7 +235,7 @@ The table below gives the worst figure of every row of the specification and of 
    * - trimmed_margin_zero
      - >= 40 mV
      -
-     - 66.1
+     - 57.3
      -
      -
      -
@@ -438,7 +438,7 @@ The trim_full bench runs this edge sweep and then a full sweep (all four reads a
 
 .. image:: trim_window.png
 
-The remaining margin at the trimmed code, including each sense amplifier's offset and kick, is judged in CI by the trim bench (benches/trim.py) on 40 fixed seeds of sense-amplifier and bit-cell mismatch at ss, 1.08 V, at -40 C and at 105 C (the clean-clone run of .ci/run, ``signoff run signoff/rom.toml``, schematic blocks and the yosys netlist of rom_ctrl). Each die is trimmed at 27 C by the edge sweep above on reads simulated at the macro's pins, and its code is held at the run's temperature. There T0 at k = 0 and T1 at k = 1 give the 1-reads and row 6 at k = 2 the heaviest 0-read, with the macro's own timing at the shortest CLK high time, and the trip level of every SA is found on the hold row to 16 mV, taking the far edge of each band. The table gives the figures of that run in mV.
+The remaining margin at the trimmed code, including each sense amplifier's offset and kick, is judged in CI by the trim bench (benches/trim.py) on 40 fixed seeds of sense-amplifier and bit-cell mismatch at ss, 1.08 V, at -40 C and at 105 C (the clean-clone run of .ci/run, ``signoff run signoff/rom.toml``, schematic blocks and the yosys netlist of rom_ctrl). Each die is trimmed at 27 C by the edge sweep above on reads simulated at the macro's pins, and its code is held at the run's temperature. There T0 at k = 0 and T1 at k = 1 give the 1-reads and row 6 at k = 2 the heaviest 0-read, with the macro's own timing at the shortest CLK high time, and the trip level of every SA is found on the hold row to 20 mV, taking the far edge of each band. The table gives the figures of that run in mV.
 
 .. list-table::
    :header-rows: 1
@@ -450,19 +450,19 @@ The remaining margin at the trimmed code, including each sense amplifier's offse
      - Median 0-margin
      - Codes chosen
    * - -40 C
-     - 253.8 (seed 25)
-     - 278.9
-     - 66.1 (seed 30)
+     - 245.1 (seed 25)
+     - 278.0
+     - 57.3 (seed 30)
      - 115.9
      - 3
    * - 105 C
-     - 248.8 (seed 25)
-     - 281.0
-     - 75.0 (seed 10)
-     - 109.7
+     - 248.7 (seed 25)
+     - 278.5
+     - 72.7 (seed 30)
+     - 107.7
      - 3
 
-Every die was trimmed to code 3, because every code passes at both supplies at 27 C. The widest trip band behind a least margin was 16.0 mV. The bench took a median of 165 CPU-s a sample (135 to 226 s, 224 core-minutes for the 80 runs, eight at a time), against a goal of 90 s that stays open in signoff/pending.
+Every die was trimmed to code 3, because every code passes at both supplies at 27 C. The widest trip band behind a least margin was 20.0 mV. The bench took a median of 170 CPU-s a sample (146 to 217 s, 228 core-minutes for the 80 runs, eight at a time), against a goal of 90 s that stays open in signoff/pending.
 
 8. Supply power
 ---------------

@@ -207,7 +207,7 @@ Cost
    The 90 s goal is missed. Most of the CPU goes to the search cycles, whose 16 word-line-off times each restart ngspice's step control, and to rom_ctrl's cone. Cutting rom_ctrl at its flip-flops would save about a fifth of the transistors, but the bench would then drive the selects itself, and the remaining lever is fewer search steps at a coarser resolution. The cost stays in signoff/pending.
 
 CI figures
-   The clean-clone run of .ci/run judged all 80 runs: every die trimmed to code 3, the least margins 248.8 mV (1-cell, seed 25 at 105 C) and 66.1 mV (0-cell, seed 30 at -40 C) against 40 mV, 4 to 7 search steps, and a median of 165 CPU-s a sample (135 to 226 s, 224 core-minutes in all, eight runs sharing the machine). Section 7 of the datasheet gives the table.
+   The clean-clone run of .ci/run judged all 80 runs: every die trimmed to code 3, the least margins 245.1 mV (1-cell, seed 25 at -40 C) and 57.3 mV (0-cell, seed 30 at -40 C) against 40 mV, 4 to 7 search steps, and a median of 170 CPU-s a sample (146 to 217 s, 228 core-minutes in all, eight runs sharing the machine). Section 7 of the datasheet gives the table.
 
 5. Simulation cost
 ------------------
@@ -263,14 +263,14 @@ The table gives the CPU time of one run at one corner against the plan's budget 
      - 5 min
    * - trim
      - trim bench in the clean-clone CI run, one sample at ss, 14 to 17 cycles
-     - 2.8 min median (2.3 to 3.8 min)
+     - 2.8 min median (2.4 to 3.6 min)
      - 30 s
    * - wires
      - ``signoff sim`` of the wires bench, AC of the extracted tile and of its devices alone
      - 4 s
      - none in the plan
 
-The whole bench is 1.2 times its budget, the read bench 1.5 times and trim_full 1.5 times. Most of CI's load is now the trim bench's 80 runs. A clean-clone run of .ci/run (``HOME=$(mktemp -d) CI=true bash .ci/run`` on an otherwise idle machine) took 47.5 minutes on 8 cores and 316.8 CPU-minutes in all, builds, pytest, the sign-off of both configurations and the five planted faults included, of which the trim bench took 224. That is over the 40 minutes and 200 core-minutes that CI aims at, and it stays open in signoff/pending. The read bench runs twice at ss, -40 C, because load_cases names the plain corner and access_time names its temperature. The first clean-clone run with the trim bench in CI, at a 16 mV search resolution, took 47.5 minutes and 316.8 CPU-minutes (the trim bench 224 of them), over the 45 minutes that the cost allows when the 90 s goal is missed, so the search resolution was opened to 20 mV.
+The whole bench is 1.2 times its budget, the read bench 1.5 times and trim_full 1.5 times. Most of CI's load is now the trim bench's 80 runs. A clean-clone run of .ci/run (``HOME=$(mktemp -d) CI=true bash .ci/run`` on an otherwise idle machine) took 49.4 minutes on 8 cores and 320.8 CPU-minutes in all, builds, pytest, the sign-off of both configurations and the five planted faults included, of which the trim bench took 228. That is over the 40 minutes and 200 core-minutes that CI aims at, and it stays open in signoff/pending. The read bench runs twice at ss, -40 C, because load_cases names the plain corner and access_time names its temperature. The first clean-clone run with the trim bench in CI, at a 16 mV search resolution, took 47.5 minutes and 316.8 CPU-minutes (the trim bench 224 of them), over the 45 minutes that the cost allows when the 90 s goal is missed. The search resolution was then opened to 20 mV, and the run above, with it, was no faster, so the 45 minutes are missed too.
 
 6. Model records
 ----------------

@@ -62,8 +62,8 @@ The table lists each row with its worst figure from `make check` in a clean clon
 | trim_full_code, nominal_code (project rows) | 0 codes | 0 (code 3, edge and full sweeps) | tt | schematic |
 | vref_wakeup (project row) | 100 ns or less | 65 ns | ff | schematic |
 | sense_reads (project row) | 0 bits | 0 bits | every corner | schematic |
-| trimmed_margin_one | 40 mV or more | 248.8 mV (seed 25, 105 C) | ss, 40 seeds at -40 C and 105 C | schematic |
-| trimmed_margin_zero | 40 mV or more | 66.1 mV (seed 30, -40 C) | ss, 40 seeds at -40 C and 105 C | schematic |
+| trimmed_margin_one | 40 mV or more | 245.1 mV (seed 25, -40 C) | ss, 40 seeds at -40 C and 105 C | schematic |
+| trimmed_margin_zero | 40 mV or more | 57.3 mV (seed 30, -40 C) | ss, 40 seeds at -40 C and 105 C | schematic |
 | victim_reads (project row) | 0 bits | 0 bits of 48 checks | every corner | schematic, extracted tile |
 | wire_loads (project row) | 5% or less | 4.06% at tt, 5.32% at ff (open, signoff/pending) | every corner | extracted tile |
 
