@@ -15,12 +15,13 @@ import numpy as np
 from rom import cone, gen, procedure, slices, trim
 from benches import reads, spice, wave
 
-CODE = 'tests/cases/loadcases.hex'
+CODE = 'tests/cases/trimcases.hex'
 STDCELLS = 'ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'
 TRIM_TEMP = 27                 # production trim temperature, one code per die
 T0, T1 = gen.ROWS, gen.ROWS + 1
-HEAVY_ROW = 6                  # 0-cells at k = 2, 66 of them on the lines of bits 11 to 15
-READ_ROWS = (HEAVY_ROW, T0, T1)
+ZERO_ROW, ZERO_SELECT = 6, 3   # worst 0-read of every SA, 66 0-cells on its line
+READ_ROWS = (ZERO_ROW, T0, T1)
+MARGIN_READS = ((T0, 0), (T1, 1), (ZERO_ROW, ZERO_SELECT))
 
 # -----------------------------------------------------------------------------
 # Read timing
@@ -45,25 +46,27 @@ Q_LOAD = '20f'
 # The procedure only needs pass or fail of each read, so its transient lets
 # the step grow to 10 ns through the wake-up waits. At reltol 1e-2 it ran
 # 30% faster, but one die in 40 stopped with a time step too small at CLK.
-# The margin reads need DL at SE to a few mV: at trtol 7 the far-end word
-# line rose 50 ps late at ss, -40 C and the heaviest 0-read sat 28 mV high
-# against reltol 1e-4 and trtol 1, so the margin transient takes trtol 2,
-# which holds DL within 4 mV of that run, with a 0.3 ns step.
+# The margin reads need DL at SE to 2 mV of a run at reltol 1e-4 and trtol
+# 1. At trtol 7 the far-end word line rose 50 ps late at ss, -40 C and the
+# heaviest 0-read sat 28 mV high. Gear at trtol 2 still sat 5.1 mV high on
+# average (7.9 mV at most) and trapezoidal at trtol 2 up to 2.9 mV, so the
+# margin transient is trapezoidal at trtol 1, within 1.4 mV of the tight run
+# (design notes, section 4).
 STEP_PROCEDURE = 10e-9
 STEP_MARGIN = 0.3e-9
 RELTOL_PROCEDURE = 1e-3
 TRTOL_PROCEDURE = 7
 RELTOL_MARGIN = 1e-3
-TRTOL_MARGIN = 2
+TRTOL_MARGIN = 1
 TRAN_STOP = 20e-6              # never reached; each batch stops at its last read
-OPTIONS = '.options klu method=gear'
+OPTIONS = '.options klu method=trap'
 
 # -----------------------------------------------------------------------------
 # Trip search
 # -----------------------------------------------------------------------------
-# One search per run, at the run's temperature, on the hold row. The least
-# margins sit above 60 mV against 40 mV, so the search stops at 20 mV and
-# the margins take the far edge of each trip band.
+# One search per run, at the run's temperature, on the hold row. Every SA is
+# narrowed to 20 mV between a clean 0 and a clean 1, and the margins take
+# the far edge of each trip band.
 
 RESOLUTION = 20e-3
 STEP_FIRST = 32e-3             # offsets seen reach +57 mV, sigma near 18 mV
@@ -222,9 +225,12 @@ def worst_margins(levels, expected, trips):
 
 class TripSearch:
     """Search of one SA's trip level on held DL levels. The lowest level read
-    as 1 and the highest read as 0 bound it; the search stops when the two
-    lie within resolution. An SA whose decisions overlap (a 1 below a 0) has
-    a trip band instead, whose edges are taken as they stand."""
+    as a clean 1 and the highest read as a clean 0 bound it, and the search
+    is done when the two lie within resolution. An SA whose decisions
+    overlap (a 1 below a 0) has a trip band instead, whose edges are taken
+    as they stand. An undecided read bounds nothing: the next aims step
+    half the resolution to each side of it until clean reads close the
+    band."""
 
     def __init__(self, guess, step, resolution=RESOLUTION, floor=None, ceiling=None):
         self.guess = guess
@@ -235,6 +241,7 @@ class TripSearch:
         self.floor = floor         # full 0-read and 1-read, bounds far off
         self.ceiling = ceiling
         self.steps = 0
+        self.undecided = []
         self.aim = None
         self.widening = False
         self.retry = False
@@ -258,15 +265,21 @@ class TripSearch:
         return (low + high) / 2
 
     def target(self):
-        self.widening = self.upper is None or self.lower is None
-        if (self.upper is None and self.lower is None) or self.retry:
-            self.widening = self.retry = False
+        self.widening = False
+        if self.undecided and self.bracketed() and not self.done():
+            value = self._widest_gap()
+        elif self.undecided and not self.done():
+            value = self._beside_undecided()
+        elif (self.upper is None and self.lower is None) or self.retry:
+            self.retry = False
             value = self.guess
         elif self.upper is None:
+            self.widening = True
             value = self.lower + self.step
             if self.ceiling is not None and value >= self.ceiling:
                 value = (self.lower + self.ceiling) / 2
         elif self.lower is None:
+            self.widening = True
             value = self.upper - self.step
             if self.floor is not None and value <= self.floor:
                 value = (self.upper + self.floor) / 2
@@ -275,11 +288,34 @@ class TripSearch:
         self.aim = value
         return value
 
+    def _widest_gap(self):
+        """Middle of the widest gap between the bounds and the undecided
+        levels inside them."""
+        low, high = self.band(converged=False)
+        points = sorted({low, high} | {level for level in self.undecided if low < level < high})
+        gap = max(zip(points, points[1:]), key=lambda pair: pair[1] - pair[0])
+        return (gap[0] + gap[1]) / 2
+
+    def _beside_undecided(self):
+        """Half the resolution above the highest undecided level or below the
+        lowest, on the side that still lacks its clean read, above first."""
+        above = max(self.undecided) + self.resolution / 2
+        below = min(self.undecided) - self.resolution / 2
+        if self.upper is None or self.upper > above + 1e-6:
+            if self.lower is None or self.lower < below - 1e-6:
+                return above if len(self.undecided) % 2 else below
+            return above
+        return below
+
     def add(self, level, reads_one):
+        """One held level and its decision: True, False, or None where the
+        SA was undecided."""
         self.steps += 1
         if self.floor is not None and level < self.floor:
             raise ValueError(f'held level {level:.4f} V lies below a full 0-read')
-        if reads_one:
+        if reads_one is None:
+            self.undecided.append(level)
+        elif reads_one:
             self.upper = level if self.upper is None else min(self.upper, level)
         else:
             self.lower = level if self.lower is None else max(self.lower, level)
@@ -292,7 +328,7 @@ class TripSearch:
         # guess is tried once more, and the step is doubled only after an
         # outward read that landed near its aim.
         missed = self.aim is not None and abs(level - self.aim) > self.step / 2
-        self.retry = self.steps == 1 and missed and not self.done()
+        self.retry = self.steps == 1 and missed and not self.done() and reads_one is not None
         if self.widening and not missed:
             self.step *= 2
         self.widening = False
@@ -358,34 +394,6 @@ class HoldMap:
         if found is None:
             return self.earliest if self.seed_level(self.earliest) < level else self.latest
         return found - self.seed_rise
-
-
-def settled(searches, ones, zeros):
-    """SAs whose search can stop: those within resolution, and bracketed
-    ones whose margins at the far edge of their band lie above the margins
-    of another SA at the near edge of its own. Narrowing a band only raises
-    its far-edge margins, so such an SA cannot set the least margin of
-    either side. ones and zeros hold each SA's lowest 1-read and highest
-    0-read DL."""
-    near_one, near_zero = [], []
-    for bit, search in enumerate(searches):
-        if search.bracketed():
-            low, high = search.band(converged=False)
-            near_one.append((ones[bit] - low, bit))
-            near_zero.append((high - zeros[bit], bit))
-    result = []
-    for bit, search in enumerate(searches):
-        if search.done():
-            result.append(True)
-            continue
-        if not search.bracketed():
-            result.append(False)
-            continue
-        low, high = search.band(converged=False)
-        below_one = any(value <= ones[bit] - high for value, other in near_one if other != bit)
-        below_zero = any(value <= low - zeros[bit] for value, other in near_zero if other != bit)
-        result.append(below_one and below_zero)
-    return result
 
 
 def on_grid(offset):
@@ -678,12 +686,17 @@ def short_name(vector):
 # Procedure on the macro
 # -----------------------------------------------------------------------------
 
+# The tester powers the die with TRIM at the first code of the edge sweep,
+# so the operating point starts VREF on its tap.
+FIRST_CODE = trim.CODES - 1
+
+
 class MacroTester(procedure.Tester):
     """The procedure's tester on the simulated macro. Supply and TRIM
     changes and waits move the tester's clock; each read appends its cycle
     and resumes the transient to its Q sample."""
 
-    def __init__(self, bench, vdd, code=0, temp=TRIM_TEMP):
+    def __init__(self, bench, vdd, code=FIRST_CODE, temp=TRIM_TEMP):
         vectors = ['v(xrom.se)', 'v(xrom.vref)'] + bench.taps + [f'v(q{bit})' for bit in range(gen.BITS)]
         self.bench = bench
         self.run = Transient(bench, temp, vdd, code, STEP_PROCEDURE, (RELTOL_PROCEDURE, TRTOL_PROCEDURE), vectors)
@@ -787,7 +800,7 @@ class MarginRun:
     SA on the hold row, in one transient."""
 
     def __init__(self, bench, temp, vdd, code):
-        vectors = (['v(xrom.se)', 'v(xrom.vref)', WL_FAR.format(row=HEAVY_ROW)]
+        vectors = (['v(xrom.se)', 'v(xrom.vref)', WL_FAR.format(row=ZERO_ROW)]
                    + [f'v(xrom.dl{bit})' for bit in range(gen.BITS)] + [f'v(q{bit})' for bit in range(gen.BITS)])
         self.bench = bench
         self.vdd = vdd
@@ -834,29 +847,30 @@ class MarginRun:
                 for values in seed_levels]
 
         for _ in range(SEARCH_STEPS):
-            stopped = settled(searches, ceilings, floors)
+            stopped = [search.done() for search in searches]
             if all(stopped):
                 break
-            targets = [search.band(converged=False)[0] if stop else search.target()
+
+            # SAs that are done hold their DL at their band's low edge, so
+            # that VREF sees the kick of 16 deciding SAs in every step
+            targets = [search.band()[0] if stop else search.target()
                        for search, stop in zip(searches, stopped)]
             offsets = [on_grid(hold.time_for(target)) for hold, target in zip(maps, targets)]
             cycle = self.stimulus.add(slices.HOLD_ROW, slices.HOLD_SELECT, high, hold_on, offsets)
             waves, levels, decisions = self.cycles([cycle], undecided_ok=True)
-            # An SA still undecided 1 ns after the fall sits within a few mV
-            # of its trip level; it counts as a 0, which errs high.
             for bit, search in enumerate(searches):
                 if stopped[bit]:
                     continue
                 held = levels[0][bit]
                 maps[bit].add(offsets[bit], held)
-                search.add(held, bool(decisions[0][bit]))
+                search.add(held, decisions[0][bit])
                 self.bench.trace(self, bit, search.steps, targets[bit], offsets[bit], held, decisions[0][bit])
-        stopped = settled(searches, ceilings, floors)
-        open_bits = [bit for bit, stop in enumerate(stopped) if not stop]
+        open_bits = [bit for bit, search in enumerate(searches) if not search.done()]
         if open_bits:
             raise TrimBenchError(f'trip search of SA {", ".join(map(str, open_bits))} did not reach '
-                                 f'{RESOLUTION * 1e3:g} mV in {SEARCH_STEPS} steps')
-        return [search.band(converged=False) for search in searches], max(search.steps for search in searches)
+                                 f'{RESOLUTION * 1e3:g} mV between a clean 0 and a clean 1 in '
+                                 f'{SEARCH_STEPS} steps')
+        return [search.band() for search in searches], max(search.steps for search in searches)
 
 
 # =============================================================================
@@ -913,27 +927,33 @@ def main():
         print(f'trim at {TRIM_TEMP} C: windows {result.describe()} (code 0 first), code {code}, '
               f'{tester.count} reads, VREF within {tester.worst_vref * 1e3:.2f} mV of its tap after each wait')
 
+        procedure_cpu = process_cpu(session.process)
+        print(f'trim at {TRIM_TEMP} C: {result.edges_seen()} of 4 window edges seen')
+
         # margins at the run temperature, code held
         run = MarginRun(bench, setting.temp, setting.vdd_min, code)
-        order = ((T0, 0), (T1, 1), (HEAVY_ROW, 2))
-        cycles, waves, levels, decisions = run.reads(order)
-        expected = bench.expected(order)
+        cycles, waves, levels, decisions = run.reads(MARGIN_READS)
+        expected = bench.expected(MARGIN_READS)
+        if any(expected[-1]):
+            raise TrimBenchError(f'row {ZERO_ROW} at k = {ZERO_SELECT} must hold 0-cells only')
         errors = sum(decision != bool(cell) for row_d, row_c in zip(decisions, expected)
                      for decision, cell in zip(row_d, row_c))
+        reads_cpu = process_cpu(session.process)
         ceilings = [min(level[bit] for level, cell in zip(levels, expected) if cell[bit]) for bit in range(gen.BITS)]
-        floors = [level for level, cell in zip(levels[-1], expected[-1])]
-        if any(expected[-1]):
-            raise TrimBenchError(f'row {HEAVY_ROW} at k = 2 must hold 0-cells only')
+        floors = list(levels[-1])
         bands, steps = run.search(cycles[-1], waves, floors, ceilings)
         margin_one, margin_zero = worst_margins(levels, expected, bands)
         one_bit = min(range(gen.BITS), key=lambda bit: ceilings[bit] - bands[bit][1])
         zero_bit = min(range(gen.BITS), key=lambda bit: bands[bit][0] - floors[bit])
-        setting_bands = [bands[one_bit], bands[zero_bit]]
         vref = run.vref
         print(f'margins at {setting.vdd_min:g} V, {setting.temp:g} C, code {code}: VREF {vref:.4f} V, '
-              f'trip levels {describe_bands(bands, vref)}, {steps} search steps, {errors} read errors; '
-              f'least 1-margin on SA {one_bit}, least 0-margin on SA {zero_bit}, '
-              f'their bands {" and ".join(f"{(high - low) * 1e3:.1f}" for low, high in setting_bands)} mV')
+              f'{steps} search steps, {errors} read errors; least 1-margin on SA {one_bit}, '
+              f'least 0-margin on SA {zero_bit}')
+        print('lowest 1-read DL, V:  ' + ' '.join(f'{level:.4f}' for level in ceilings))
+        print('0-read DL, V:         ' + ' '.join(f'{level:.4f}' for level in floors))
+        print(f'SA offsets from VREF, mV, each within +-{RESOLUTION * 500:g}:  '
+              + ' '.join(f'{((low + high) / 2 - vref) * 1e3:+.1f}' for low, high in bands))
+        search_cpu = process_cpu(session.process)
     finally:
         session.close()
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -941,7 +961,9 @@ def main():
           f'of {bench.cycles} cycles, wall {time.monotonic() - started:.1f} s')
     spice.figure('code', code)
     spice.figure('read_errors', errors)
-    spice.figure('band_max_mv', max(high - low for low, high in setting_bands) * 1e3)
+    print(f'ngspice CPU by phase: procedure {procedure_cpu:.1f} s, margin reads '
+          f'{reads_cpu - procedure_cpu:.1f} s, search {search_cpu - reads_cpu:.1f} s')
+    spice.figure('edges_seen', result.edges_seen())
     spice.figure('margin_one_mv', margin_one * 1e3)
     spice.figure('margin_zero_mv', margin_zero * 1e3)
     spice.figure('cpu_s', usage.ru_utime + usage.ru_stime)

@@ -47,8 +47,22 @@ class Result:
         self.passes = passes           # 'vdd_min', 'vdd_max': pass per code
         self.failures = failures       # (supply, code, row, select, word)
 
+    def edges_seen(self):
+        """Window edges that a failed read showed: the 0-edge where code 0
+        fails, the 1-edge where code 7 fails, at each supply."""
+        return sum((not passes[0]) + (not passes[-1]) for passes in self.passes.values() if any(passes))
+
+    @property
+    def blind(self):
+        """No read failed, so the code is the middle of the trim range and
+        says nothing of where this die's window lies."""
+        return self.edges_seen() == 0
+
     def describe(self):
-        return ', '.join(f'{trim.describe(self.passes[label])} at {label}' for label in self.passes)
+        text = ', '.join(f'{trim.describe(self.passes[label])} at {label}' for label in self.passes)
+        if self.code is not None and self.blind:
+            text += ', no window edge seen (code not centred on the die)'
+        return text
 
 
 # =============================================================================

@@ -13,7 +13,7 @@ import re
 
 from rom import gen
 
-HOLD_ROW = 7                   # 0-cells at k = 3 in every bit of the load-case code
+HOLD_ROW = 7                   # 0-cells at k = 3 in every bit of the trim code
 HOLD_SELECT = 3
 MACRO = 'rom_trim_macro'
 CONE = 'rom_ctrl_cone'

@@ -299,3 +299,30 @@ def test_edge_sweep_waits_after_every_change():
         else:
             assert since_change is not None and since_change >= WAKE
     assert result.code == 4
+
+
+# -----------------------------------------------------------------------------
+# Edges seen
+# -----------------------------------------------------------------------------
+
+@pytest.mark.parametrize('sweep', ['full', 'edges'])
+@pytest.mark.parametrize('at_min, at_max, seen', [
+    (codes(0, 7), codes(0, 7), 0),
+    (codes(2, 7), codes(0, 7), 1),
+    (codes(0, 5), codes(0, 7), 1),
+    (codes(0, 7), codes(0, 4), 1),
+    (codes(1, 6), codes(2, 7), 3),
+    (codes(2, 6), codes(1, 5), 4),
+])
+def test_edges_seen_are_counted(sweep, at_min, at_max, seen):
+    result, _ = trim_die(at_min, at_max, sweep=sweep)
+    assert result.edges_seen() == seen
+    assert result.blind == (seen == 0)
+
+
+def test_a_blind_trim_says_so():
+    result, _ = trim_die(codes(0, 7), codes(0, 7), sweep='edges')
+    assert result.code == 3
+    assert 'no window edge seen' in result.describe()
+    result, _ = trim_die(codes(1, 7), codes(0, 7), sweep='edges')
+    assert 'no window edge' not in result.describe()

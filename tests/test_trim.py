@@ -419,33 +419,66 @@ def test_pwl_corners_keep_sub_ps_times_after_100_ns():
 
 
 # -----------------------------------------------------------------------------
-# Searches that stop early
+# Undecided reads
 # -----------------------------------------------------------------------------
 
-def bracket(lower, upper, done=False):
-    search = bench.TripSearch(0.75, 0.032)
-    search.add(lower, False)
-    search.add(upper, True)
-    assert search.done() == done
-    return search
+def run_with_undecided(trip, width, guess=0.80, step=0.032):
+    """Search on a plant that is undecided within width of its trip."""
+    search = bench.TripSearch(guess, step)
+    seen = 0
+    for _ in range(30):
+        if search.done():
+            break
+        level = search.target()
+        if abs(level - trip) < width:
+            seen += 1
+            search.add(level, None)
+        else:
+            search.add(level, level > trip)
+    return search, seen
 
 
-def test_a_band_that_cannot_set_a_least_margin_stops():
-    # SA 0 sets both least margins; SA 1's far edges lie above SA 0's near edges
-    searches = [bracket(0.760, 0.790), bracket(0.700, 0.730)]
-    ones, zeros = [1.07, 1.07], [0.60, 0.40]
-    assert bench.settled(searches, ones, zeros) == [False, True]
-    # swapped order gives the same answer
-    assert bench.settled(searches[::-1], ones[::-1], zeros[::-1]) == [True, False]
+@pytest.mark.parametrize('trip', [0.7900, 0.8000, 0.8230])
+def test_undecided_reads_bound_nothing(trip):
+    search, seen = run_with_undecided(trip, width=0.004)
+    assert search.done()
+    assert search.lower < trip < search.upper
+    assert search.trip() == pytest.approx(trip, abs=bench.RESOLUTION / 2)
 
 
-def test_an_open_or_close_band_keeps_searching():
-    # SA 1 could still set the least 0-margin, since its DL is high
-    searches = [bracket(0.760, 0.790), bracket(0.700, 0.730)]
-    assert bench.settled(searches, [1.07, 1.07], [0.60, 0.66]) == [False, False]
-    # an SA with one bound only is never settled
-    single = bench.TripSearch(0.75, 0.032)
-    single.add(0.70, True)
-    assert bench.settled([single, bracket(0.70, 0.71, done=True)], [1.07, 1.07], [0.3, 0.3]) == [False, True]
+def test_an_undecided_read_is_neither_zero_nor_one():
+    search = bench.TripSearch(0.80, 0.032)
+    search.add(0.80, None)
+    assert search.upper is None and search.lower is None
+    assert not search.bracketed()
     with pytest.raises(ValueError):
-        single.band(converged=False)
+        search.band()
+    # the next aims step to both sides of it
+    above = search.target()
+    search.add(above, True)
+    below = search.target()
+    assert above == pytest.approx(0.80 + bench.RESOLUTION / 2)
+    assert below == pytest.approx(0.80 - bench.RESOLUTION / 2)
+    search.add(below, False)
+    assert search.done() and search.band() == pytest.approx((below, above))
+
+
+def test_a_search_of_undecided_reads_alone_never_closes():
+    search = bench.TripSearch(0.80, 0.032)
+    for _ in range(bench.SEARCH_STEPS):
+        search.add(search.target(), None)
+    assert not search.bracketed()
+
+
+def test_an_undecided_level_inside_a_bracket_splits_the_wider_side():
+    # the failing case of one die: 0 at 0.7592, 1 at 0.7800, undecided at 0.7708
+    search = bench.TripSearch(0.7557, 0.032)
+    search.add(0.7592, False)
+    search.add(0.7800, True)
+    search.add(0.7708, None)
+    aim = search.target()
+    assert aim == pytest.approx((0.7708 + 0.7800) / 2) or aim == pytest.approx((0.7592 + 0.7708) / 2)
+    assert 0.7592 < aim < 0.7800
+    search.add(aim, aim > 0.7708)
+    assert search.done()
+

@@ -63,6 +63,33 @@ def load_case_cells():
     return cells
 
 
+# -----------------------------------------------------------------------------
+# Trim bench
+# -----------------------------------------------------------------------------
+# Every bit carries the same lines, so every SA meets the worst reads. The
+# k = 3 line holds 0-cells on every row (66 with the test rows) and is read
+# in row 6, whose other cells are 1-cells: its clamped neighbours (k = 2 and
+# k = 0 of the next bit) then stay at their clamps and its next-but-one lines
+# (k = 1) do not discharge. Its clamped neighbours hold 0-cells elsewhere,
+# which gives it the most coupling to them. Row 7 at k = 3 is the hold row.
+# T0 at k = 0 reads a victim line of 64 0-cells (the heaviest load case and
+# one more) and T1 at k = 1 one of a single 0-cell (T0's), each among
+# discharging 0-cell lines.
+
+TRIM_ZERO_ROW, TRIM_HOLD_ROW = 6, 7
+TRIM_ZERO_SELECT = 3
+TRIM_ONES = {0: (TRIM_ZERO_ROW,), 1: tuple(range(ROWS)), 2: (TRIM_ZERO_ROW,), 3: ()}
+
+
+def trim_case_cells():
+    cells = [[0] * (BITS * MUX) for _ in range(ROWS)]
+    for bit in range(BITS):
+        for select, rows in TRIM_ONES.items():
+            for row in rows:
+                cells[row][MUX * bit + select] = 1
+    return cells
+
+
 def words_of(cells):
     words = []
     for row in range(ROWS):
@@ -81,3 +108,4 @@ if __name__ == '__main__':
     write('crc16.hex', crc16_table(), 'CRC-16/CCITT table')
     write('all0.hex', [0] * 256, 'all 0-cells')
     write('loadcases.hex', words_of(load_case_cells()), 'load cases 1, 32 and 63, heaviest 0-reads')
+    write('trimcases.hex', words_of(trim_case_cells()), 'worst 1-reads and 0-read of every SA, trim bench')
