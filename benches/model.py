@@ -377,7 +377,8 @@ def judge_reads(waves, cells, vdd):
 def transistor_read(setting, macro_path, cells):
     vdd = setting.vdd
     vectors = transistor_vectors()
-    spice.run(setting, 'pattern', macro_deck(macro_path, vdd) + reads.transient(STOP, STEP_MAX, vectors))
+    spice.run(setting, 'pattern', macro_deck(macro_path, vdd) + reads.transient(STOP, STEP_MAX, vectors),
+              spice.CONTROL_OPTIONS)
     waves = reads.table(setting, vectors)
 
     errors = judge_reads(waves, cells, vdd)

@@ -112,7 +112,8 @@ def main():
     order = sequence()
     stop = FIRST + reads.PERIOD * len(order)
     vectors = reads.q_vectors() + dl_vectors() + [SE_NODE, VREF_NODE]
-    spice.run(setting, 'read', deck(setting, macro, order, TRIM_CODE, vectors, stop, reads.WAVES))
+    spice.run(setting, 'read', deck(setting, macro, order, TRIM_CODE, vectors, stop, reads.WAVES),
+              spice.SENSE_OPTIONS)
     waves = reads.table(setting, vectors)
 
     sample = reads.SAMPLE_NEW
@@ -134,7 +135,8 @@ def main():
     spice.figure('margin_mv', margin * 1e3)
     spice.figure('dl1_kick_max_mv', max(kicked) * 1e3)
 
-    # 0-read after a 1-read at the ends of the trim range, slow and cold
+    # 0-read after a 1-read at the ends of the trim range, slow and cold.
+    # These judge Q alone, which the default options place within 5 ps.
     if setting.corner == 'ss' and setting.temp < 0 and setting.vdd >= setting.vdd_min:
         edge = order[:EDGE_READS]
         edge_stop = FIRST + reads.PERIOD * len(edge)

@@ -11,6 +11,17 @@ OSDI = ('psp103.osdi', 'psp103_nqs.osdi', 'r3_cmc.osdi', 'mosvar.osdi')
 PULSE_EDGE = 50e-12
 SOURCE_OHMS = 50
 
+# Integration settings, each paired with a run of the same deck at reltol
+# 1e-4 and trtol 1. At ngspice's default trtol of 7 the step control smears
+# the sense amplifiers' regeneration and rom_ctrl's edges: at ss, -40 C the
+# kick on DL came out 9.4 mV small, the smallest 0-read swing 3.6 mV small
+# and the model bench's control edges up to 76 ps late. Q at the pins, and
+# so clock to data and power, stays within 5 ps and 0.1%; trapezoidal
+# integration missed on both.
+OPTIONS = 'klu method=gear reltol=1e-3'
+SENSE_OPTIONS = 'klu method=gear reltol=1e-3 trtol=0.5'      # levels and kick at SE
+CONTROL_OPTIONS = 'klu method=gear reltol=1e-3 trtol=0.25'   # rom_ctrl edges to 5 ps
+
 
 class BenchError(RuntimeError):
     pass
@@ -77,17 +88,21 @@ def write_spiceinit(folder, pdk_root):
         handle.write('\n'.join(lines) + '\n')
 
 
-def run(setting, name, body):
+def deck_text(setting, name, body, options=OPTIONS):
+    """Lines of NAME.sp around body."""
+    return ([f'{name} bench of rom256x16',
+             f'.include {setting.header}',
+             f'.include {setting.netlist}',
+             f'.options {options}']
+            + body + ['.end'])
+
+
+def run(setting, name, body, options=OPTIONS):
     """Write NAME.sp around body (list of lines), run ngspice, return the log text."""
     deck = os.path.join(setting.folder, f'{name}.sp')
     log = os.path.join(setting.folder, f'{name}.log')
-    text = [f'{name} bench of rom256x16',
-            f'.include {setting.header}',
-            f'.include {setting.netlist}',
-            '.options klu method=gear reltol=1e-3']
-    text += body + ['.end']
     with open(deck, 'w') as handle:
-        handle.write('\n'.join(text) + '\n')
+        handle.write('\n'.join(deck_text(setting, name, body, options)) + '\n')
     write_spiceinit(setting.folder, setting.pdk_root)
     result = subprocess.run(['ngspice', '-b', '-o', log, deck], cwd=setting.folder,
                             stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)

@@ -212,3 +212,19 @@ def test_clock_high_time_follows_each_read():
 def test_setting_refuses_a_missing_environment():
     with pytest.raises(spice.BenchError):
         spice.Setting({})
+
+
+def bench_setting(tmp_path):
+    return spice.Setting({'SIGNOFF_HEADER': 'header.spice', 'SIGNOFF_NETLIST': 'cells.spice',
+                          'SIGNOFF_DIR': str(tmp_path), 'SIGNOFF_CORNER': 'ss',
+                          'SIGNOFF_VDD': '1.08', 'SIGNOFF_TEMP': '-40'})
+
+
+def test_deck_takes_the_bench_options(tmp_path):
+    setting = bench_setting(tmp_path)
+    lines = spice.deck_text(setting, 'read', ['R1 a 0 1'], spice.SENSE_OPTIONS)
+    assert lines[3] == '.options ' + spice.SENSE_OPTIONS
+    assert lines[-2:] == ['R1 a 0 1', '.end']
+    lines = spice.deck_text(setting, 'whole', [])
+    assert lines[3] == '.options ' + spice.OPTIONS
+
