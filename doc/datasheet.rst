@@ -438,7 +438,7 @@ The trim_full bench runs this edge sweep and then a full sweep (all four reads a
 
 .. image:: trim_window.png
 
-The remaining margin at the trimmed code, including each sense amplifier's offset and kick, is judged in CI by the trim bench (benches/trim.py) on 40 fixed seeds of sense-amplifier and bit-cell mismatch at ss, 1.08 V, at -40 C and at 105 C (the clean-clone run of .ci/run, ``signoff run signoff/rom.toml``, schematic blocks and the yosys netlist of rom_ctrl). Each die is trimmed at 27 C by the edge sweep above on reads simulated at the macro's pins, and its code is held at the run's temperature. There T0 at k = 0 and T1 at k = 1 give the 1-reads and row 6 at k = 2 the heaviest 0-read, with the macro's own timing at the shortest CLK high time, and the trip level of every SA is found on the hold row to 20 mV, taking the far edge of each band. The table gives the figures of that run in mV.
+The remaining margin at the trimmed code, including each sense amplifier's offset and kick, is judged in CI by the trim bench (benches/trim.py) on 40 fixed seeds of sense-amplifier and bit-cell mismatch at ss, 1.08 V, at -40 C and at 105 C (the clean-clone run of .ci/run, ``signoff run signoff/rom.toml``, schematic blocks and the yosys netlist of rom_ctrl). Each die is trimmed at 27 C by the edge sweep above on reads simulated at the macro's pins, and its code is held at the run's temperature. The bench reads a code of its own in which every bit carries the same lines, so every SA reads the worst reads of the load cases. There T0 at k = 0 (a victim line of 64 0-cells among discharging lines) and T1 at k = 1 (a victim of one 0-cell) give the 1-reads and row 6 at k = 3 (66 0-cells, with 1-cells on every other line of the row) the 0-read, with the macro's own timing at the shortest CLK high time. The trip level of every SA is found on the hold row between a clean 0 and a clean 1 within 20 mV, taking the far edge of each band. The table gives the figures of that run in mV.
 
 .. list-table::
    :header-rows: 1
@@ -462,7 +462,7 @@ The remaining margin at the trimmed code, including each sense amplifier's offse
      - 107.7
      - 3
 
-Every die was trimmed to code 3, because every code passes at both supplies at 27 C. The widest trip band behind a least margin was 20.0 mV. The bench took a median of 170 CPU-s a sample (146 to 217 s, 228 core-minutes for the 80 runs, eight at a time), against a goal of 90 s that stays open in signoff/pending.
+The procedure reports how many window edges its reads showed. Today it sees none on any die, because every code passes at both supplies at 27 C, so every die takes code 3, the middle of the range, and not the centre of its own window. A margin-read test mode that shows the edges is not built yet. The widest trip band behind a least margin was 20.0 mV. The bench took a median of 170 CPU-s a sample (146 to 217 s, 228 core-minutes for the 80 runs, eight at a time), against a goal of 90 s that stays open in signoff/pending.
 
 8. Supply power
 ---------------

@@ -166,7 +166,7 @@ The landed benches, records and documents were read, and the read bench was reru
    * - M1a
      - At ngspice's default truncation tolerance (trtol 7) the far-end word line of row 6 rose 50 ps late at ss, -40 C, and the heaviest 0-read sat 28 mV high at SE against a run at reltol 1e-4 and trtol 1.
      - Margin
-     - The margin transient of the trim bench runs at trtol 2, which holds DL at SE within 4 mV of the tight run. The other benches keep the default, and their figures carry this error (design notes, section 1).
+     - The margin transient of the trim bench runs at trtol 2 with trapezoidal integration, which holds DL at SE within 2 mV of the tight run (section 5, T6). The read bench's main run takes trtol 0.5 and the model bench's pattern run trtol 0.25, each paired with a tight run at ss, -40 C, while the whole and power benches keep the default, which holds Q within 2 ps and power within 0.1% at tt (design notes, section 4).
      - Paired runs of seed 1 at ss, -40 C, recorded in the design notes.
    * - M3
      - 30 of the 40 recorded samples at -40 C came from the trim bench before its breakpoint repair, and 105 C had one sample, so no figure of the trimmed-margin rows stood.
@@ -176,7 +176,7 @@ The landed benches, records and documents were read, and the read bench was reru
    * - M4
      - The trim bench cost 10.6 to 13.6 CPU-minutes a sample, ten times its budget.
      - Blocks CI
-     - The production trim is the procedure's edge sweep on simulated reads (8 reads when the window is open), one trip search at the run's temperature seeded by the heaviest 0-read, which stops at 20 mV, or earlier for an SA that cannot set a least margin, with the far edge of each band taken, and loose tolerances where only pass or fail is read. The 90 s goal is missed after three recorded attempts (design notes, section 4), and the cost stays in signoff/pending.
+     - The production trim is the procedure's edge sweep on simulated reads (8 reads when the window is open), one trip search at the run's temperature seeded by the heaviest 0-read, which narrows every SA to 20 mV between a clean 0 and a clean 1, with the far edge of each band taken, and loose tolerances where only pass or fail is read. The 90 s goal is missed after three recorded attempts (design notes, section 4), and the cost stays in signoff/pending.
      - cpu_s of the trim bench, printed by every run.
    * - M5
      - rom_gen's neighbour coupling outside the tile was 4.8 fF over 16 rows against 7.3 to 7.9 fF extracted, the 15 um run below the array had no coupling, the tile's outer lines were loaded twice and the tile's DLs lacked their route.
@@ -189,7 +189,57 @@ The landed benches, records and documents were read, and the read bench was reru
      - Every Q bit of the model bench's two reads is judged (row victim_reads), a wrong read stops the bench before its parameter file is written, no default is written, cell_lambda is (1 - i_b / i_a) / (0.4 VDD) with currents outside 0 < i_b < i_a refused, and the SA input is DL less the simulated VREF.
      - victim_reads; pytest test_model.py with known answers.
 
-5. Deviations from the plan
+5. Review of the fourth landing
+-------------------------------
+
+The trim bench, its code and the decks, logs and search records of the 80 trim runs of a clean-clone CI run were read, one die was rerun, and one sample was profiled phase by phase against a tight reference run. The table gives each finding, the fix as built and the test or run that covers it. The findings D1 to D5 of the same review, on the real-number model, are not built yet and stand in signoff/pending (model_coupling).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - T1
+     - Every die logged windows PPPPPPPP at both supplies and took code 3, so the trim saw no edge, and the 0 side kept 57 to 160 mV against 245 to 297 mV on the 1 side.
+     - Margin
+     - The procedure's result counts the window edges that a failed read showed at each supply and says where it saw none, so a code is never reported as centred when it was not. The trim bench prints the count as the figure edges_seen, and the datasheet states that the trim sees no edge today. The margin-read test mode that gives the edges is not built yet (signoff/pending, trim_blind).
+     - pytest test_edges_seen_are_counted and test_a_blind_trim_says_so; edges_seen of every trim run.
+   * - T2
+     - In the heavy 0-read row the cells on the clamped neighbours were 0-cells, whose lines droop about 30 mV against their clamps and couple the 0-read line down, which raised one die's least 0-margin from 48.3 to 57.3 mV.
+     - Margin
+     - The trim bench has its own code (tests/cases/trimcases.hex), in which the 0-read row holds 1-cells on every line but the read one, so its clamped neighbours stay at their clamps and its next-but-one lines do not discharge.
+     - pytest test_cases.py (every bit); trimmed_margin_zero over the 80 runs.
+   * - T3
+     - An undecided SA counted as a 0. 52 SAs had no clean 0 and were called bracketed, and where a clean 0 existed a die's least 0-margin fell by up to 34 mV.
+     - Margin
+     - An undecided read bounds nothing. The next aims step half the resolution to each side of it, or split the widest gap inside the bracket, until a clean 0 and a clean 1 lie within 20 mV. An SA that is not bracketed so within ten steps fails the run.
+     - pytest undecided cases of test_trim.py, one of them the failing case of a die that stopped the first cut of this repair (design notes, section 1).
+   * - T4
+     - The load-case code put its 63-cell lines on bits 11 to 15 only, so 11 of 16 SAs never read a heavy 0-line and their searches stopped on light-line floors with bands up to 56 mV.
+     - Margin
+     - In the trim code every bit carries the same lines (64, 1, 65 and 66 0-cells at k = 0 to 3), so every SA reads the worst 0-read (row 6 at k = 3) and both worst-pattern 1-reads (T0 at k = 0, T1 at k = 1). The early stop is removed, every SA is narrowed to 20 mV, and only those bands give the SA offsets that the bench prints. The design notes give the read-bench levels that show why these reads are the worst.
+     - pytest test_cases.py; the offsets and levels printed by every trim run.
+   * - T5
+     - trim.read_errors was printed and judged by no row.
+     - Test gap
+     - Project row trim_read_errors, 0 bits, on the runs of the trimmed-margin rows.
+     - trim_read_errors.
+   * - T6
+     - Against the tight run the heavy 0-read's DL at SE sat 5.1 mV high on average (7.9 mV at most) at gear and trtol 2, not within 4 mV as recorded.
+     - Margin
+     - Both transients of the trim bench integrate trapezoidally, and the pair with a tight run of the same dies is recorded in the design notes. The note that stated 4 mV is corrected.
+     - Paired runs of seeds 1 and 2 at ss, -40 C (design notes, section 4).
+   * - T7
+     - CI took 372 CPU-minutes, which is 160 to 190 minutes on two cores against CI's 120, while signoff/pending said that two cores would pass.
+     - Blocks CI
+     - The statement in signoff/pending is corrected. The cost stays open with its three recorded attempts (design notes, section 4).
+     - ci_load and trim_cost in signoff/pending, with the clean-clone figures.
+
+6. Deviations from the plan
 ---------------------------
 
 The plan's column mux passes DL precharge through the selected bit line. In the design, rom_colmux4 holds its own DL precharge PMOS, so DL starts every read at VDD whichever line was selected before.
