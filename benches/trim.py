@@ -45,7 +45,9 @@ Q_LOAD = '20f'
 
 # The procedure only needs pass or fail of each read, so its transient lets
 # the step grow to 10 ns through the wake-up waits. At reltol 1e-2 it ran
-# 30% faster, but one die in 40 stopped with a time step too small at CLK.
+# 30% faster, but one die in 40 stopped with a time step too small at CLK,
+# and trapezoidal integration at reltol 1e-3 stopped one die in 40 the same
+# way, so the procedure stays on gear.
 # The margin reads need DL at SE to 2 mV of a run at reltol 1e-4 and trtol
 # 1. At trtol 7 the far-end word line rose 50 ps late at ss, -40 C and the
 # heaviest 0-read sat 28 mV high. Gear at trtol 2 still sat 5.1 mV high on
@@ -53,13 +55,15 @@ Q_LOAD = '20f'
 # margin transient is trapezoidal at trtol 1, within 1.4 mV of the tight run
 # (design notes, section 4).
 STEP_PROCEDURE = 10e-9
+METHOD_PROCEDURE = 'gear'
 STEP_MARGIN = 0.3e-9
 RELTOL_PROCEDURE = 1e-3
 TRTOL_PROCEDURE = 7
+METHOD_MARGIN = 'trap'
 RELTOL_MARGIN = 1e-3
 TRTOL_MARGIN = 1
 TRAN_STOP = 20e-6              # never reached; each batch stops at its last read
-OPTIONS = '.options klu method=trap'
+OPTIONS = '.options klu'
 
 # -----------------------------------------------------------------------------
 # Trip search
@@ -638,7 +642,7 @@ class Transient:
 
     def __init__(self, bench, temp, vdd, code, step_max, tolerances, vectors):
         self.bench = bench
-        self.reltol, self.trtol = tolerances
+        self.method, self.reltol, self.trtol = tolerances
         self.session = bench.session
         self.temp = temp
         self.stimulus = Stimulus(vdd, code)
@@ -653,8 +657,8 @@ class Transient:
                     for name, points in self.stimulus.sources(stop).items()]
         commands += ['delete all', f'stop when time > {stop:.12g}']
         if not self.started:
-            commands = ([f'option temp={self.temp:g}', f'option reltol={self.reltol:g}',
-                         f'option trtol={self.trtol:g}'] + commands
+            commands = ([f'option temp={self.temp:g}', f'option method={self.method}',
+                         f'option reltol={self.reltol:g}', f'option trtol={self.trtol:g}'] + commands
                         + ['destroy all', 'save ' + ' '.join(self.vectors),
                            f'tran 10p {TRAN_STOP:.6g} 0 {self.step_max:.3g}'])
         else:
@@ -699,7 +703,7 @@ class MacroTester(procedure.Tester):
     def __init__(self, bench, vdd, code=FIRST_CODE, temp=TRIM_TEMP):
         vectors = ['v(xrom.se)', 'v(xrom.vref)'] + bench.taps + [f'v(q{bit})' for bit in range(gen.BITS)]
         self.bench = bench
-        self.run = Transient(bench, temp, vdd, code, STEP_PROCEDURE, (RELTOL_PROCEDURE, TRTOL_PROCEDURE), vectors)
+        self.run = Transient(bench, temp, vdd, code, STEP_PROCEDURE, (METHOD_PROCEDURE, RELTOL_PROCEDURE, TRTOL_PROCEDURE), vectors)
         self.stimulus = self.run.stimulus
         self.settled_check = True
         self.worst_vref = 0.0
@@ -806,7 +810,7 @@ class MarginRun:
         self.vdd = vdd
         self.code = code
         self.vref = None
-        self.run = Transient(bench, temp, vdd, code, STEP_MARGIN, (RELTOL_MARGIN, TRTOL_MARGIN), vectors)
+        self.run = Transient(bench, temp, vdd, code, STEP_MARGIN, (METHOD_MARGIN, RELTOL_MARGIN, TRTOL_MARGIN), vectors)
         self.stimulus = self.run.stimulus
 
     def cycles(self, cycles, undecided_ok=False):

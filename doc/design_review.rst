@@ -231,7 +231,7 @@ The trim bench, its code and the decks, logs and search records of the 80 trim r
    * - T6
      - Against the tight run the heavy 0-read's DL at SE sat 5.1 mV high on average (7.9 mV at most) at gear and trtol 2, not within 4 mV as recorded.
      - Margin
-     - Both transients of the trim bench integrate trapezoidally, and the pair with a tight run of the same dies is recorded in the design notes. The note that stated 4 mV is corrected.
+     - The margin transient of the trim bench integrates trapezoidally at trtol 1, within 1.4 mV of a tight run of the same dies, and the pairs of every setting tried are recorded in the design notes. The procedure stays on gear, because trapezoidal integration stopped one die in 40 there. The note that stated 4 mV is corrected.
      - Paired runs of seeds 1 and 2 at ss, -40 C (design notes, section 4).
    * - T7
      - CI took 372 CPU-minutes, which is 160 to 190 minutes on two cores against CI's 120, while signoff/pending said that two cores would pass.
