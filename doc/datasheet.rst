@@ -211,7 +211,7 @@ The table below gives the worst figure of every row of the specification and of 
    * - sense_margin
      - >= 200 mV
      -
-     - 446
+     - 452
      -
      -
      -
@@ -227,7 +227,7 @@ The table below gives the worst figure of every row of the specification and of 
    * - trimmed_margin_one
      - >= 40 mV
      -
-     - 245
+     - 224
      -
      -
      -
@@ -235,7 +235,7 @@ The table below gives the worst figure of every row of the specification and of 
    * - trimmed_margin_zero
      - >= 40 mV
      -
-     - 57.3
+     - 46
      -
      -
      -
@@ -266,11 +266,11 @@ The table below gives the worst figure of every row of the specification and of 
      - power
    * - model_droop
      - <= 15 mV
-     - 8.204
-     - 9.414
-     - 7.253
-     - 9.28
-     - 6.063
+     - 7.76
+     - 9.345
+     - 6.607
+     - 9.048
+     - 6.051
      - model
    * - logic_verilator
      - <= 0 checks
@@ -368,6 +368,14 @@ The table below gives the worst figure of every row of the specification and of 
      -
      -
      - trim_full
+   * - trim_read_errors
+     - <= 0 bits
+     -
+     - 0
+     -
+     -
+     -
+     - trim
    * - sense_reads
      - <= 0 bits
      - 0
@@ -450,19 +458,19 @@ The remaining margin at the trimmed code, including each sense amplifier's offse
      - Median 0-margin
      - Codes chosen
    * - -40 C
-     - 245.1 (seed 25)
-     - 278.0
-     - 57.3 (seed 30)
-     - 115.9
+     - 229.2 (seed 22)
+     - 255.7
+     - 46.0 (seed 25)
+     - 79.8
      - 3
    * - 105 C
-     - 248.7 (seed 25)
-     - 278.5
-     - 72.7 (seed 30)
-     - 107.7
+     - 224.5 (seed 22)
+     - 256.6
+     - 49.8 (seed 25)
+     - 84.6
      - 3
 
-The procedure reports how many window edges its reads showed. Today it sees none on any die, because every code passes at both supplies at 27 C, so every die takes code 3, the middle of the range, and not the centre of its own window. A margin-read test mode that shows the edges is not built yet. The widest trip band behind a least margin was 20.0 mV. The bench took a median of 170 CPU-s a sample (146 to 217 s, 228 core-minutes for the 80 runs, eight at a time), against a goal of 90 s that stays open in signoff/pending.
+The procedure reports how many window edges its reads showed. Today it sees none on any die, because every code passes at both supplies at 27 C, so every die takes code 3, the middle of the range, and not the centre of its own window. A margin-read test mode that shows the edges is not built yet. Every trip band was narrowed to 20 mV between a clean 0 and a clean 1, and no margin read was wrong (trim_read_errors). The 1,280 SA offsets from VREF spread from -48.2 to +64.4 mV with a standard deviation of 16.5 mV, each known to within 10 mV. The bench took a median of 195.4 CPU-s a sample (164 to 234 s, 261 core-minutes for the 80 runs, eight at a time), against a goal of 90 s that stays open in signoff/pending.
 
 8. Supply power
 ---------------

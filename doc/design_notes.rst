@@ -99,7 +99,7 @@ Time step too small in the read bench
    The read bench stopped at ss, 1.2 V, -40 C (inside the operating range, though not a corner of CI) with a time step too small on an internal node of a rom_ctrl cell at 6.1 ns, after the tile's shield loads were added. A rerun of the same deck with an iteration limit of 50 per time point failed in the same way, and one with a largest step of 0.4 ns instead of 0.5 ns passed. The read bench now steps at 0.4 ns at most.
 
 Word-line edge at the default truncation tolerance
-   On the trim bench's reduced macro at ss, -40 C, the far end of row 6's word line reached 50% at rise + 1.158 ns with reltol 1e-3 and ngspice's default trtol of 7, against 1.104 ns with reltol 1e-4 and trtol 1. The step control took about 95 points in an 8 ns read and smeared the edge through rom_ctrl, rom_wldrv and the poly. The heaviest 0-read then sat 28 mV high at SE. trtol 2 holds DL at SE within 4 mV of the tight run at twice the points, and the margin transient uses it. The read, whole, power and model benches keep the default, so their word lines are late by about as much and their 0-side margins lean low.
+   On the trim bench's reduced macro at ss, -40 C, the far end of row 6's word line reached 50% at rise + 1.158 ns with reltol 1e-3 and ngspice's default trtol of 7, against 1.104 ns with reltol 1e-4 and trtol 1. The step control took about 95 points in an 8 ns read and smeared the edge through rom_ctrl, rom_wldrv and the poly. The heaviest 0-read then sat 28 mV high at SE. With gear, trtol 2 still left DL at SE 5.1 mV high on average and 7.9 mV at most against the tight run (an earlier version of this note said 4 mV, which the paired records do not bear out). The margin transient now integrates trapezoidally (section 4). The read, whole, power and model benches keep the default, so their word lines are late by about as much and their 0-side margins lean low.
 
 First hold read far from its aim
    The first search read aimed at VREF and landed 60 to 90 mV below it, because DL goes on falling to meet its bit line after the word line turns off. The first aim is now 80 mV higher on the seed curve, and the first landing errs by up to 38 mV either way, which follows each hold cell's own current.
@@ -124,6 +124,15 @@ One value for the run below the array
 
 Load test comparing nothing
    The landed test that the tile moves a line's load without changing it compared zero with zero, because its parser expected four words on a cparasitic line, which has five. It is replaced by per-line load tests.
+
+Time step too small with trapezoidal integration
+   The first clean-clone run with trapezoidal integration in the procedure's transient (reltol 1e-3, trtol 7) stopped seed 16 at ss, -40 C at 111.78 ns, in its second read at 27 C, with a time step of 1.25e-20 s and trouble at node clk, the failure that reltol 1e-2 had shown with gear. 29 other dies had run through. The procedure's transient is back on gear, the setting under which every one of the 80 runs of the earlier clean-clone runs went through, and each transient now sets its integration method before it starts. The margin transient stays trapezoidal at trtol 1.
+
+Undecided read inside a bracket
+   The first cut of the search that counts an undecided SA as neither 0 nor 1 stopped one die (seed 2, ss, -40 C) after ten steps. SA 7 read a clean 0 at 0.7592 V, a clean 1 at 0.7800 V and was undecided at 0.7708 V. The band was 20.8 mV, just over the resolution, and the next aim, half the resolution below the undecided level, lay under the clean 0 already read, so every later step landed there again. Inside a bracket the search now aims at the middle of the widest gap between the bounds and the undecided levels, and the case is a pytest.
+
+Worst 0-read moves with the read cell
+   On the trim code every SA reads the same 66-cell line, yet the 0-read DL at SE spreads over 0.46 to 0.67 V between the 16 SAs of one die at ss, -40 C, against 0.59 to 0.62 V on the nominal die. The spread is the mismatch of the single read cell, whose current sets the discharge, so the least 0-margin of a die falls on whichever SA meets the weakest cell. This is why every SA must read the worst 0-read line itself.
 
 Model victim read cut short at ss
    The first ss run of the model bench on the macro found no edge of PRE_B back to 0 in the victim read. The run ended 5.6 ns after the victim read's rise, as it had with the bench's own control sources, while at ss, -40 C rom_ctrl turns precharge back on 5.77 ns after the rise. The run now holds the victim read's whole cycle, and its measurement windows end at the last time point that ngspice wrote.
@@ -191,23 +200,63 @@ No block stopped working and no row was missed at a crossing, so no crossing was
 4. Trimmed margins
 ------------------
 
-The trimmed-margin rows run in CI, 40 fixed seeds at ss, 1.08 V, at -40 C and at 105 C, on the trim bench (benches/trim.py, schematic blocks and the yosys netlist of rom_ctrl). Each run is one die. It is trimmed at 27 C by the procedure's edge sweep (rom/procedure.py) on simulated reads at the macro's pins, at 1.08 V and 1.32 V, and the code found there is held at the run's temperature. There the die reads T0 at k = 0 and T1 at k = 1 (the 1-reads in the worst shielding pattern) and row 6 at k = 2 (the heaviest 0-read, 66 0-cells on the lines of bits 11 to 15), and the trip level of every SA is found on the hold row. The margins are the least distances of the 1-read DL levels above, and of the 0-read levels below, the far edge of each SA's trip band.
+The trimmed-margin rows run in CI, 40 fixed seeds at ss, 1.08 V, at -40 C and at 105 C, on the trim bench (benches/trim.py, schematic blocks and the yosys netlist of rom_ctrl). Each run is one die. It is trimmed at 27 C by the procedure's edge sweep (rom/procedure.py) on simulated reads at the macro's pins, at 1.08 V and 1.32 V, and the code found there is held at the run's temperature. There the die reads T0 at k = 0 and T1 at k = 1 (1-reads) and row 6 at k = 3 (the 0-read), and the trip level of every SA is found on the hold row. The margins are the least distances of the 1-read DL levels above, and of the 0-read levels below, the far edge of each SA's trip band. The bench also prints how many window edges the procedure saw (edges_seen), each SA's lowest 1-read and 0-read DL, and each SA's offset from VREF.
 
 The netlist is the reduced macro of rom/slices.py: rom_ctrl cut to the cone of WLB6, WLB64, WLB65 and the column, clamp, precharge and sense-enable outputs (53 of its 157 cells, 620 transistors, with the gate load of the other 104 cells lumped on the kept nets), rom_wldrv and the word-line RC on the three read rows, all 64 lines with their clamps, muxes and lumped 0-cells, rom_vref, rom_sedrv and 16 SAs, 1,722 transistors in all.
 
 The hold row is a measuring fixture. Its cells at k = 3 get a word line of their own in each bit, driven by a rom_wldrv from the bench, because no pin of the macro holds a DL level. A search read addresses row 7 at k = 3, so rom_ctrl makes every edge of the read but no array word line, and each bit's hold word line rises with the array's and falls at its own time before SE. The held level is measured at SE, so the search never relies on where it aimed.
 
+Worst reads
+   The trim bench reads its own code, tests/cases/trimcases.hex (tests/cases/make_cases.py), in which every bit carries the same four lines: k = 0 with 64 0-cells, k = 1 with one (T0's), k = 2 with 65 and k = 3 with 66. The read bench's levels at SE on the load-case code (``signoff sim signoff/rom.toml read --corner ss --at temp=-40,105``, schematic blocks with the extracted tile, nominal die) show which lines are worst. The 0-reads of the 63 case sit at 0.59 to 0.62 V against 0.45 V (32 case) and 0.29 V (one 0-cell) at -40 C, and the reads at k = 3 sit 1 to 8 mV above those at k = 2 at both temperatures, because a k = 3 line carries the most ground below the array. The 1-reads of the 63 case are the lowest (1.064 to 1.077 V against 1.074 V for one 0-cell at 105 C), and lowest of all where a victim line's clamped neighbour carries 1-cells, which pass the next-but-one coupling of a discharging line on to it (1.064 to 1.065 V at the group boundaries of the load-case code). The trim code therefore reads its 0-read on the heaviest line at k = 3, with 1-cells on every other line of its row (T2 of the review), and its 1-read at T0 on a 64-cell line beside the one-cell line at k = 1. On the dies of the tight runs below, T0 at k = 0 gives 1.050 to 1.059 V and T1 at k = 1 (a one-cell victim) 1.076 to 1.082 V, so T0 sets every SA's lowest 1-read. The 0-read of one die spreads over 0.46 to 0.67 V between SAs (section 1, Worst 0-read moves with the read cell).
+
+Trip search
+   Every SA is narrowed to 20 mV between a clean 0 and a clean 1. An undecided read bounds nothing, and the next aims step half the resolution to each side of it, or inside a bracket split the widest gap. An SA that is not bracketed so in ten steps fails the run, and SAs already done hold their DL at the low edge of their band, so VREF sees the kick of 16 deciding SAs in every step. The hold map interpolates between held levels and beyond them shifts the seed curve by the errors of the two nearest held levels, extrapolated to the aim. A straight line through two held levels had overshot by 15 to 28 mV in the third step and cost a step.
+
+Tolerances
+   The margin transient integrates trapezoidally and the procedure's transient with gear (section 1, Time step too small with trapezoidal integration). The pairs below are seeds 1 and 2 at ss, -40 C against a tight run of the same dies (gear, reltol 1e-4, trtol 1 in both transients), ``signoff sim signoff/rom.toml trim --corner ss --samples 2 --at temp=-40`` with the bench's tolerances set in a copy. The procedure's words, SE times (within 1 ps) and the chosen code are the same in every setting, trapezoidal or gear. The margin transient's figures are the margin reads' DL at SE (32 values a die, each SA's lowest 1-read and its 0-read).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Margin transient
+        - 1-read DL, mean and worst against tight
+        - 0-read DL, mean and worst against tight
+        - Kept
+      * - gear, trtol 2 (before this change, the review's pair)
+        - not recorded
+        - +5.1 mV, 7.9 mV (seed 1)
+        - no
+      * - trap, trtol 7
+        - -1.8 mV, 2.0 mV
+        - +9.8 mV, 16.0 mV
+        - no
+      * - trap, trtol 2
+        - -0.9 mV, 1.0 mV
+        - +1.3 mV, 2.9 mV
+        - no
+      * - trap, trtol 2, reltol 5e-4
+        - -0.2 mV, 0.3 mV
+        - +0.8 mV, 1.4 mV
+        - no (no cheaper)
+      * - trap, trtol 1
+        - -0.2 mV, 0.3 mV
+        - +0.7 mV, 1.4 mV
+        - yes
+
 Cost
-   The goal is 90 CPU-seconds a sample, the median of the 80 runs. Three attempts were recorded on seed 1 at ss, -40 C (``python3 -m benches.trim`` with the header and netlist of a ``signoff sim`` run, three to four runs sharing the machine):
+   The goal is 90 CPU-seconds a sample, the median of the 80 runs. Three attempts were recorded before the review (first cut 160 s, the heaviest 0-read as seed 118 s with a 28 mV error, trtol 2 and an early stop 132 to 146 s, and 170 s median in CI). The review's repairs make every SA narrow its band, read a heavier 0-line and count undecided reads as neither, which costs steps, and the tolerance rule costs points. Three attempts were recorded after it, on seeds 1 and 2 at ss, -40 C (``signoff sim`` as above, four to seven ngspice runs sharing the machine):
 
-   1. First cut of the bench as described above, with a full seed read on the hold row, a 12 mV search with a 48 mV first step, and ngspice's default tolerances in both transients: 160 s in 19 cycles, 66 s of them in the 8 procedure reads. The search needed 7 steps, because its first read landed 60 to 90 mV below its aim.
-   2. The heaviest 0-read as the search's seed, whose lines carry the hold row's 0-cells, and a first aim 80 mV above the target, which saved the seed read and one step: 118 s. A paired run then showed that this transient's default truncation tolerance put the far-end word line 50 ps late and the heaviest 0-read 28 mV high. At trtol 1 the same die took 220 s.
-   3. trtol 2 for the margin transient (DL within 4 mV of a run at reltol 1e-4 and trtol 1), reltol 1e-2 for the procedure's pass-or-fail reads, a 16 mV search with a 32 mV first step, hold word-line edges of 0.2 ns on a 10 ps grid, so that bits share breakpoints, and a search that stops for an SA whose band can no longer set a least margin: 132 s on seed 1 and 146 s on seed 4 (172 s before the last change). Setting trtol between batches of one transient has no effect in ngspice, and a search in a second transient at trtol 7 moved trip levels down by up to 13 mV, so neither was kept. reltol 1e-2 then failed on one die in 40 (section 1), and back at reltol 1e-3 the procedure's 8 reads take about 65 s of a sample.
+   1. Trapezoidal integration in both transients (trtol 2 in the margin transient), the trim code, no early stop: 172.5 s on seed 1, of which the procedure took 74.0 s, the three margin reads 30.8 s and five search steps 67.4 s. The 0-read missed the tight run by up to 2.9 mV, so trtol 2 was not kept.
+   2. The die powered with TRIM at the edge sweep's first code, so its first wake-up wait starts with VREF on its tap: the procedure fell from 74.0 to 61 to 63 s. With trtol 7 in the margin transient, the margin reads fell to 23 s, but the 0-read sat 9.8 mV high and the search took 6 to 8 steps (178 and 192 s), so trtol 7 was not kept.
+   3. trtol 1 in the margin transient, which meets the tolerance rule: 195.5 s on seed 1 and 204.5 s on seed 2 (procedure 61 to 63 s, margin reads 41 s, search 91 to 103 s in five to six steps). A hold map that extrapolates along the seed curve beyond its held levels was tried on the same dies at both temperature ends and moved the third step's mean landing error only from 7.7 to 7.0 mV, with six to seven steps, so it was not kept.
 
-   The 90 s goal is missed. Most of the CPU goes to the search cycles, whose 16 word-line-off times each restart ngspice's step control, and to rom_ctrl's cone. Cutting rom_ctrl at its flip-flops would save about a fifth of the transistors, but the bench would then drive the selects itself, and the remaining lever is fewer search steps at a coarser resolution. The cost stays in signoff/pending.
+   The 90 s goal is missed. A sample is about 6 s of netlist expansion and two operating points of 4 s, 55 s of procedure reads at 27 C, 40 s of margin reads and 60 to 100 s of search steps at the run's temperature. The procedure cannot share the margin transient, since it runs at 27 C, and benches share no results. The cost stays in signoff/pending (trim_cost, ci_load).
 
 CI figures
-   The clean-clone run of .ci/run judged all 80 runs: every die trimmed to code 3, the least margins 245.1 mV (1-cell, seed 25 at -40 C) and 57.3 mV (0-cell, seed 30 at -40 C) against 40 mV, 4 to 7 search steps, and a median of 170 CPU-s a sample (146 to 217 s, 228 core-minutes in all, eight runs sharing the machine). Section 7 of the datasheet gives the table.
+   The clean-clone run of .ci/run (``HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run`` on commit 53f4076, otherwise idle machine) judged all 80 runs on the trim code: every die trimmed to code 3 with no window edge seen, 0 wrong margin reads, the least margins 224.5 mV (1-cell, seed 22 at 105 C) and 46.0 mV (0-cell, seed 25 at -40 C) against 40 mV, medians 255.7 and 79.8 mV at -40 C and 256.6 and 84.6 mV at 105 C, and 5 to 8 search steps. Seven dies of 80 keep less than 60 mV on the 0 side. A sample took a median of 195.4 CPU-s (164 to 234 s, 261 core-minutes in all, eight runs sharing the machine): 77.5 s of procedure, 33.4 s of margin reads and 83.3 s of search. Section 7 of the datasheet gives the table.
+
+Tolerances of the other benches
+   The read, whole, power and model benches were each paired at one corner with a tight run of the same deck (gear, reltol 1e-4, trtol 1), ``signoff sim signoff/rom.toml BENCH --corner C`` with the options line set in the deck. The present setting (gear, reltol 1e-3, ngspice's default trtol of 7) holds Q at the pins: the whole bench's clock to data within 2 ps of the tight run at tt (480 against 1,901 CPU-s, 0 errors in both), and supply power within 0.09% (414 against 1,476 CPU-s). It misses where a bench reads levels at SE or control edges. At ss, -40 C the read bench's DL kick came out 9.4 mV small, dv0_min 3.6 mV small and the margin 4.4 mV small, because the step control takes about 20 ps steps through a dip 40 ps wide. The model bench's control edges came out 20 to 76 ps late and v_kick 9.2 mV small. Trapezoidal integration at reltol 1e-3 missed on all four (clock to data +6 ps, power +0.9%, kick -15 mV). The read bench's main run therefore takes trtol 0.5 (541 CPU-s with its two edge-code runs, which judge Q alone and keep the present setting; every figure within 1.4 mV and 1.1 ps, the kick 1.42 mV small), and the model bench's pattern run trtol 0.25 (edges within 4 ps, v_kick 0.56 mV small, droop within 0.02 mV). Every other run keeps the present setting. The other corners of the read and model benches were not paired.
 
 5. Simulation cost
 ------------------
@@ -262,15 +311,15 @@ The table gives the CPU time of one run at one corner against the plan's budget 
      - 7.6 min (4.1 min alone on an idle machine)
      - 5 min
    * - trim
-     - trim bench in the clean-clone CI run, one sample at ss, 14 to 17 cycles
-     - 2.8 min median (2.4 to 3.6 min)
+     - trim bench in the clean-clone CI run, one sample at ss, 16 to 19 cycles
+     - 3.3 min median (2.7 to 3.9 min)
      - 30 s
    * - wires
      - ``signoff sim`` of the wires bench, AC of the extracted tile and of its devices alone
      - 4 s
      - none in the plan
 
-The whole bench is 1.2 times its budget, the read bench 1.5 times and trim_full 1.5 times. Most of CI's load is now the trim bench's 80 runs. A clean-clone run of .ci/run (``HOME=$(mktemp -d) CI=true bash .ci/run`` on an otherwise idle machine) took 49.4 minutes on 8 cores and 320.8 CPU-minutes in all, builds, pytest, the sign-off of both configurations and the five planted faults included, of which the trim bench took 228. That is over the 40 minutes and 200 core-minutes that CI aims at, and it stays open in signoff/pending. The read bench runs twice at ss, -40 C, because load_cases names the plain corner and access_time names its temperature. The first clean-clone run with the trim bench in CI, at a 16 mV search resolution, took 47.5 minutes and 316.8 CPU-minutes (the trim bench 224 of them), over the 45 minutes that the cost allows when the 90 s goal is missed. The search resolution was then opened to 20 mV, and the run above, with it, was no faster, so the 45 minutes are missed too.
+The whole bench is 1.2 times its budget, the read bench 1.5 times and trim_full 1.9 times (566 CPU-s in the clean-clone run). Most of CI's load is the trim bench's 80 runs. The last clean-clone run of .ci/run (``HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run`` on an otherwise idle machine) took 61.7 minutes on 8 cores and 402 CPU-minutes (user 23,948 s and system 173 s), builds, pytest, the sign-off of both configurations and the five planted faults included, of which the trim bench took 261. The run before the trim bench's repairs took 57.7 minutes and 372 CPU-minutes. That is over the 40 minutes and 200 core-minutes that CI aims at, and on a 2-core machine 402 CPU-minutes is over three hours against CI's 120 minutes, so CI does not fit two cores. It stays open in signoff/pending. The read bench runs twice at ss, -40 C, because load_cases names the plain corner and access_time names its temperature. The first clean-clone run with the trim bench in CI, at a 16 mV search resolution, took 47.5 minutes and 316.8 CPU-minutes (the trim bench 224 of them), over the 45 minutes that the cost allows when the 90 s goal is missed. The search resolution was then opened to 20 mV, and the run above, with it, was no faster, so the 45 minutes are missed too.
 
 6. Model records
 ----------------

@@ -48,12 +48,12 @@ The table lists each row with its worst figure from `make check` in a clean clon
 | access_time | 5.0 ns or less | 4.87 ns | ss, 105 C (4.87 ns at -40 C) | schematic, extracted tile |
 | load_cases | 0 bits | 0 bits of 304 checks | every corner | schematic, extracted tile |
 | load_cases_slow_hot | 0 bits | 0 bits | ss, 105 C | schematic, extracted tile |
-| sense_margin | 200 mV or more | 446 mV | ss, 105 C (451 mV at -40 C) | schematic, extracted tile |
+| sense_margin | 200 mV or more | 452 mV | ss, 105 C (456 mV at -40 C) | schematic, extracted tile |
 | low_supply_read (stretch) | 0 bits | 0 bits | ss, 1.0 V, -40 C | schematic, extracted tile |
 | trim_step_min | 25 mV or more | 27.0 mV | sf | schematic |
 | trim_step_max | 35 mV or less | 33.0 mV | fs | schematic |
 | supply_power | 4.0 mW or less | 2.64 mW | tt | schematic |
-| model_droop | 15 mV or less | 9.41 mV | ss | model against schematic, extracted tile |
+| model_droop | 15 mV or less | 9.35 mV | ss | model against schematic, extracted tile |
 | logic_verilator, logic_icarus | 0 checks | 0 failures (5,840 and 1,616 checks) | RTL with the model | RTL |
 | logic_reset | 0 bits | 0 unknown bits of 94 | Icarus | RTL |
 | flow_route | 0 violations | 0 | slow and fast | routed rom_ctrl |
@@ -62,8 +62,9 @@ The table lists each row with its worst figure from `make check` in a clean clon
 | trim_full_code, nominal_code (project rows) | 0 codes | 0 (code 3, edge and full sweeps) | tt | schematic |
 | vref_wakeup (project row) | 100 ns or less | 65 ns | ff | schematic |
 | sense_reads (project row) | 0 bits | 0 bits | every corner | schematic |
-| trimmed_margin_one | 40 mV or more | 245.1 mV (seed 25, -40 C) | ss, 40 seeds at -40 C and 105 C | schematic |
-| trimmed_margin_zero | 40 mV or more | 57.3 mV (seed 30, -40 C) | ss, 40 seeds at -40 C and 105 C | schematic |
+| trimmed_margin_one | 40 mV or more | 224.5 mV (seed 22, 105 C) | ss, 40 seeds at -40 C and 105 C | schematic |
+| trimmed_margin_zero | 40 mV or more | 46.0 mV (seed 25, -40 C) | ss, 40 seeds at -40 C and 105 C | schematic |
+| trim_read_errors (project row) | 0 bits | 0 bits | ss, 40 seeds at -40 C and 105 C | schematic |
 | victim_reads (project row) | 0 bits | 0 bits of 48 checks | every corner | schematic, extracted tile |
 | wire_loads (project row) | 5% or less | 4.06% at tt, 5.32% at ff (open, signoff/pending) | every corner | extracted tile |
 
