@@ -910,11 +910,6 @@ class TrimBench:
             raise TrimBenchError(f'analysis ran at {seen:g} C, expected {temp:g} C')
 
 
-def describe_bands(bands, vref):
-    return (f'{min(low for low, high in bands) * 1e3 - vref * 1e3:+.1f} to '
-            f'{max(high for low, high in bands) * 1e3 - vref * 1e3:+.1f} mV from VREF')
-
-
 def main():
     setting = spice.Setting()
     started = time.monotonic()
