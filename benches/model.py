@@ -24,7 +24,6 @@ STEP_MAX = 0.05e-9
 AC_HZ = 100e6
 DT_NS = 0.01                   # model time step
 KICK_WINDOW = 150e-12
-TAU_SA = 40e-12                # regeneration, estimated from the read bench
 SE_MATCH = 2 * DT_NS * 1e-9    # model SE against transistor SE
 
 # Both reads at the shortest CLK high time, so the lines develop least
@@ -161,7 +160,9 @@ def block_parameters(log, vdd):
             raise ModelError(f'{name} is zero')
         return found
 
-    i_a, i_b, i_c = value('cell_a'), value('cell_b'), value('cell_c')
+    i_a, i_b, i_c, leak = value('cell_a'), value('cell_b'), value('cell_c'), value('leak')
+    if not leak > 0.0:
+        raise ModelError(f'off 0-cell current is {leak:.4g} A, not positive')
     lam = cell_lambda(i_a, i_b, vdd)
     i_zero = i_a * (1.0 - lam * vdd)
     if i_zero <= 0.0 or i_c <= 0.0:
@@ -171,7 +172,7 @@ def block_parameters(log, vdd):
         'i_cell_sat': i_a,
         'cell_lambda': lam,
         'cell_vdsat': 2.0 * i_zero / (i_c / 0.05),
-        'i_leak': value('leak'),
+        'i_leak': leak,
         'i_clamp_sat': magnitude('clamp_sat'),
         'i_pre_sat': magnitude('pre_sat'),
         'g_pre': magnitude('pre_lin') / 0.05,
@@ -190,9 +191,102 @@ def block_parameters(log, vdd):
         droops.append(vdd - value(f'hold{selected}{col}'))
         currents.append(abs(value(f'hold_i{selected}{col}')))
     worst = max(range(2), key=lambda n: droops[n])
+    if not droops[worst] > 0.0:
+        raise ModelError(f'clamped line at {vdd - droops[worst]:.4g} V, not below VDD, so g_clamp '
+                         'cannot be measured')
     params['clamp_droop'] = droops[worst]
-    params['g_clamp'] = currents[worst] / max(droops[worst], 1e-6)
+    params['g_clamp'] = currents[worst] / droops[worst]
     return params
+
+
+# =============================================================================
+# Sense regeneration
+# =============================================================================
+# One rom_sense per input, fired once by rom_sedrv from a CLK fall, against
+# VREF from rom_vref at the bench's code. Each DL is held at VREF plus its
+# input behind rom_colmux4 and a 45 fF line through 50 kohm, so it floats
+# against the kick as in the macro. Q starts low from .ic. The two delays
+# differ by tau_sa ln 10. Both inputs stay at or below 100 mV, because above
+# it the delay flattens and no longer follows the log law of rom_model.
+
+REGEN_INPUTS = (0.1, 0.01)
+REGEN_FALL = 1.0e-9                    # CLK fall, so SE rises
+REGEN_STOP = 2.5e-9
+REGEN_STEP = 5e-12
+REGEN_WAVES = 'regen_waves.txt'
+
+
+def regen_vectors():
+    return ['v(rgse)'] + [f'v(rgq{n})' for n in range(len(REGEN_INPUTS))]
+
+
+def regen_deck(vdd, vref, code=TRIM_CODE):
+    trims = ' '.join('SUPPLY' if (code >> bit) & 1 else '0' for bit in (2, 1, 0))
+    lines = [f'VSUP SUPPLY 0 DC {vdd}', f'VRGRD rgrdenb_src 0 DC 0',
+             f'RRGRD rgrdenb_src rgrdenb {spice.SOURCE_OHMS}']
+    lines += spice.pwl_source('RGCLK', 'rgclk', spice.logic_points([1, 0], [0.0, REGEN_FALL], vdd))
+    lines += ['XRGDRV rgclk rgrdenb rgse SUPPLY 0 rom_sedrv',
+              f'XRGREF {trims} rgref SUPPLY 0 rom_vref']
+    for n, level in enumerate(REGEN_INPUTS):
+        lines += [f'VRGDL{n} rgl{n} 0 DC {vref + level:.6g}',
+                  f'RRGDL{n} rgl{n} rgline{n} 50k',
+                  f'XRGCL{n} rgline{n} 0 cparasitic c=45f',
+                  f'XRGMX{n} rgline{n} SUPPLY SUPPLY SUPPLY SUPPLY 0 0 0 0 SUPPLY SUPPLY SUPPLY '
+                  f'SUPPLY rgdl{n} SUPPLY 0 rom_colmux4',
+                  f'XRG{n} rgdl{n} rgref rgse rgq{n} SUPPLY 0 rom_sense',
+                  f'CRG{n} rgq{n} 0 {reads.Q_LOAD}',
+                  f'.ic v(rgq{n})=0 v(xrg{n}.qb)={vdd}']
+    vectors = regen_vectors()
+    return lines + (['.control', 'set num_threads=1', 'save ' + ' '.join(vectors),
+                     f'tran 1p {REGEN_STOP:.6g} 0 {REGEN_STEP:.3g}']
+                    + wave.write_lines(REGEN_WAVES, vectors) + ['.endc'])
+
+
+def regen_delays(waves, vdd):
+    """SE to the 50% rise of Q at each input; a Q that is not low at SE or
+    does not rise fails."""
+    time = waves['time']
+    se = wave.crossing(time, waves['v(rgse)'], vdd / 2, REGEN_FALL)
+    if se is None:
+        raise ModelError('SE does not rise in the regeneration run, so tau_sa cannot be measured')
+    delays = []
+    for n, level in enumerate(REGEN_INPUTS):
+        q = waves[f'v(rgq{n})']
+        if reads.bit_level(wave.value_at(time, q, se), vdd) != 0:
+            raise ModelError(f'Q is not low at SE before the {level * 1e3:g} mV decision, '
+                             'so tau_sa cannot be measured')
+        rise = wave.crossing(time, q, vdd / 2, se)
+        if rise is None:
+            raise ModelError(f'Q does not rise at {level * 1e3:g} mV input, so tau_sa cannot be measured')
+        delays.append(rise - se)
+    return delays
+
+
+def regen_tau(delays, inputs=REGEN_INPUTS):
+    """Regeneration constant from the delays at the largest and smallest
+    input, as rom_model's t_se_q + tau_sa ln(0.1 / input)."""
+    if len(delays) != len(inputs) or len(inputs) < 2:
+        raise ModelError(f'{len(delays)} regeneration delays for {len(inputs)} inputs')
+    large = max(range(len(inputs)), key=lambda n: inputs[n])
+    small = min(range(len(inputs)), key=lambda n: inputs[n])
+    tau = (delays[small] - delays[large]) / math.log(inputs[large] / inputs[small])
+    if not tau > 0.0:
+        raise ModelError(f'SE to Q takes {delays[small] * 1e12:.1f} ps at {inputs[small] * 1e3:g} mV and '
+                         f'{delays[large] * 1e12:.1f} ps at {inputs[large] * 1e3:g} mV, so tau_sa '
+                         'cannot be measured')
+    return tau
+
+
+def sense_regeneration(setting, params):
+    """tau_sa of rom_sense with VREF at the bench's code, from the block
+    deck's VREF."""
+    vdd = setting.vdd
+    vref = vdd * (params['vref_ratio0'] + params['vref_step'] * TRIM_CODE)
+    spice.run(setting, 'regen', regen_deck(vdd, vref), spice.CONTROL_OPTIONS)
+    delays = regen_delays(wave.load(os.path.join(setting.folder, REGEN_WAVES), regen_vectors()), vdd)
+    for level, delay in zip(REGEN_INPUTS, delays):
+        print(f'regeneration: SE to Q {delay * 1e9:.4f} ns at {level * 1e3:g} mV')
+    return regen_tau(delays)
 
 
 # =============================================================================
@@ -352,18 +446,19 @@ def se_to_q(waves, se, vdd):
     for bit in VICTIM_BITS:
         q = wave.crossing(time, waves[f'v(Q{bit})'], vdd / 2, se, time[-1])
         if q is None:
-            raise ModelError(f'Q{bit} does not rise in the victim read')
+            raise ModelError(f'Q{bit} does not rise in the victim read, so t_se_q cannot be measured')
         delays.append(q - se)
     return delays
 
 
-def referred_delay(delays, inputs):
-    """Longest SE-to-Q delay referred to the model's 100 mV input."""
+def referred_delay(delays, inputs, tau):
+    """Longest SE-to-Q delay referred to the model's 100 mV input by the
+    model's own law, so that the model gives back the slowest victim."""
     if not delays or len(delays) != len(inputs):
-        raise ModelError(f'{len(delays)} delays for {len(inputs)} inputs')
+        raise ModelError(f'{len(delays)} delays for {len(inputs)} inputs, so t_se_q cannot be measured')
     if min(inputs) <= 0.0:
-        raise ModelError('a victim read 1 with DL at or below VREF')
-    return max(delay - TAU_SA * math.log(0.1 / level) for delay, level in zip(delays, inputs))
+        raise ModelError('a victim read 1 with DL at or below VREF, so t_se_q cannot be measured')
+    return max(delay - tau * math.log(0.1 / level) for delay, level in zip(delays, inputs))
 
 
 def judge_reads(waves, cells, vdd):
@@ -374,7 +469,7 @@ def judge_reads(waves, cells, vdd):
     return checks - passed
 
 
-def transistor_read(setting, macro_path, cells):
+def transistor_read(setting, macro_path, cells, tau):
     vdd = setting.vdd
     vectors = transistor_vectors()
     spice.run(setting, 'pattern', macro_deck(macro_path, vdd) + reads.transient(STOP, STEP_MAX, vectors),
@@ -388,8 +483,7 @@ def transistor_read(setting, macro_path, cells):
     timing, edges, se = read_timing(waves, changes, LAST, STOP, vdd)
     inputs, kicks = sense_inputs(waves, se)
     timing['v_kick'] = max(kicks)
-    timing['tau_sa'] = TAU_SA
-    timing['t_se_q'] = referred_delay(se_to_q(waves, se, vdd), inputs)
+    timing['t_se_q'] = referred_delay(se_to_q(waves, se, vdd), inputs, tau)
     droop = {col: vdd - wave.value_at(waves['time'], waves[probe(f'BL{col}')], se) for col in victims()}
     return droop, timing, changes, edges, se
 
@@ -399,6 +493,8 @@ def transistor_read(setting, macro_path, cells):
 # =============================================================================
 
 MODEL_SOURCES = ('model/rom_model.sv', 'model/rom_model_tb.sv')
+PARAMS_FILE = 'model_params.txt'
+CHECK_PARAMS_FILE = 'model_check_params.txt'
 PARAM_NAMES = ('vdd i_cell_sat cell_lambda cell_vdsat i_leak g_clamp i_clamp_sat g_pre i_pre_sat '
                'g_dl_pre i_dl_pre_sat r_mux c_line c_adjacent c_next c_dl c_cell0 vref_ratio0 vref_step '
                't_wl t_se t_se_q tau_sa v_kick').split()
@@ -414,6 +510,9 @@ def write_params(path, params):
     missing = [name for name in PARAM_NAMES if name not in params]
     if missing:
         raise ModelError('no value for ' + ', '.join(missing))
+    unusable = [name for name in PARAM_NAMES if not math.isfinite(params[name])]
+    if unusable:
+        raise ModelError('no finite value for ' + ', '.join(unusable))
     with open(path, 'w') as handle:
         for name in PARAM_NAMES:
             handle.write(f'{name} {params[name]:.6e}\n')
@@ -441,7 +540,7 @@ def model_levels(log):
 
 
 def model_read(folder, params, changes, code=CODE, stop_ns=None):
-    params_path = os.path.join(folder, 'model_params.txt')
+    params_path = os.path.join(folder, CHECK_PARAMS_FILE)
     events_path = os.path.join(folder, 'model_events.txt')
     binary = os.path.join(folder, 'model_tb.vvp')
     write_params(params_path, params)
@@ -474,22 +573,24 @@ def droop_error(transistor, modelled):
 
 def main():
     setting = spice.Setting()
+    setting.follow_cap_corner()
     vdd = setting.vdd
     cells = gen.cell_map(gen.read_code(CODE))
     device = gen.zero_cell_device(setting.netlist)
     macro_path = reads.write_macro(setting, cells, TILE, FULL_ROWS, None, device)
 
-    # blocks, and the victim line at the macro's idle operating point
+    # blocks, the SA alone, and the victim line at the macro's idle
+    # operating point
     params = block_parameters(spice.run(setting, 'blocks', block_deck(vdd)), vdd)
+    spice.figure('clamp_droop_mv', params['clamp_droop'] * 1e3)
+    params['tau_sa'] = sense_regeneration(setting, params)
     lines_log = spice.run(setting, 'lines', macro_deck(macro_path, vdd) + ac_lines(vdd) + ac_control())
     params.update(line_capacitances(lines_log, gen.zero_cells(cells)[CAP_LINE], params['c_cell0']))
-
-    spice.figure('clamp_droop_mv', params['clamp_droop'] * 1e3)
 
     # A victim read wrong on transistors gives no model parameters and no
     # droop figures, and row victim_reads fails on its read errors. The bench
     # still ends normally, so that the block figures above are judged.
-    result = transistor_read(setting, macro_path, cells)
+    result = transistor_read(setting, macro_path, cells, params['tau_sa'])
     if result is None:
         print('model: the transistor reads are wrong, so no model parameters are written')
         return
@@ -503,13 +604,17 @@ def main():
     for name, value in edges.items():
         print(f'edge {name} at rise + {value * 1e9:.3f} ns')
     for name in ('i_cell_sat', 'cell_lambda', 'g_clamp', 'r_mux', 'c_line', 'c_adjacent', 'c_next', 'c_dl',
-                 't_wl', 't_se', 't_se_q', 'v_kick'):
+                 't_wl', 't_se', 't_se_q', 'tau_sa', 'v_kick'):
         print(f'parameter {name} = {params[name]:.4g}')
     modelled = {col: vdd - lines[col] for col in victims()}
     for col in victims():
         print(f'victim BL{col}: droop {droop[col] * 1e3:.1f} mV transistors, {modelled[col] * 1e3:.1f} mV model')
     spice.figure('droop_mv', max(droop.values()) * 1e3)
     spice.figure('droop_error_mv', droop_error(droop, modelled) * 1e3)
+
+    # The parameter file for model-records is written last, so that a
+    # bench that failed leaves none.
+    write_params(os.path.join(setting.folder, PARAMS_FILE), params)
 
 
 if __name__ == '__main__':

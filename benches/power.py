@@ -3,6 +3,8 @@
 # =============================================================================
 
 
+import numpy as np
+
 from rom import gen
 from benches import reads, spice, wave
 
@@ -22,14 +24,23 @@ def mean_power(waves, vdd, start, stop):
     return -vdd * wave.mean_over(waves['time'], waves['i(vsup)'], start, stop)
 
 
+def clock_power(waves, vdd, start, stop):
+    """Power that a CMOS driver of CLK draws from its own supply: VDD times
+    the mean charge sent into the pin. The pin is mostly gate capacitance, so
+    the power at the pin itself averages to almost nothing."""
+    into_pin = np.clip(-waves['i(vclk)'], 0.0, None)
+    return vdd * wave.mean_over(waves['time'], into_pin, start, stop)
+
+
 def main():
     setting = spice.Setting()
+    setting.follow_cap_corner()
     cells = gen.cell_map(gen.read_code(CODE))
     macro = reads.write_macro(setting, cells)
 
     order = [reads.Read(0, address) for address in ADDRESSES]
     stop = FIRST + reads.PERIOD * len(order)
-    vectors = ['i(vsup)'] + reads.q_vectors()
+    vectors = ['i(vsup)', 'i(vclk)'] + reads.q_vectors()
     lines = reads.macro_lines(macro, setting.vdd, order, FIRST, TRIM_CODE)
     lines += reads.transient(stop, STEP_MAX, vectors)
     spice.run(setting, 'power', lines)
@@ -38,7 +49,10 @@ def main():
     checks, passed = reads.judge(waves, order, FIRST, cells, setting.vdd)
     watts = mean_power(waves, setting.vdd, FIRST + reads.PERIOD, stop)
     spice.figure('read_errors', checks - passed)
+    clock = clock_power(waves, setting.vdd, FIRST + reads.PERIOD, stop)
     spice.figure('power_mw', watts * 1e3)
+    spice.figure('clock_pin_mw', clock * 1e3)
+    spice.figure('power_with_clock_mw', (watts + clock) * 1e3)
 
 
 if __name__ == '__main__':

@@ -104,6 +104,7 @@ def check_tile(cells, placement):
 
 def main():
     setting = spice.Setting()
+    setting.follow_cap_corner()
     cells = gen.cell_map(gen.read_code(CODE))
     check_tile(cells, TILE_PLACEMENT)
     device = gen.zero_cell_device(setting.netlist)
@@ -140,6 +141,7 @@ def main():
     if setting.corner == 'ss' and setting.temp < 0 and setting.vdd >= setting.vdd_min:
         edge = order[:EDGE_READS]
         edge_stop = FIRST + reads.PERIOD * len(edge)
+        edge_errors, edge_tcq = [], []
         for code in EDGE_CODES:
             name = f'waves_code{code}.txt'
             spice.run(setting, f'read_code{code}',
@@ -147,8 +149,12 @@ def main():
             edge_waves = wave.load(os.path.join(setting.folder, name), reads.q_vectors())
             checks, passed = reads.judge(edge_waves, edge, FIRST, cells, setting.vdd)
             delays = reads.clock_to_data(edge_waves, edge, FIRST, cells, setting.vdd)
-            spice.figure(f'errors_code{code}', checks - passed)
-            spice.figure(f'tcq_code{code}_ns', max(d for d in delays if d is not None) * 1e9)
+            edge_errors.append(checks - passed)
+            edge_tcq.append(max(d for d in delays if d is not None) * 1e9)
+            spice.figure(f'errors_code{code}', edge_errors[-1])
+            spice.figure(f'tcq_code{code}_ns', edge_tcq[-1])
+        spice.figure('errors_code_ends', sum(edge_errors))
+        spice.figure('tcq_code_ends_ns', max(edge_tcq))
 
 
 if __name__ == '__main__':

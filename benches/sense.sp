@@ -1,9 +1,11 @@
-sense bench: rom_sedrv and sixteen rom_sense on a real data line
+sense bench: rom_sedrv and sixteen rom_sense on real and held data lines
 * =============================================================================
-* sense.sp  rom_sedrv and sixteen rom_sense on a real data line
+* sense.sp  rom_sedrv and sixteen rom_sense on held data lines
 * =============================================================================
 
-.options klu method=gear reltol=1e-4
+* At the default trtol the kick came out 2.2 mV small at ss, -40 C, so the
+* deck runs at the tight setting itself.
+.options klu method=gear reltol=1e-4 trtol=1
 
 * -----------------------------------------------------------------------------
 * Supply, clock and read enable
@@ -91,67 +93,52 @@ XREF   T2 T1 T0 VREF VDD VSS rom_vref
 XCVR   VREF VSS cparasitic c=10f
 
 * -----------------------------------------------------------------------------
-* Decision line
+* Held lines
 * -----------------------------------------------------------------------------
-* SA2 reads a line held 100 mV above VREF in the first cycle and 100 mV below
-* in the second. The 20 kohm feed settles between cycles and is slow against
-* the kick, so the kick still acts on the line.
+* SA2 and SA3 read lines held 100 mV above and below VREF, SA4 to SA16 a
+* ladder of steps around it. Each line sits behind its own rom_colmux4 with
+* the 45 fF of a clamped 66-row line, and its level is set through 50 kohm
+* from the operating point of VREF (control section). The line floats against
+* the kick (3.5 ns against 150 ps) as DL does in the macro, so the kick stays
+* differential. The other inputs of each mux sit at VDD, as the clamped lines
+* of the other parity do.
 
-VSTEP  STEP 0 pwl(0 0.1 8n 0.1 8.05n -0.1)
-ESTEP  LINES STEP VREF 0 1
-RLINE  LINES LINE 20k
-XCL    LINE VSS cparasitic c=17f
-XMUX2  LINE VDD VDD VDD VDD VSS VSS VSS VSS VDD VDD VDD VDD DL2 VDD VSS rom_colmux4
+.subckt held_line LEVEL DL VDD VSS
+RHOLD  LEVEL LINE 50k
+XCLINE LINE VSS cparasitic c=45f
+XMUX   LINE VDD VDD VDD VDD VSS VSS VSS VSS VDD VDD VDD VDD DL VDD VSS rom_colmux4
+.ends
 
-* -----------------------------------------------------------------------------
-* Offset ladder
-* -----------------------------------------------------------------------------
-* SA3 to SA16 see VREF plus a fixed step each, through 50 ohm.
-
-.param s3=-20m s4=-12m s5=-8m s6=-5m s7=-3m s8=-2m s9=-1m
-.param s10=1m s11=2m s12=3m s13=5m s14=8m s15=12m s16=20m
-E3     DL3S  0 VREF 0 1
-E4     DL4S  0 VREF 0 1
-E5     DL5S  0 VREF 0 1
-E6     DL6S  0 VREF 0 1
-E7     DL7S  0 VREF 0 1
-E8     DL8S  0 VREF 0 1
-E9     DL9S  0 VREF 0 1
-E10    DL10S 0 VREF 0 1
-E11    DL11S 0 VREF 0 1
-E12    DL12S 0 VREF 0 1
-E13    DL13S 0 VREF 0 1
-E14    DL14S 0 VREF 0 1
-E15    DL15S 0 VREF 0 1
-E16    DL16S 0 VREF 0 1
-VS3    DL3S  DL3P  dc {-s3}
-VS4    DL4S  DL4P  dc {-s4}
-VS5    DL5S  DL5P  dc {-s5}
-VS6    DL6S  DL6P  dc {-s6}
-VS7    DL7S  DL7P  dc {-s7}
-VS8    DL8S  DL8P  dc {-s8}
-VS9    DL9S  DL9P  dc {-s9}
-VS10   DL10S DL10P dc {-s10}
-VS11   DL11S DL11P dc {-s11}
-VS12   DL12S DL12P dc {-s12}
-VS13   DL13S DL13P dc {-s13}
-VS14   DL14S DL14P dc {-s14}
-VS15   DL15S DL15P dc {-s15}
-VS16   DL16S DL16P dc {-s16}
-R3     DL3P  DL3  50
-R4     DL4P  DL4  50
-R5     DL5P  DL5  50
-R6     DL6P  DL6  50
-R7     DL7P  DL7  50
-R8     DL8P  DL8  50
-R9     DL9P  DL9  50
-R10    DL10P DL10 50
-R11    DL11P DL11 50
-R12    DL12P DL12 50
-R13    DL13P DL13 50
-R14    DL14P DL14 50
-R15    DL15P DL15 50
-R16    DL16P DL16 50
+VL2    L2  0 dc 0
+VL3    L3  0 dc 0
+VL4    L4  0 dc 0
+VL5    L5  0 dc 0
+VL6    L6  0 dc 0
+VL7    L7  0 dc 0
+VL8    L8  0 dc 0
+VL9    L9  0 dc 0
+VL10   L10 0 dc 0
+VL11   L11 0 dc 0
+VL12   L12 0 dc 0
+VL13   L13 0 dc 0
+VL14   L14 0 dc 0
+VL15   L15 0 dc 0
+VL16   L16 0 dc 0
+XH2    L2  DL2  VDD VSS held_line
+XH3    L3  DL3  VDD VSS held_line
+XH4    L4  DL4  VDD VSS held_line
+XH5    L5  DL5  VDD VSS held_line
+XH6    L6  DL6  VDD VSS held_line
+XH7    L7  DL7  VDD VSS held_line
+XH8    L8  DL8  VDD VSS held_line
+XH9    L9  DL9  VDD VSS held_line
+XH10   L10 DL10 VDD VSS held_line
+XH11   L11 DL11 VDD VSS held_line
+XH12   L12 DL12 VDD VSS held_line
+XH13   L13 DL13 VDD VSS held_line
+XH14   L14 DL14 VDD VSS held_line
+XH15   L15 DL15 VDD VSS held_line
+XH16   L16 DL16 VDD VSS held_line
 
 * -----------------------------------------------------------------------------
 * Sense amplifiers and loads
@@ -197,13 +184,15 @@ XCQ16  Q16 VSS cparasitic c=20f
 .control
 set num_threads=1
 save VDD CLK SE DL VREF Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16
-+ xsa2.xa xsa2.xb
-set steps = ( -20 -12 -8 -5 -3 -2 -1 1 2 3 5 8 12 20 )
++ DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15 DL16 xsa2.xa xsa3.xb
+set steps = ( -20 -10 -5 0 5 10 15 20 25 30 40 50 60 )
 let kick_worst = 0
 let tcq_worst = 0
 let decision_worst = 0
-let offset_worst = 0
+let offset7 = 0
+let offset0 = 0
 let passed = 0
+let bracketed = 1
 
 * -----------------------------------------------------------------------------
 * Trim codes 7 and 0
@@ -215,6 +204,21 @@ foreach code 7 0
     alter vt1 dc = 0
     alter vt0 dc = 0
   end
+
+  * held levels from the operating point of VREF
+  op
+  let vr = v(vref)
+  let level = vr + 0.1
+  alter vl2 dc = $&level
+  let level = vr - 0.1
+  alter vl3 dc = $&level
+  let k = 4
+  foreach step $steps
+    let level = vr + $step/1000
+    alter vl$&k dc = $&level
+    let k = k + 1
+  end
+
   tran 5p 14.2n 0 50p
   let half = mean(v(vdd))/2
 
@@ -245,11 +249,11 @@ foreach code 7 0
     let tcq_worst = max(tcq_worst, max(q_rise - clk1, q_fall - clk2))
   end
 
-  * decision at 100 mV
+  * decision at 100 mV either side
   meas tran xa_fall when v(xsa2.xa)=$&half fall=1 td=$&se1
-  meas tran xb_fall when v(xsa2.xb)=$&half fall=1 td=$&se2
+  meas tran xb_fall when v(xsa3.xb)=$&half fall=1 td=$&se1
   if xa_fall gt 0 & xb_fall gt 0
-    let decision_worst = max(decision_worst, max(xa_fall - se1, xb_fall - se2))
+    let decision_worst = max(decision_worst, max(xa_fall - se1, xb_fall - se1))
   end
 
   * results held until the next SE
@@ -259,25 +263,36 @@ foreach code 7 0
   meas tran q1_second find v(q1) at=$&hold2
   meas tran q2_first  find v(q2) at=$&hold1
   meas tran q2_second find v(q2) at=$&hold2
+  meas tran q3_first  find v(q3) at=$&hold1
+  meas tran q3_second find v(q3) at=$&hold2
   let passed = passed + (q1_first gt 0.9*2*half) + (q1_second lt 0.2*half)
-  let passed = passed + (q2_first gt 0.9*2*half) + (q2_second lt 0.2*half)
+  let passed = passed + (q2_first gt 0.9*2*half) + (q2_second gt 0.9*2*half)
+  let passed = passed + (q3_first lt 0.2*half) + (q3_second lt 0.2*half)
 
-  * trip level from the ladder
-  let low = -25
-  let high = 25
-  let k = 3
+  * trip level from the ladder, on the held levels as simulated
+  meas tran vref_held find v(vref) at=0.4n
+  let low = -1000
+  let high = 1000
+  let k = 4
   foreach step $steps
+    meas tran line_held find v(dl$&k) at=0.4n
     meas tran ladder find v(q$&k) at=$&hold1
+    let held_mv = 1000*(line_held - vref_held)
     if ladder gt half
-      let high = min(high, $step)
+      let high = min(high, held_mv)
     else
-      let low = max(low, $step)
+      let low = max(low, held_mv)
     end
     let k = k + 1
   end
-  let offset = (low + high)/2
-  if abs(offset) gt abs(offset_worst)
-    let offset_worst = offset
+  if low gt -1000 & high lt 1000
+    if $code = 7
+      let offset7 = (low + high)/2
+    else
+      let offset0 = (low + high)/2
+    end
+  else
+    let bracketed = 0
   end
 end
 
@@ -288,12 +303,16 @@ end
 let kick_mv     = 1000*kick_worst
 let clk_to_q_ns = 1e9*tcq_worst
 let decision_ps = 1e12*decision_worst
-let offset_mv   = offset_worst
-let errors      = 8 - passed
+let errors      = 12 - passed
 echo "kick_mv = $&kick_mv"
 echo "clk_to_q_ns = $&clk_to_q_ns"
 echo "decision_ps = $&decision_ps"
-echo "offset_mv = $&offset_mv"
+if bracketed
+  echo "offset_code7_mv = $&offset7"
+  echo "offset_code0_mv = $&offset0"
+else
+  echo "offset: the ladder did not bracket the trip level"
+end
 echo "errors = $&errors"
 .endc
 

@@ -52,6 +52,49 @@ class Setting:
         self.vdd_max = float(environ.get('SIGNOFF_VDD_MAX', self.vdd))
         self.pdk_root = environ.get('PDK_ROOT', '/opt/pdk')
 
+    def follow_cap_corner(self):
+        """Point netlist at a copy whose extracted capacitors follow the
+        kit's cap corner. signoff hands extractions in as plain C, which
+        stays at its typical value at bcs and wcs while rom_gen's cparasitic
+        loads scale by 0.9 and 1.1."""
+        with open(self.netlist) as handle:
+            text = handle.read()
+        path = os.path.join(self.folder, 'cells_cap_corner.spice')
+        with open(path, 'w') as handle:
+            handle.write(scaled_extractions(text))
+        self.netlist = path
+
+
+# -----------------------------------------------------------------------------
+# Extracted capacitors at the cap corner
+# -----------------------------------------------------------------------------
+
+EXTRACTED = re.compile(r'^\*\s*(\S+), extracted by')
+CAPACITOR = re.compile(r'^(C\S*\s+\S+\s+\S+\s+)([-+0-9.eE]+)\s*$')
+
+
+def scaled_extractions(text):
+    """Netlist text with every plain capacitor of an extracted subcircuit
+    written as value * cap_cpara, the kit's wire-load factor."""
+    out, inside, named = [], False, None
+    for line in text.splitlines():
+        marked = EXTRACTED.match(line)
+        if marked:
+            named = marked.group(1)
+        elif line.lower().startswith('.subckt'):
+            inside = named is not None and line.split()[1] == named
+            named = None
+        elif line.lower().startswith('.ends'):
+            inside = False
+        elif inside:
+            capacitor = CAPACITOR.match(line)
+            if capacitor:
+                line = f'{capacitor.group(1)}{{{capacitor.group(2)}*cap_cpara}}'
+            elif line[:1].upper() == 'C':
+                raise BenchError(f'unparsed capacitor in an extraction: {line}')
+        out.append(line)
+    return '\n'.join(out) + '\n'
+
 
 # -----------------------------------------------------------------------------
 # Deck pieces

@@ -912,6 +912,7 @@ class TrimBench:
 
 def main():
     setting = spice.Setting()
+    setting.follow_cap_corner()
     started = time.monotonic()
     cells = gen.cell_map(gen.read_code(CODE))
     check_rows(cells)

@@ -20,6 +20,7 @@ from benches import trim as bench
 
 def main():
     setting = spice.Setting()
+    setting.follow_cap_corner()
     started = time.monotonic()
     cells = gen.cell_map(gen.read_code(bench.CODE))
     bench.check_rows(cells)

@@ -31,6 +31,7 @@ def sequence():
 
 def main():
     setting = spice.Setting()
+    setting.follow_cap_corner()
     cells = gen.cell_map(gen.read_code(CODE))
     macro = reads.write_macro(setting, cells)
 

@@ -228,3 +228,39 @@ def test_deck_takes_the_bench_options(tmp_path):
     lines = spice.deck_text(setting, 'whole', [])
     assert lines[3] == '.options ' + spice.OPTIONS
 
+
+
+def test_clock_pin_power_counts_the_charge_sent_in_only():
+    time = np.linspace(0.0, 10e-9, 1001)
+    current = np.where(time < 5e-9, -1e-4, 1e-4)        # in, then back out
+    waves = {'time': time, 'i(vclk)': current}
+    assert power.clock_power(waves, VDD, 0.0, 10e-9) == pytest.approx(0.6e-4, rel=2e-3)
+
+
+# -----------------------------------------------------------------------------
+# Extracted capacitors at the cap corner
+# -----------------------------------------------------------------------------
+
+EXTRACTION = '''* rom_tile16x8, extracted by Magic
+.subckt rom_tile16x8 BL0 BL1 VSS
+Cw0 BL0 BL1 7.5e-15
+Cw1 BL0 VSS 2e-16
+.ends
+* rom_cell0
+.subckt rom_cell0 BL WL VSS
+C1 BL VSS 1e-15
+.ends
+'''
+
+
+def test_extracted_capacitors_follow_cap_cpara_and_nothing_else_does():
+    lines = spice.scaled_extractions(EXTRACTION).splitlines()
+    assert lines[2] == 'Cw0 BL0 BL1 {7.5e-15*cap_cpara}'
+    assert lines[3] == 'Cw1 BL0 VSS {2e-16*cap_cpara}'
+    assert lines[7] == 'C1 BL VSS 1e-15'
+
+
+def test_an_unparsed_capacitor_in_an_extraction_fails():
+    broken = EXTRACTION.replace('Cw1 BL0 VSS 2e-16', 'Cw1 BL0 VSS 2e-16 m=2')
+    with pytest.raises(spice.BenchError):
+        spice.scaled_extractions(broken)

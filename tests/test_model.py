@@ -97,6 +97,21 @@ def test_unclamped_line_shows_as_full_droop():
     assert params['g_clamp'] < 1e-6
 
 
+def test_clamped_line_at_vdd_fails_g_clamp():
+    # both parities hold their clamped line at VDD: no droop to divide by
+    with pytest.raises(model.ModelError, match='g_clamp'):
+        model.block_parameters(block_log(holds=((1.2, 1.2), (1.2, 1.2))), VDD)
+    with pytest.raises(model.ModelError, match='g_clamp'):
+        model.block_parameters(block_log(holds=((1.2, 1.21), (1.21, 1.2))), VDD)
+
+
+@pytest.mark.parametrize('leak', [0.0, -3e-15])
+def test_off_cell_current_must_be_positive(leak):
+    with pytest.raises(model.ModelError, match='off 0-cell'):
+        model.block_parameters(block_log(leak=leak), VDD)
+    assert model.block_parameters(block_log(leak=3e-15), VDD)['i_leak'] == pytest.approx(3e-15)
+
+
 def test_missing_block_value_fails():
     log = block_log().replace('mux_i', 'mux_x')
     with pytest.raises(model.ModelError):
@@ -123,6 +138,67 @@ def test_model_levels_take_the_last_sense():
     se, bl, dl = model.model_levels(log)
     assert se == pytest.approx(9e-9)
     assert dl[0] == pytest.approx(1.1)
+
+
+# -----------------------------------------------------------------------------
+# Sense regeneration
+# -----------------------------------------------------------------------------
+
+REGEN_TIME = np.arange(0.0, model.REGEN_STOP + 0.5e-12, 1e-12)
+
+
+def regen_waves(delays, low_before=True):
+    """SE of the regeneration run with a 20 ps edge, and each Q low before it
+    and rising its delay after it."""
+    edge = 10e-12
+    se_rise = model.REGEN_FALL + 50e-12
+    se = np.interp(REGEN_TIME, [se_rise - edge, se_rise + edge], [0.0, VDD])
+    waves = {'time': REGEN_TIME, 'v(rgse)': se}
+    for n, delay in enumerate(delays):
+        rise = se_rise + delay
+        start = 0.0 if low_before else VDD
+        waves[f'v(rgq{n})'] = np.interp(REGEN_TIME, [rise - edge, rise + edge], [start, VDD])
+    return waves
+
+
+def test_regeneration_delays_from_the_se_rise():
+    delays = model.regen_delays(regen_waves([0.25 * NS, 0.342103 * NS]), VDD)
+    assert delays == [pytest.approx(0.25 * NS, abs=0.1e-12), pytest.approx(0.342103 * NS, abs=0.1e-12)]
+
+
+def test_tau_from_the_delays_at_100_and_10_mv():
+    # 92.103 ps more at a tenth of the input is 40 ps ln 10
+    assert model.regen_tau([0.25 * NS, 0.342103 * NS]) == pytest.approx(40e-12, rel=1e-5)
+    assert model.regen_tau([0.342103 * NS, 0.25 * NS], (0.01, 0.1)) == pytest.approx(40e-12, rel=1e-5)
+    # 30 ps over 25 mV to 50 mV is 30 ps / ln 2 = 43.28 ps
+    assert model.regen_tau([0.2 * NS, 0.23 * NS], (0.05, 0.025)) == pytest.approx(43.2809e-12, rel=1e-5)
+
+
+def test_tau_refuses_a_small_input_that_is_as_fast():
+    for delays in ([0.25 * NS, 0.25 * NS], [0.25 * NS, 0.20 * NS]):
+        with pytest.raises(model.ModelError, match='tau_sa cannot be measured'):
+            model.regen_tau(delays)
+    with pytest.raises(model.ModelError):
+        model.regen_tau([0.25 * NS])
+
+
+def test_regeneration_refuses_q_high_before_se_or_no_rise():
+    with pytest.raises(model.ModelError, match='not low at SE'):
+        model.regen_delays(regen_waves([0.25 * NS, 0.34 * NS], low_before=False), VDD)
+    waves = regen_waves([0.25 * NS, 0.34 * NS])
+    waves['v(rgq1)'] = np.zeros(REGEN_TIME.size)
+    with pytest.raises(model.ModelError, match='does not rise at 10 mV'):
+        model.regen_delays(waves, VDD)
+
+
+def test_regeneration_deck_holds_dl_above_vref_from_the_blocks():
+    deck = model.regen_deck(VDD, 0.75, code=3)
+    assert 'XRGREF 0 SUPPLY SUPPLY rgref SUPPLY 0 rom_vref' in deck
+    assert 'XRGDRV rgclk rgrdenb rgse SUPPLY 0 rom_sedrv' in deck
+    assert 'VRGDL0 rgl0 0 DC 0.85' in deck
+    assert 'VRGDL1 rgl1 0 DC 0.76' in deck
+    assert sum(line.startswith('XRG') and line.endswith('rom_sense') for line in deck) == 2
+    assert not any(line.startswith('E') for line in deck)
 
 
 # -----------------------------------------------------------------------------
@@ -290,21 +366,33 @@ def test_sense_input_takes_vref_with_its_kick():
     assert kicks[3] == pytest.approx(0.04 - 0.015)
 
 
+TAU = 40e-12
+
+
 def test_referred_delay_takes_the_slowest_in_either_order():
-    slow = 0.22 * NS - model.TAU_SA * math.log(0.1 / 0.2)
+    # 0.22 ns at 200 mV is 0.22 ns + 40 ps ln 2 = 0.24773 ns at 100 mV
     for delays, inputs in (([0.20 * NS, 0.22 * NS], [0.1, 0.2]), ([0.22 * NS, 0.20 * NS], [0.2, 0.1])):
-        assert model.referred_delay(delays, inputs) == pytest.approx(slow)
-    # a 10 mV input takes tau ln 10 longer than 100 mV
-    assert model.referred_delay([0.3 * NS], [0.01]) == pytest.approx(0.3 * NS - model.TAU_SA * math.log(10))
+        assert model.referred_delay(delays, inputs, TAU) == pytest.approx(0.247726 * NS, abs=1e-15)
+
+
+def test_referred_delay_uses_the_measured_tau():
+    # a 10 mV input takes tau ln 10 longer than 100 mV: 0.3 ns - 50 ps x 2.302585
+    assert model.referred_delay([0.3 * NS], [0.01], 50e-12) == pytest.approx(0.184871 * NS, abs=1e-15)
+    assert model.referred_delay([0.3 * NS], [0.01], 20e-12) == pytest.approx(0.253948 * NS, abs=1e-15)
 
 
 def test_referred_delay_refuses_no_delay_or_an_input_below_vref():
-    with pytest.raises(model.ModelError):
-        model.referred_delay([], [])
-    with pytest.raises(model.ModelError):
-        model.referred_delay([0.2 * NS], [0.1, 0.2])
-    with pytest.raises(model.ModelError):
-        model.referred_delay([0.2 * NS, 0.2 * NS], [0.1, -0.01])
+    for delays, inputs in (([], []), ([0.2 * NS], [0.1, 0.2]), ([0.2 * NS, 0.2 * NS], [0.1, -0.01])):
+        with pytest.raises(model.ModelError, match='t_se_q cannot be measured'):
+            model.referred_delay(delays, inputs, TAU)
+
+
+def test_victim_q_that_does_not_rise_fails_t_se_q():
+    waves = {'time': TIME}
+    for bit in range(gen.BITS):
+        waves[f'v(Q{bit})'] = np.zeros(TIME.size)
+    with pytest.raises(model.ModelError, match='Q11 does not rise .* t_se_q cannot be measured'):
+        model.se_to_q(waves, RISE + 3.7 * NS, VDD)
 
 
 def q_waves(cells, flip_bit=None):
@@ -348,9 +436,31 @@ def test_parameter_file_needs_every_value(tmp_path):
     params = {name: 1.0 for name in model.PARAM_NAMES}
     model.write_params(tmp_path / 'ok.txt', params)
     assert len((tmp_path / 'ok.txt').read_text().splitlines()) == len(model.PARAM_NAMES)
-    del params['t_se_q']
-    with pytest.raises(model.ModelError):
-        model.write_params(tmp_path / 'short.txt', params)
+    for name in ('t_se_q', 'tau_sa'):
+        short = dict(params)
+        del short[name]
+        with pytest.raises(model.ModelError, match=name):
+            model.write_params(tmp_path / 'short.txt', short)
+    assert not (tmp_path / 'short.txt').exists()
+
+
+@pytest.mark.parametrize('bad', [math.nan, math.inf])
+def test_parameter_file_refuses_a_value_that_is_not_finite(tmp_path, bad):
+    params = dict({name: 1.0 for name in model.PARAM_NAMES}, t_se_q=bad)
+    with pytest.raises(model.ModelError, match='t_se_q'):
+        model.write_params(tmp_path / 'bad.txt', params)
+    assert not (tmp_path / 'bad.txt').exists()
+
+
+def test_wrong_victim_read_gives_no_parameters(monkeypatch, capsys, tmp_path):
+    # The transistor run is replaced by its waveforms with bit 13 of the
+    # victim word flipped, so nothing past the judging may be measured.
+    cells = gen.cell_map(gen.read_code(model.CODE))
+    setting = type('Setting', (), {'vdd': VDD, 'folder': str(tmp_path)})()
+    monkeypatch.setattr(model.spice, 'run', lambda *args: '')
+    monkeypatch.setattr(model.reads, 'table', lambda *args: q_waves(cells, flip_bit=13))
+    assert model.transistor_read(setting, 'macro.spice', cells, TAU) is None
+    assert 'read_errors = 1' in capsys.readouterr().out
 
 
 def test_edge_file_round_trips_through_the_droop_matrix_names(tmp_path):
