@@ -63,13 +63,17 @@ build/spice/%.spice: cells/xschem/%.sch cells/sym/rom_nmos.sym cells/sym/rom_pmo
 
 STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-ctrl: build/ctrl/rom_ctrl.spice
+ctrl: build/ctrl/rom_ctrl.spice build/ctrl/rom_ctrl_gates.v
 
-build/ctrl/rom_ctrl.spice: rtl/rom_ctrl.sv rtl/rom_delay.sv flow/synth.tcl flow/yosys2spice.py
+# The gate-level Verilog comes from the same cell list as the SPICE, so the
+# logic bench's gate job simulates the netlist of the transistor benches.
+build/ctrl/rom_ctrl.spice build/ctrl/rom_ctrl_gates.v &: rtl/rom_ctrl.sv rtl/rom_delay.sv \
+    flow/synth.tcl flow/yosys2spice.py
 	@mkdir -p build/ctrl
 	TMPDIR=/tmp yosys -q -c flow/synth.tcl > build/ctrl/yosys.log
 	$(PYTHON) flow/yosys2spice.py build/ctrl/rom_ctrl.json --top rom_ctrl \
-	  --cells $(STDCELL_SPICE) --ports "CLK CEN TEST A WLB PRE_B CLMP_B_E CLMP_B_O Y YB RDENB" -o $@
+	  --cells $(STDCELL_SPICE) --ports "CLK CEN TEST A WLB PRE_B CLMP_B_E CLMP_B_O Y YB RDENB" \
+	  -o build/ctrl/rom_ctrl.spice --verilog build/ctrl/rom_ctrl_gates.v
 
 # -----------------------------------------------------------------------------
 # Generated array and tile
@@ -132,3 +136,12 @@ wire-fit: deps all
 
 model-records: deps all
 	$(PYTHON) -m benches.records
+
+# Every array address and both test rows at every column select on the whole
+# macro at tt with the CRC-16 code, in eight chunks of 33 reads, three at a
+# time (build/records/reads). Each chunk is one run of the read_chunk bench.
+
+.PHONY: read-record
+
+read-record: deps all
+	$(PYTHON) -m benches.read_record

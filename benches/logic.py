@@ -1,5 +1,5 @@
 # =============================================================================
-# logic.py  Logic benches of the read control, Verilator and Icarus
+# logic.py  Logic benches of the read control, RTL and gates
 # =============================================================================
 
 import os
@@ -12,6 +12,9 @@ from benches import tools
 SOURCES = ['rtl/rom_delay.sv', 'rtl/rom_ctrl.sv', 'model/rom_model.sv', 'model/rom256x16.sv']
 BENCH = 'tb/rom_ctrl_tb.sv'
 RESET = 'tb/rom_reset_tb.sv'
+GATES_BENCH = 'tb/rom_ctrl_gates_tb.sv'
+GATES_NETLIST = 'build/ctrl/rom_ctrl_gates.v'
+KIT_VERILOG = 'ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog'
 FOLDER = 'build/logic'
 BUILD_LIMIT = 600              # seconds, wall clock
 RUN_LIMIT = 600
@@ -56,6 +59,39 @@ def fresh(path):
 
 
 # -----------------------------------------------------------------------------
+# Kit cell models
+# -----------------------------------------------------------------------------
+# Icarus cannot parse the specify blocks of the kit's cell models, and the
+# flops clock through delayed_* copies of their inputs that only the
+# $setuphold checks in those blocks drive. The gate job therefore simulates a
+# copy with the specify blocks removed and each delayed_* wire assigned from
+# its input. The blocks hold zero delays and timing checks only.
+
+SPECIFY = re.compile(r'^\s*specify\b.*?^\s*endspecify\b[^\n]*\n', re.DOTALL | re.MULTILINE)
+DELAYED = re.compile(r'^(\s*)wire\s+(delayed_\w+(?:\s*,\s*delayed_\w+)*)\s*;[^\n]*\n', re.MULTILINE)
+
+
+def untimed_models(source, target):
+    with open(source) as handle:
+        text = handle.read()
+    text, blocks = SPECIFY.subn('', text)
+    if blocks == 0 or 'specify' in text:
+        raise LogicError(f'{source}: specify blocks not found as expected')
+
+    def assign(match):
+        names = [name.strip() for name in match.group(2).split(',')]
+        return match.group(0) + ''.join(f'{match.group(1)}assign {name} = {name[8:]};\n'
+                                        for name in names)
+
+    text, wires = DELAYED.subn(assign, text)
+    if wires == 0 or re.search(r'\$setuphold|\$recrem', text):
+        raise LogicError(f'{source}: delayed_* wires not found as expected')
+    with open(target, 'w') as handle:
+        handle.write(text)
+    return target
+
+
+# -----------------------------------------------------------------------------
 # Benches
 # -----------------------------------------------------------------------------
 
@@ -86,9 +122,27 @@ def reset(folder):
     return read_figure(text, 'unknowns')
 
 
+# The synthesised netlist on the kit's cell models, in Icarus for its X
+# propagation. The netlist is built by make ctrl, not here.
+def gates(folder):
+    if not os.path.exists(GATES_NETLIST):
+        raise LogicError(f'{GATES_NETLIST} is missing; make ctrl writes it')
+    kit = os.path.join(os.environ.get('PDK_ROOT') or '/opt/pdk', KIT_VERILOG)
+    models = untimed_models(os.path.join(kit, 'sg13g2_stdcell.v'),
+                            os.path.join(folder, 'sg13g2_stdcell_untimed.v'))
+    image = fresh(os.path.join(folder, 'rom_ctrl_gates_tb.vvp'))
+    simulate(['iverilog', '-g2012', '-s', 'rom_ctrl_gates_tb', '-o', image,
+              models, os.path.join(kit, 'sg13g2_udp.v'), GATES_NETLIST, GATES_BENCH],
+             os.path.join(folder, 'gates_build.log'), BUILD_LIMIT)
+    text = simulate(['vvp', '-n', image], os.path.join(folder, 'gates.log'), RUN_LIMIT)
+    return {'gates_failures': read_figure(text, 'failures'),
+            'gates_checks':   read_figure(text, 'checks')}
+
+
 JOBS = (('verilator_failures', verilator),
         ('icarus_failures',    icarus),
-        ('reset_unknowns',     reset))
+        ('reset_unknowns',     reset),
+        ('gates_failures',     gates))
 
 
 def main():
@@ -98,11 +152,13 @@ def main():
     for figure, job in JOBS:
         try:
             value = job(folder)
-        except LogicError as error:
+        except (LogicError, OSError) as error:
             print(f'logic: {figure}: {error}', file=sys.stderr)
             failed += 1
             continue
-        print(f'{figure} = {value}')
+        figures = value if isinstance(value, dict) else {figure: value}
+        for name, number in figures.items():
+            print(f'{name} = {number}')
         sys.stdout.flush()
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f'logic: {usage.ru_utime + usage.ru_stime:.1f} CPU-seconds', file=sys.stderr)

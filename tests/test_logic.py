@@ -84,3 +84,52 @@ def test_failed_run_prints_no_figure(tmp_path, monkeypatch, capsys):
     assert logic.main() != 0
     printed = capsys.readouterr().out
     assert printed == 'verilator_failures = 0\nreset_unknowns = 2\n'
+
+
+# -----------------------------------------------------------------------------
+# Gate job
+# -----------------------------------------------------------------------------
+
+CELL = '''module sg13g2_dfrbpq_1 (Q, CLK, D, RESET_B);
+	output Q;
+	input CLK, D, RESET_B;
+	reg notifier;
+	wire delayed_D, delayed_RESET_B, delayed_CLK;
+	ihp_dff_r (int_fwire_IQ, notifier, delayed_CLK, delayed_D, int_fwire_r, xcr_0);
+	specify
+		(posedge CLK => (Q : D)) = (0.0,0.0);
+		$setuphold (posedge CLK, posedge D, 0.0, 0.0, notifier,,, delayed_CLK, delayed_D);
+	endspecify
+endmodule
+'''
+
+
+def test_untimed_models_drive_the_delayed_wires(tmp_path):
+    source = tmp_path / 'cells.v'
+    source.write_text(CELL)
+    text = open(logic.untimed_models(str(source), str(tmp_path / 'untimed.v'))).read()
+    assert 'specify' not in text and '$setuphold' not in text
+    for pin in ('D', 'RESET_B', 'CLK'):
+        assert f'assign delayed_{pin} = {pin};' in text
+
+
+def test_models_of_another_shape_fail(tmp_path):
+    source = tmp_path / 'cells.v'
+    source.write_text(CELL.replace('\tspecify', '\t// specify'))
+    with pytest.raises(logic.LogicError):
+        logic.untimed_models(str(source), str(tmp_path / 'untimed.v'))
+
+
+def test_gate_job_without_netlist_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(logic, 'GATES_NETLIST', str(tmp_path / 'rom_ctrl_gates.v'))
+    with pytest.raises(logic.LogicError, match='make ctrl'):
+        logic.gates(str(tmp_path))
+
+
+def test_job_may_print_several_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv('SIGNOFF_DIR', str(tmp_path))
+    monkeypatch.setattr(logic, 'JOBS', (('gates_failures',
+                                         lambda folder: {'gates_failures': 0,
+                                                         'gates_checks': 3996}),))
+    assert logic.main() == 0
+    assert capsys.readouterr().out == 'gates_failures = 0\ngates_checks = 3996\n'
