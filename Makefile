@@ -121,6 +121,31 @@ doc/rom_tile16x8.png: build/gen/tile_via2.csv layout/tile.py
 	klayout -zz -r layout/tile.py -rd placement_path=$< -rd gds_path=$(TILE_GDS) -rd png_path=$@
 
 # -----------------------------------------------------------------------------
+# Drawn sense amplifier
+# -----------------------------------------------------------------------------
+# rom_sense is drawn by its own script; its LVS schematic is the leaf netlist,
+# which has no wire loads. The offset bench simulates the schematic beside the
+# extraction under the name rom_sense_sch.
+
+SENSE_GDS := build/gds/rom_sense.gds
+SENSE_SCH := build/layout/rom_sense_sch.spice
+
+layout: $(SENSE_GDS) $(SENSE_SCH)
+layout-png: doc/rom_sense.png
+
+$(SENSE_GDS): layout/sense.py
+	@mkdir -p build/gds
+	klayout -zz -r layout/sense.py -rd gds_path=$@
+
+$(SENSE_SCH): build/spice/rom_sense.spice
+	@mkdir -p build/layout
+	sed 's/^\.subckt rom_sense /.subckt rom_sense_sch /' $< > $@
+
+doc/rom_sense.png: layout/sense.py
+	@mkdir -p build/gds
+	klayout -zz -r layout/sense.py -rd gds_path=$(SENSE_GDS) -rd png_path=$@
+
+# -----------------------------------------------------------------------------
 # Records outside CI
 # -----------------------------------------------------------------------------
 # Fit of rom_gen's bit-line loads: the drawn tile and three 32-row variants,

@@ -137,6 +137,18 @@ Worst 0-read moves with the read cell
 Model victim read cut short at ss
    The first ss run of the model bench on the macro found no edge of PRE_B back to 0 in the victim read. The run ended 5.6 ns after the victim read's rise, as it had with the bench's own control sources, while at ss, -40 C rom_ctrl turns precharge back on 5.77 ns after the rise. The run now holds the victim read's whole cycle, and its measurement windows end at the last time point that ngspice wrote.
 
+Kick hidden by a copy of VREF
+   The sense bench's ladder gave a trip level within 6.5 mV of VREF at every corner. Its DLs were copies of VREF through controlled sources, so the kick moved both inputs together. On lines held behind the mux, which float against the kick as DL does in the macro, the trip level sits at +22.5 mV at code 7 and -15.0 mV at code 0 at ss, -40 C. The bench now holds its lines that way (design review, section 6, B1).
+
+Regeneration constant three times its estimate
+   rom_model took tau_sa as a fixed 40 ps estimated from the read bench. Measured on rom_sense fired by rom_sedrv, SE to Q is 0.305 ns at 100 mV and 0.630 ns at 10 mV at ss, -40 C, a tau_sa of 141 ps. Above about 100 mV the delay flattens and no longer follows the log law, so both inputs of the measurement stay at or below it.
+
+Kit cell models at gate level
+   Icarus stops on the specify blocks of the kit's standard-cell models, and Verilator ignores them, which leaves the flip-flops' delayed_CLK and delayed_D undriven, so no flop clocks and nothing decodes. The gate-level job simulates a copy of the models in its run folder with the specify blocks removed and each delayed_* wire assigned from its input. The blocks hold zero delays and timing checks only, and a model file of another shape fails the job.
+
+Setting read with no edge
+   The first cut of the every-word record began each chunk with the whole bench's setting read, T0 at select 3, which reads 0x0000. Address 0x00 of the CRC-16 code also holds 0x0000, so its read showed no edge and gave no clock to data. The setting read is now T0 at select 0 (0xFFFF).
+
 2. Attempts on the kickback
 ---------------------------
 

@@ -239,7 +239,57 @@ The trim bench, its code and the decks, logs and search records of the 80 trim r
      - The statement in signoff/pending is corrected. The cost stays open with its three recorded attempts (design notes, section 4).
      - ci_load and trim_cost in signoff/pending, with the clean-clone figures.
 
-6. Deviations from the plan
+6. Review of the landed benches
+-------------------------------
+
+The sense, model, read, whole and power benches were read as landed, and the sense and read benches were run at ss, -40 C. The table gives each finding, the fix as built and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - B1
+     - The sense bench made each SA's DL a copy of VREF plus a step through controlled sources behind 50 ohm, so VREF's kick of 10.6 to 19.3 mV was common-mode on 15 of the 16 SAs while sense_reads was judged. In the macro DL floats behind the mux and does not follow VREF.
+     - Margin
+     - SA2 to SA16 read lines held behind their own rom_colmux4 and a 45 fF line, each set through 50 kohm to a level taken from the operating point of VREF, so the line floats against the kick. SA2 and SA3 read 100 mV above and below VREF, and a ladder of 13 steps on SA4 to SA16 gives the trip level from the held levels as simulated. The ladder now shows the offset that the kick leaves, +22.5 mV at code 7 and -15.0 mV at code 0 at ss, -40 C, where the common-mode copy gave 6.5 mV. The deck runs at reltol 1e-4 and trtol 1, because at the default trtol the kick came out 2.2 mV small.
+     - sense_reads at every corner; the offsets printed by every sense run.
+   * - B2
+     - A model bench with wrong transistor reads printed its droop figures and put a constant t_se_q of 0.3 ns into the parameter file, and cell_lambda did not follow the model's equation.
+     - Test gap
+     - Both were repaired in the landed bench before this review ran it: victim_reads judges the reads, a wrong read writes no parameters, and cell_lambda is (1 - i_b / i_a) / (0.4 VDD), refusing currents that are not those of a saturated cell. The review found more of the same kind, now repaired: tau_sa was a fixed 40 ps, a clamped line at VDD gave g_clamp from a floor of 1 uV, the off-cell current was never checked, a failed bench could leave a parameter file, and NaN could be written. tau_sa is now measured on two rom_sense fired by rom_sedrv against rom_vref, DL held at 100 mV and 10 mV above VREF behind rom_colmux4 (141 ps at ss, -40 C), and each of the other cases raises.
+     - pytest test_model.py (known answers for tau_sa, t_se_q, cell_lambda, g_clamp, the off-cell current and the parameter file); victim_reads.
+   * - B3
+     - The victims' SA input in the model bench was taken from the nominal VREF formula.
+     - Margin
+     - Repaired in the landed bench: the input is the lowest DL less the lowest simulated VREF within 150 ps after SE.
+     - pytest test_sense_input_takes_vref_with_its_kick.
+   * - B4
+     - The read bench printed errors_code0, errors_code7, tcq_code0_ns and tcq_code7_ns at ss, -40 C, which no row judged, and the datasheet stated them as met.
+     - Test gap
+     - Project rows trim_end_reads (0 bits) and trim_end_access (5.0 ns) judge the sums and the worst of both codes.
+     - trim_end_reads and trim_end_access at ss.
+   * - B5
+     - The whole bench reads three array words and the test rows, so select 0 and 61 of the 64 word lines were never read on transistors, while the datasheet said that the macro reads its code.
+     - Test gap
+     - The datasheet and README say exactly what the whole bench reads. The logic bench also simulates the synthesised rom_ctrl with the kit's cell models over every address, both test rows and CEN high, and checks every WLB, Y, YB and clamp select. A record outside CI (``make read-record``) reads every address and both test rows on the whole transistor macro at tt.
+     - logic_gates, with the planted fault nand2_drive2_pin; the record's table (datasheet, section 5).
+   * - B6
+     - power_mw counted VSUP alone, while the charge of the CLK pin came from the bench's source.
+     - Test gap
+     - The power bench prints the power that a CMOS driver of CLK draws (VDD times the mean charge sent into the pin) beside power_mw, and the datasheet states that supply_power holds VSUP alone.
+     - pytest test_clock_pin_power_counts_the_charge_sent_in_only; clock_pin_mw of the power bench.
+   * - B7
+     - The kit scales cparasitic by 0.9 at bcs and 1.1 at wcs, while the extracted tile's capacitors are plain, so at ss the drawn tile was about 10% lighter than rom_gen's loads around it.
+     - Margin
+     - signoff cannot scale an extraction to the corner, so the item is listed as a 'tool:' row (extraction_cap_corner). The command benches write every capacitor of an extracted subcircuit as its value times cap_cpara, the kit's own factor, so the read, model, whole, power, trim and trim_full benches see the extraction at its cap corner. The deck benches stay plain.
+     - pytest test_extracted_capacitors_follow_cap_cpara_and_nothing_else_does; the read bench at ss.
+
+7. Deviations from the plan
 ---------------------------
 
 The plan's column mux passes DL precharge through the selected bit line. In the design, rom_colmux4 holds its own DL precharge PMOS, so DL starts every read at VDD whichever line was selected before.

@@ -370,17 +370,9 @@ layout.write(gds_path)                     # noqa: F821 (set by klayout -rd)
 
 if 'png_path' in globals():
     import os
+    import sys
 
-    import klayout.lay as lay
+    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+    from picture import save_png
 
-    view = lay.LayoutView()
-    view.show_layout(layout, False)
-    view.load_layer_props(os.path.join(os.environ.get('PDK_ROOT', '/opt/pdk'),
-                                       'ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp'))
-    view.max_hier()
-    view.set_config('background-color', '#ffffff')
-    view.set_config('grid-visible', 'false')
-
-    frame = top.dbbox().enlarged(0.2, 0.2)
-    view.zoom_box(frame)
-    view.save_image(png_path, int(frame.width() * 40), int(frame.height() * 40))  # noqa: F821
+    save_png(layout, top, png_path, 40)  # noqa: F821
