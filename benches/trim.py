@@ -391,6 +391,25 @@ class HoldMap:
             return None
         return pair
 
+    def untried_time(self, level):
+        """Grid time for level, moved one grid step at a time towards the
+        level past times already tried. The held level is not monotonic in
+        the off time within a few grid steps, so the line through two held
+        levels can lead back to a time already read, and every later step
+        would read it again."""
+        offset = on_grid(self.time_for(level))
+        tried = {round(time / HOLD_GRID): held for time, held in self.points}
+        seen = set()
+        while round(offset / HOLD_GRID) in tried and round(offset / HOLD_GRID) not in seen:
+            seen.add(round(offset / HOLD_GRID))
+            # an earlier word-line-off time holds DL higher
+            step = -HOLD_GRID if tried[round(offset / HOLD_GRID)] < level else HOLD_GRID
+            moved = on_grid(offset + step)
+            if not self.earliest - 1e-15 <= moved <= self.latest + 1e-15:
+                break
+            offset = moved
+        return offset
+
     def _seed_time_for(self, level):
         start = self.seed_rise + self.earliest
         stop = self.seed_rise + self.latest
@@ -859,7 +878,8 @@ class MarginRun:
             # that VREF sees the kick of 16 deciding SAs in every step
             targets = [search.band()[0] if stop else search.target()
                        for search, stop in zip(searches, stopped)]
-            offsets = [on_grid(hold.time_for(target)) for hold, target in zip(maps, targets)]
+            offsets = [hold.untried_time(target) if not stop else on_grid(hold.time_for(target))
+                       for hold, target, stop in zip(maps, targets, stopped)]
             cycle = self.stimulus.add(slices.HOLD_ROW, slices.HOLD_SELECT, high, hold_on, offsets)
             waves, levels, decisions = self.cycles([cycle], undecided_ok=True)
             for bit, search in enumerate(searches):

@@ -155,7 +155,11 @@ The corners are tt (1.20 V, 27 C), ss (1.08 V, -40 C, with its 105 C end where a
 5. Results
 ----------
 
-The table below gives the worst figure of every row of the specification and of the project's own rows at each corner, from ``make check`` in a clean clone (``signoff run signoff/rom.toml``). Where a row names both temperature ends or a second supply, its column holds the worse. The read and model benches simulate the drawn tile extracted and every other block from its schematic (xschem leaves, the yosys netlist of rom_ctrl, the array from rom_gen). The whole, power, vref, sense and trim_full benches simulate schematics. The logic bench simulates the RTL with the real-number model, and the flow bench routes the synthesised netlist of rom_ctrl at the kit's slow and fast Liberty corners. The table is made by ``python3 -m benches.results_table spec/values.csv``.
+The table below gives the worst figure of every row of the specification and of the project's own rows at each corner, from ``make check`` in a clean clone (``signoff run signoff/rom.toml``). Where a row names both temperature ends or a second supply, its column holds the worse. The read and model benches simulate the drawn tile extracted and every other block from its schematic (xschem leaves, the yosys netlist of rom_ctrl, the array from rom_gen). The whole, power, vref, sense, trim and trim_full benches simulate schematics. rom_sense is drawn and signed off on its own (section 10), but every macro bench still simulates its schematic. The logic bench simulates the RTL with the real-number model and the synthesised rom_ctrl with the kit's cell models, and the flow bench routes the synthesised netlist of rom_ctrl at the kit's slow and fast Liberty corners. The table is made by ``python3 -m benches.results_table spec/values.csv``.
+
+The kit scales its wire loads (cparasitic) by 0.9 at cap_bcs and 1.1 at cap_wcs, while signoff hands an extraction in as plain capacitors at every corner. The command benches (read, model, whole, power, trim, trim_full) therefore write every capacitor of an extracted block as its value times the kit's cap_cpara, so the drawn tile follows the cap corner as rom_gen's loads around it do. The deck benches (tile, vref, sense, and those of signoff/sense.toml) and signoff's own pex figures keep the plain values, about 10% light at ss and sf and 10% heavy at ff and fs. This stands open in signoff/pending as extraction_cap_corner.
+
+The whole bench (rows function and function_typical) reads the CRC-16 code on the whole transistor macro: a test-row setting read, then three array words, 0xFF (row 63, select 3), 0x55 (row 21, select 1) and 0xAA (row 42, select 2), each once after an all-1 and once after an all-0 test-row read, 13 reads in all. It therefore reads 3 of the 64 array word lines and 3 of the 4 column selects on transistors. The logic bench decodes every address on the synthesised rom_ctrl (row logic_gates): all 256 addresses, both test rows at every select and CEN high, with every WLB, Y, YB and clamp select checked at a level in both halves of the cycle, 3,996 checks in all. The record ``make read-record`` reads every array address and both test rows at every select on the whole transistor macro at tt, 1.2 V, 27 C with the CRC-16 code, in eight runs of 33 reads plus a setting read each. Its one run so far (``python3 -m benches.read_record --jobs 4``, schematic blocks with rom_sense at its drawn sizes) judged 272 reads with no bit error, and clock to data ranged from 4.685 ns (address 0x3E) to 4.732 ns (0x94). It took 156.6 CPU-minutes.
 
 .. list-table::
    :header-rows: 1
@@ -385,8 +389,6 @@ The table below gives the worst figure of every row of the specification and of 
      - 0
      - sense
 
-At ss, -40 C, a 0 after a 1 also reads correctly at codes 0 and 7, with clock to data 4.92 and 4.85 ns (read bench figures that no row judges).
-
 The trimmed-margin rows are judged in CI over 40 fixed seeds of sense-amplifier and bit-cell mismatch at ss, 1.08 V, at -40 C and at 105 C (section 7).
 
 6. Bit-line shielding
@@ -521,3 +523,68 @@ The table below gives the read margin of the same tile, from a 1-cell line to a 
 The layout of the tile is shown below.
 
 .. image:: rom_tile16x8.png
+
+10. Sense amplifier
+-------------------
+
+rom_sense is a StrongARM latch: the input pair M1/M2 (2/0.4 um as four 0.5 um fingers each, interdigitated AABBBBAA with a dummy finger at each end) on a 3 um tail, the latch NMOS M3/M4 (3/0.3 um as four fingers), the latch PMOS M5/M6 (1/0.13 um), reset PMOS on every inner node, and an output stage whose Q and QB are driven only while SE is high and held by a small keeper. The dummies MD1/MD2 (1.48/0.4 um) sit on DL and VREF and return the channel charge of the input pair as a delayed SE rises, and a 31 fF MIM (1.2 um by 16.49 um) holds DL.
+
+With the latch NMOS at 1/0.13 um the trip level spread with a standard deviation of 17.4 mV over 40 seeds at tt, and mismatch on M3/M4 alone gave 18.9 mV against 6.4 mV for the input pair alone. The latch NMOS are now 3/0.3 um. At 1 um width, lengths of 0.13, 0.2, 0.3 and 0.4 um gave SE to Q of 540/565, 480/519, 489/533 and 528/574 ps (1-read/0-read, 20 mV input, ss, 1.08 V, -40 C, schematic), with the DL dip at 39.5 to 40 mV in every case. Lengthening the latch moved the trip level by -10 to -17 mV, because the slower decision lands while MD1 is still pushing DL up, and MD1/MD2 were narrowed from 2.5 to 1.48 um to centre it again.
+
+The table below gives the input-referred offset over 40 fixed seeds at tt, 1.2 V, 27 C (``signoff run signoff/sense.toml``, sense_offset bench, row sense_offset). Each seed's trip level is the mean of a nine-step search after Q = 0 and one after Q = 1. The extracted and the schematic SA are simulated side by side in the same runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Standard deviation (mV)
+     - Mean (mV)
+     - Range (mV)
+   * - Extracted (drawn SA)
+     - 7.75
+     - +6.0
+     - -5.0 to +27.1
+   * - Schematic, as sized
+     - 9.95
+     - -0.5
+     - -20.8 to +22.0
+   * - Schematic, latch NMOS 1/0.13 um (before the resize)
+     - 17.4
+     - -2.1
+     -
+
+The table below gives the decision of the drawn SA alone after its own rom_sedrv, with DL 20 mV above and below VREF behind rom_colmux4 (sense_block bench, extracted, row sense_decision, 665 ps at most). The limit is the 565 ps of the SA before the resize plus the 100 ps that the access time had left. Both reads are right at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SE to Q (ps)
+     - CLK to Q (ps)
+     - DL dip within 150 ps of SE (mV)
+   * - tt
+     - 372
+     - 429
+     - 26.0
+   * - ss
+     - 640
+     - 721
+     - 24.1
+   * - ff
+     - 328
+     - 370
+     - 25.9
+   * - sf
+     - 505
+     - 564
+     - 18.1
+   * - fs
+     - 286
+     - 339
+     - 34.5
+
+The SA is drawn in one column of four bit-line pitches, 2.04 um by 63.46 um (129.5 um2 inside its boundary; signoff reads 152.3 um2 because the Metal5 plate under the MIM reaches 0.18 um past each side and merges with the neighbour's). It passes the kit's DRC and matches its schematic in LVS (``signoff run signoff/sense.toml`` ends SIGNOFF PASS). TopMetal1 needs 1.64 um of width and space, so the MIM patches of neighbours cannot sit at the same height in a 2.04 um row. ``layout/sense.py`` therefore draws a second variant (``-rd variant=b``) with the MIM, its patch and the DL landing 4.8 um higher, and a row alternates the two. signoff judges variant a. A row of four (a, b, a, b) was checked with the kit's DRC decks by hand. VDD, VSS and SE come in several labelled Metal3 straps across the cell, which the row and the macro's grid join. SE is split so that no long SE wire runs beside VREF.
+
+The macro's benches still simulate the schematic of rom_sense. With its extraction the wiring of the 63 um column adds 7.3 to 7.7 fF to each of XA, XB, DP and DN, and the read bench's clock to data at ss, -40 C became 5.02 ns against the 5.0 ns of access_time (4.92 ns with the schematic; ``signoff sim signoff/rom.toml read --corner ss`` with rom_sense's layout key, extracted tile). This stands open in signoff/pending as sense_extracted, and so the trimmed margins of section 7 are judged on the schematic SA. The layout of variant a is shown below, with the output stage at the bottom and the input pair and its dummies under the MIM near the top.
+
+.. image:: rom_sense.png

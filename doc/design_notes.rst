@@ -149,6 +149,27 @@ Kit cell models at gate level
 Setting read with no edge
    The first cut of the every-word record began each chunk with the whole bench's setting read, T0 at select 3, which reads 0x0000. Address 0x00 of the CRC-16 code also holds 0x0000, so its read showed no edge and gave no clock to data. The setting read is now T0 at select 0 (0xFFFF).
 
+Latch NMOS set the offset
+   With the latch NMOS M3/M4 at 1/0.13 um the SA's trip level spread with a standard deviation of 17.4 mV at tt, and mismatch on M3/M4 alone gave 18.9 mV against 6.4 mV for the input pair alone. They are now 3/0.3 um, which gives 9.95 mV on the schematic and 7.75 mV on the drawn SA (datasheet, section 10).
+
+Trip level moved by the larger latch
+   At 3/0.3 um with the dummies MD1/MD2 left at 2.5 um the trip level sat at -17 mV and the 0-read slowed to 627 ps at ss, because the slower decision lands while MD1, whose charge returns as SED rises, still pushes DL up by 40 to 60 mV. MD1/MD2 are narrowed to 1.48 um, which centres the trip again.
+
+Metastable start of the offset search
+   With mismatch on the reset devices alone, the offset search gave two sets of answers, because the output latch started metastable at the operating point. The offset deck now defines Q before each search, and the block deck sets it by .ic.
+
+First extraction of the drawn SA
+   The first extraction showed a systematic offset of -44 mV. A DL wire ran beside SED and took 1.2 fF from it, and XB carried 0.7 fF more than XA. DL now rises to Metal4 at its contact, and the output stage was routed again. The same extraction decided in 765 ps at ss, over the 665 ps of sense_decision, although XA crossed 50% after about 250 ps. The output stage was slow, with Q and QB running beside XA and XB. The inverters moved beside the well edge, M11/M13 and M16/M18 grew to 1.48 um, and Q and QB cross over, which also turns the hysteresis that M15/M17 put on XA and XB from -15 mV to +5.5 mV. The decision is 640 ps.
+
+Pitch of the MIM patches
+   TopMetal1 needs 1.64 um of width and space, so neighbouring SAs in a 2.04 um row cannot put their MIM patches at the same height. layout/sense.py draws a variant b with the MIM, its patch and the DL landing 4.8 um higher, and a row alternates the two.
+
+Drawn SA too slow for the macro
+   With the drawn SA's extraction in the macro, the read bench's clock to data at ss, -40 C was 5.02 ns, with 32 bit errors at the 5.0 ns sample, against 4.92 ns with its schematic. The 63 um tall column adds 7.3 to 7.7 fF of wiring to each of XA, XB, DP and DN, which the block bench at 20 mV did not show in full. The macro's benches keep the schematic until the SA's floor plan is shortened (signoff/pending, sense_extracted).
+
+Block decks at the default trtol
+   The sense_block and sense_offset decks ran at reltol 1e-4 with the default trtol, and at trtol 1 the DL dip of sense_block came out 1.9 mV larger at ss (24.1 against 22.2 mV). Both decks now run at trtol 1, the tight setting itself.
+
 2. Attempts on the kickback
 ---------------------------
 

@@ -482,3 +482,23 @@ def test_an_undecided_level_inside_a_bracket_splits_the_wider_side():
     search.add(aim, aim > 0.7708)
     assert search.done()
 
+
+
+def test_hold_map_moves_past_a_time_already_read():
+    # SA 5 of seed 30 at ss, 105 C: the line through the held levels led
+    # back to 2.26 ns, which holds DL at 0.7500 V, six times over
+    hold = bench.HoldMap(np.array([0.0, 10e-9]), np.array([1.0, 0.0]), 0.0, 1.5e-9, 3.0e-9)
+    for time, held in ((2.29e-9, 0.75062), (2.15e-9, 0.78006), (2.22e-9, 0.76207),
+                       (2.18e-9, 0.77188), (2.26e-9, 0.74997)):
+        hold.add(time, held)
+    hold.add(2.25e-9, 0.7492)
+    assert bench.on_grid(hold.time_for(0.75635)) in (pytest.approx(2.25e-9, abs=1e-15),
+                                                      pytest.approx(2.26e-9, abs=1e-15))
+    assert hold.untried_time(0.75635) == pytest.approx(2.24e-9, abs=1e-15)
+
+
+def test_hold_map_leaves_an_untried_time_alone():
+    hold = bench.HoldMap(np.array([0.0, 10e-9]), np.array([1.0, 0.0]), 0.0, 1.5e-9, 3.0e-9)
+    hold.add(2.20e-9, 0.77)
+    hold.add(2.30e-9, 0.75)
+    assert hold.untried_time(0.76) == pytest.approx(2.25e-9, abs=1e-15)

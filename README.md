@@ -39,7 +39,7 @@ A, CEN and TEST are captured by rising-edge flip-flops with 0.5 ns setup and 0.3
 
 ## 3. Results
 
-The table lists each row with its worst figure from `make check` in a clean clone (`signoff run signoff/rom.toml`, every corner of the limits file). The read, model and wires benches simulate the drawn tile rom_tile16x8 extracted and the other blocks from their schematics (xschem leaves, the yosys netlist of rom_ctrl, the rom_gen array); the whole, power, vref, sense, trim and trim_full benches simulate schematics, the last two on a reduced macro read at its pins (rom_ctrl cut to the cone of the rows read). The datasheet, doc/datasheet.rst, gives every corner.
+The table lists each row with its worst figure from `make check` in a clean clone (`signoff run signoff/rom.toml`, every corner of the limits file). The read, model and wires benches simulate the drawn tile rom_tile16x8 extracted and the other blocks from their schematics (xschem leaves, the yosys netlist of rom_ctrl, the rom_gen array); the whole, power, vref, sense, trim and trim_full benches simulate schematics, the last two on a reduced macro read at its pins (rom_ctrl cut to the cone of the rows read). rom_sense is drawn and signed off on its own, but the macro's benches still simulate its schematic (see below). The whole bench reads a test-row setting read and three array words (rows 63, 21 and 42 at selects 3, 1 and 2), each after an all-1 and an all-0 test-row read, so it reads 3 of the 64 array word lines on transistors. Every address is decoded at gate level by the logic bench, and `make read-record` reads every word on transistors outside CI. The datasheet, doc/datasheet.rst, gives every corner.
 
 | Row | Limit | Worst figure | Where | Netlist |
 |-----|-------|--------------|-------|---------|
@@ -70,6 +70,8 @@ The table lists each row with its worst figure from `make check` in a clean clon
 
 The drawn tile has its own configuration, signoff/tile.toml, which ends in SIGNOFF PASS: DRC clean, LVS matched (162 devices), and a victim 1-cell line droops 37 to 55 mV in 3 ns beside discharging neighbours with the clamps on, against 542 to 687 mV with the clamps held off (tile bench, extracted, every corner). The read margin of the tile alone, from the victim 1-cell line to a 0-cell line of the same parity after 3 ns, is 1069 mV or more with the clamps and 581 mV at worst (ss) without them. The tile is 6.12 um by 31.18 um (190.8 um2) with a 0.51 um by 0.895 um cell.
 
+The drawn sense amplifier has its own configuration, signoff/sense.toml, which ends in SIGNOFF PASS: DRC clean, LVS matched, SE to Q at most 640 ps at ss with 20 mV of input (665 ps allowed), and an input-referred offset with a standard deviation of 7.75 mV over 40 seeds at tt, against 9.95 mV for its schematic in the same runs and 17.4 mV before the latch NMOS were lengthened. It is 2.04 um by 63.46 um, one column of four bit-line pitches. With its extraction in the macro, clock to data at ss becomes 5.02 ns against the 5.0 ns limit, so the macro's benches keep its schematic for now (signoff/pending, sense_extracted).
+
 ## 4. Use
 
 The project needs the `signoff` command, which judges the macro against its locked limits. Its last line is the verdict, and only SIGNOFF PASS means signed off. Rows not yet met are listed in signoff/pending with their reasons.
@@ -88,5 +90,6 @@ Records outside CI:
 
     make model-records     # model bench at every corner, then CRC-16 reads and the droop matrix with the model
     make wire-fit          # rom_gen's bit-line loads fitted from the tile extracted at 16 and 32 rows
+    make read-record       # every array address and both test rows read on the whole transistor macro at tt
 
 The logic bench needs Verilator and Icarus Verilog, and the flow bench OpenROAD with OpenROAD-flow-scripts in $FLOW_HOME (default /opt/orfs/flow); .ci/run checks that they are installed.
