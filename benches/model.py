@@ -203,13 +203,15 @@ def block_parameters(log, vdd):
 # Sense regeneration
 # =============================================================================
 # One rom_sense per input, fired once by rom_sedrv from a CLK fall, against
-# VREF from rom_vref at the bench's code. Each DL is held at VREF plus its
-# input behind rom_colmux4 and a 45 fF line through 50 kohm, so it floats
-# against the kick as in the macro. Q starts low from .ic. The two delays
-# differ by tau_sa ln 10. Both inputs stay at or below 100 mV, because above
-# it the delay flattens and no longer follows the log law of rom_model.
+# VREF from rom_vref at the bench's code. Each DL is set to VREF plus its
+# input through 50 ohm, so the kick, which rom_model takes as v_kick, does not
+# move the input of the latch. Q starts low from .ic, and the schematic's
+# hysteresis then holds the trip above 10 mV at ff, so the small input is
+# 30 mV. The two delays differ by tau_sa ln(100 / 30). Both inputs stay at or
+# below 100 mV, because above it the delay flattens and no longer follows the
+# log law of rom_model.
 
-REGEN_INPUTS = (0.1, 0.01)
+REGEN_INPUTS = (0.1, 0.03)
 REGEN_FALL = 1.0e-9                    # CLK fall, so SE rises
 REGEN_STOP = 2.5e-9
 REGEN_STEP = 5e-12
@@ -229,10 +231,7 @@ def regen_deck(vdd, vref, code=TRIM_CODE):
               f'XRGREF {trims} rgref SUPPLY 0 rom_vref']
     for n, level in enumerate(REGEN_INPUTS):
         lines += [f'VRGDL{n} rgl{n} 0 DC {vref + level:.6g}',
-                  f'RRGDL{n} rgl{n} rgline{n} 50k',
-                  f'XRGCL{n} rgline{n} 0 cparasitic c=45f',
-                  f'XRGMX{n} rgline{n} SUPPLY SUPPLY SUPPLY SUPPLY 0 0 0 0 SUPPLY SUPPLY SUPPLY '
-                  f'SUPPLY rgdl{n} SUPPLY 0 rom_colmux4',
+                  f'RRGDL{n} rgl{n} rgdl{n} {spice.SOURCE_OHMS}',
                   f'XRG{n} rgdl{n} rgref rgse rgq{n} SUPPLY 0 rom_sense',
                   f'CRG{n} rgq{n} 0 {reads.Q_LOAD}',
                   f'.ic v(rgq{n})=0 v(xrg{n}.qb)={vdd}']

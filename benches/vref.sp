@@ -3,7 +3,11 @@ vref bench: rom_vref trim steps, wake-up and kickback of 16 sense amplifiers
 * vref.sp  rom_vref trim steps, wake-up and kickback
 * =============================================================================
 
-.options method=gear reltol=1e-4 klu
+* The operating point at ss, -40 C found a singular matrix at the string and
+* returned VREF near 0 V at every code once the SA was resized; 1 Tohm from
+* every node to ground (1 pA at 1 V against the string's microamps) lets it
+* converge.
+.options method=gear reltol=1e-4 klu rshunt=1e12
 
 * -----------------------------------------------------------------------------
 * Timeline

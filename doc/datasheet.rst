@@ -155,7 +155,7 @@ The corners are tt (1.20 V, 27 C), ss (1.08 V, -40 C, with its 105 C end where a
 5. Results
 ----------
 
-The table below gives the worst figure of every row of the specification and of the project's own rows at each corner, from ``make check`` in a clean clone (``signoff run signoff/rom.toml``). Where a row names both temperature ends or a second supply, its column holds the worse. The read and model benches simulate the drawn tile extracted and every other block from its schematic (xschem leaves, the yosys netlist of rom_ctrl, the array from rom_gen). The whole, power, vref, sense, trim and trim_full benches simulate schematics. rom_sense is drawn and signed off on its own (section 10), but every macro bench still simulates its schematic. The logic bench simulates the RTL with the real-number model and the synthesised rom_ctrl with the kit's cell models, and the flow bench routes the synthesised netlist of rom_ctrl at the kit's slow and fast Liberty corners. The table is made by ``python3 -m benches.results_table spec/values.csv``.
+The table below gives the worst figure of every row of the specification and of the project's own rows at each corner, from ``make check`` in a clean clone (``signoff run signoff/rom.toml``). Where a row names both temperature ends or a second supply, its column holds the worse. The read and model benches simulate the drawn tile extracted and every other block from its schematic (xschem leaves, the yosys netlist of rom_ctrl, the array from rom_gen). The whole, power, vref, sense, trim and trim_full benches simulate schematics. rom_sense is drawn and signed off on its own (section 10), but every macro bench still simulates its schematic. The logic bench simulates the RTL with the real-number model and the synthesised rom_ctrl with the kit's cell models, and the flow bench routes the synthesised netlist of rom_ctrl at the kit's slow and fast Liberty corners. The table is made by ``python3 -m benches.results_table spec/values.csv``. It is the clean-clone run before rom_sense was resized and before the bench repairs of the design review (section 6). The clean-clone run after them (rom_sense resized, schematic) ended SIGNOFF FAIL on four items that were repaired afterwards and not yet run again in a clean clone: the vref bench's operating point at ss (now converged with rshunt), the model bench's regeneration run at ff (now at 100 and 30 mV), and one trim run whose trip search read one off time six times (section 7). The 0-read at trim code 0 takes 5.01 ns at ss, -40 C with the resized SA, against 5.0 ns (rows trim_end_access and trim_end_reads, open in signoff/pending).
 
 The kit scales its wire loads (cparasitic) by 0.9 at cap_bcs and 1.1 at cap_wcs, while signoff hands an extraction in as plain capacitors at every corner. The command benches (read, model, whole, power, trim, trim_full) therefore write every capacitor of an extracted block as its value times the kit's cap_cpara, so the drawn tile follows the cap corner as rom_gen's loads around it do. The deck benches (tile, vref, sense, and those of signoff/sense.toml) and signoff's own pex figures keep the plain values, about 10% light at ss and sf and 10% heavy at ff and fs. This stands open in signoff/pending as extraction_cap_corner.
 
@@ -460,19 +460,21 @@ The remaining margin at the trimmed code, including each sense amplifier's offse
      - Median 0-margin
      - Codes chosen
    * - -40 C
-     - 229.2 (seed 22)
-     - 255.7
-     - 46.0 (seed 25)
-     - 79.8
+     - 257.4 (seed 9)
+     - 267.1
+     - 64.4 (seed 16)
+     - 105.0
      - 3
    * - 105 C
-     - 224.5 (seed 22)
-     - 256.6
-     - 49.8 (seed 25)
-     - 84.6
+     - 252.3 (seed 38)
+     - 260.9
+     - 85.5 (seed 16)
+     - 116.2
      - 3
 
-The procedure reports how many window edges its reads showed. Today it sees none on any die, because every code passes at both supplies at 27 C, so every die takes code 3, the middle of the range, and not the centre of its own window. A margin-read test mode that shows the edges is not built yet. Every trip band was narrowed to 20 mV between a clean 0 and a clean 1, and no margin read was wrong (trim_read_errors). The 1,280 SA offsets from VREF spread from -48.2 to +64.4 mV with a standard deviation of 16.5 mV, each known to within 10 mV. The bench took a median of 195.4 CPU-s a sample (164 to 234 s, 261 core-minutes for the 80 runs, eight at a time), against a goal of 90 s that stays open in signoff/pending.
+These figures are from the clean-clone run with rom_sense resized (latch NMOS 3/0.3 um, schematic). Before the resize the least margins were 224.5 mV (1 side) and 46.0 mV (0 side). At 105 C, 39 of the 40 runs gave figures. The trip search of seed 30 read one word-line-off time six times and failed the run, and after the repair of the hold map (design notes, section 1) the same die, run by hand from that run's header and netlist, gave 264.2 and 126.6 mV in 7 search steps.
+
+The procedure reports how many window edges its reads showed. Today it sees none on any die, because every code passes at both supplies at 27 C, so every die takes code 3, the middle of the range, and not the centre of its own window. A margin-read test mode that shows the edges is not built yet. Every trip band was narrowed to 20 mV between a clean 0 and a clean 1, and no margin read was wrong (trim_read_errors). Before the resize the 1,280 SA offsets from VREF spread from -48.2 to +64.4 mV with a standard deviation of 16.5 mV, each known to within 10 mV, and the bench took a median of 195.4 CPU-s a sample against a goal of 90 s that stays open in signoff/pending.
 
 8. Supply power
 ---------------

@@ -141,7 +141,7 @@ Kick hidden by a copy of VREF
    The sense bench's ladder gave a trip level within 6.5 mV of VREF at every corner. Its DLs were copies of VREF through controlled sources, so the kick moved both inputs together. On lines held behind the mux, which float against the kick as DL does in the macro, the trip level sits at +22.5 mV at code 7 and -15.0 mV at code 0 at ss, -40 C. The bench now holds its lines that way (design review, section 6, B1).
 
 Regeneration constant three times its estimate
-   rom_model took tau_sa as a fixed 40 ps estimated from the read bench. Measured on rom_sense fired by rom_sedrv, SE to Q is 0.305 ns at 100 mV and 0.630 ns at 10 mV at ss, -40 C, a tau_sa of 141 ps. Above about 100 mV the delay flattens and no longer follows the log law, so both inputs of the measurement stay at or below it.
+   rom_model took tau_sa as a fixed 40 ps estimated from the read bench. Measured on rom_sense fired by rom_sedrv, SE to Q was 0.305 ns at 100 mV and 0.630 ns at 10 mV at ss, -40 C, a tau_sa of 141 ps. Above about 100 mV the delay flattens and no longer follows the log law, so both inputs of the measurement stay at or below it. After the SA's resize the 10 mV decision failed at ff in the clean-clone run (Q did not rise), because Q starts low and the schematic's hysteresis holds the trip above 10 mV there, also with DL set through 50 ohm rather than held on a floating line. The small input is now 30 mV: tau_sa is 109 ps at ss, -40 C and 62 ps at tt (model bench, one run a corner).
 
 Kit cell models at gate level
    Icarus stops on the specify blocks of the kit's standard-cell models, and Verilator ignores them, which leaves the flip-flops' delayed_CLK and delayed_D undriven, so no flop clocks and nothing decodes. The gate-level job simulates a copy of the models in its run folder with the specify blocks removed and each delayed_* wire assigned from its input. The blocks hold zero delays and timing checks only, and a model file of another shape fails the job.
@@ -169,6 +169,15 @@ Drawn SA too slow for the macro
 
 Block decks at the default trtol
    The sense_block and sense_offset decks ran at reltol 1e-4 with the default trtol, and at trtol 1 the DL dip of sense_block came out 1.9 mV larger at ss (24.1 against 22.2 mV). Both decks now run at trtol 1, the tight setting itself.
+
+Operating point of the vref bench at ss
+   In the clean-clone run with the resized SA, the vref bench's operating point at ss, -40 C found a singular matrix at the string (node xdut.s1), gmin and source stepping failed, and VREF came out at 0.13 mV at every code, so trim_step_min read 0 mV and the wake-up 300 ns. The deck now sets rshunt to 1 Tohm, which converges with VREF at 0.675 V at code 0 and changes no level by more than the 1 pA it draws. A run of the vref bench at each corner afterwards met every row (27.0 to 33.0 mV steps, wake-up 1.9 to 47.7 ns).
+
+Slower 0-read at trim code 0
+   The resized SA reads the 0 after a 1 at trim code 0 in 5.01 ns at ss, -40 C, against 4.92 ns before the resize and 5.0 ns allowed, so the new rows trim_end_access and trim_end_reads fail (open in signoff/pending). At code 0 VREF is lowest, so the input pair has least overdrive and the larger latch NMOS decide more slowly. The SA's output stage or latch must win back about 20 ps.
+
+Trip search stuck on one off time
+   In the clean-clone run with the resized SA, the trim run of seed 30 at ss, 105 C failed: SA 5 read a clean 0 at 0.7506 V, an undecided read at 0.7621 V and a clean 1 at 0.7719 V, a band of 21.3 mV. The search then aimed at 0.7564 V six times, and the line through the held levels led back each time to a word-line-off time of 2.26 ns, which holds DL at 0.7500 V, because the held level is not monotonic in the off time within a few 10 ps grid steps. The hold map now moves one grid step at a time towards the aim past any time already read, and the failing case is a pytest.
 
 2. Attempts on the kickback
 ---------------------------

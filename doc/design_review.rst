@@ -261,7 +261,7 @@ The sense, model, read, whole and power benches were read as landed, and the sen
    * - B2
      - A model bench with wrong transistor reads printed its droop figures and put a constant t_se_q of 0.3 ns into the parameter file, and cell_lambda did not follow the model's equation.
      - Test gap
-     - Both were repaired in the landed bench before this review ran it: victim_reads judges the reads, a wrong read writes no parameters, and cell_lambda is (1 - i_b / i_a) / (0.4 VDD), refusing currents that are not those of a saturated cell. The review found more of the same kind, now repaired: tau_sa was a fixed 40 ps, a clamped line at VDD gave g_clamp from a floor of 1 uV, the off-cell current was never checked, a failed bench could leave a parameter file, and NaN could be written. tau_sa is now measured on two rom_sense fired by rom_sedrv against rom_vref, DL held at 100 mV and 10 mV above VREF behind rom_colmux4 (141 ps at ss, -40 C), and each of the other cases raises.
+     - Both were repaired in the landed bench before this review ran it: victim_reads judges the reads, a wrong read writes no parameters, and cell_lambda is (1 - i_b / i_a) / (0.4 VDD), refusing currents that are not those of a saturated cell. The review found more of the same kind, now repaired: tau_sa was a fixed 40 ps, a clamped line at VDD gave g_clamp from a floor of 1 uV, the off-cell current was never checked, a failed bench could leave a parameter file, and NaN could be written. tau_sa is now measured on two rom_sense fired by rom_sedrv against rom_vref, with DL set through 50 ohm 100 mV and 30 mV above VREF (109 ps at ss, -40 C), and each of the other cases raises.
      - pytest test_model.py (known answers for tau_sa, t_se_q, cell_lambda, g_clamp, the off-cell current and the parameter file); victim_reads.
    * - B3
      - The victims' SA input in the model bench was taken from the nominal VREF formula.

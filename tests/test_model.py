@@ -168,7 +168,7 @@ def test_regeneration_delays_from_the_se_rise():
 
 def test_tau_from_the_delays_at_100_and_10_mv():
     # 92.103 ps more at a tenth of the input is 40 ps ln 10
-    assert model.regen_tau([0.25 * NS, 0.342103 * NS]) == pytest.approx(40e-12, rel=1e-5)
+    assert model.regen_tau([0.25 * NS, 0.342103 * NS], (0.1, 0.01)) == pytest.approx(40e-12, rel=1e-5)
     assert model.regen_tau([0.342103 * NS, 0.25 * NS], (0.01, 0.1)) == pytest.approx(40e-12, rel=1e-5)
     # 30 ps over 25 mV to 50 mV is 30 ps / ln 2 = 43.28 ps
     assert model.regen_tau([0.2 * NS, 0.23 * NS], (0.05, 0.025)) == pytest.approx(43.2809e-12, rel=1e-5)
@@ -187,7 +187,7 @@ def test_regeneration_refuses_q_high_before_se_or_no_rise():
         model.regen_delays(regen_waves([0.25 * NS, 0.34 * NS], low_before=False), VDD)
     waves = regen_waves([0.25 * NS, 0.34 * NS])
     waves['v(rgq1)'] = np.zeros(REGEN_TIME.size)
-    with pytest.raises(model.ModelError, match='does not rise at 10 mV'):
+    with pytest.raises(model.ModelError, match='does not rise at 30 mV'):
         model.regen_delays(waves, VDD)
 
 
@@ -196,7 +196,8 @@ def test_regeneration_deck_holds_dl_above_vref_from_the_blocks():
     assert 'XRGREF 0 SUPPLY SUPPLY rgref SUPPLY 0 rom_vref' in deck
     assert 'XRGDRV rgclk rgrdenb rgse SUPPLY 0 rom_sedrv' in deck
     assert 'VRGDL0 rgl0 0 DC 0.85' in deck
-    assert 'VRGDL1 rgl1 0 DC 0.76' in deck
+    assert 'VRGDL1 rgl1 0 DC 0.78' in deck
+    assert 'RRGDL1 rgl1 rgdl1 50' in deck
     assert sum(line.startswith('XRG') and line.endswith('rom_sense') for line in deck) == 2
     assert not any(line.startswith('E') for line in deck)
 
