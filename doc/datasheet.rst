@@ -155,7 +155,7 @@ The corners are tt (1.20 V, 27 C), ss (1.08 V, -40 C, with its 105 C end where a
 5. Results
 ----------
 
-The table below gives the worst figure of every row of the specification and of the project's own rows at each corner, from ``make check`` in a clean clone (``signoff run signoff/rom.toml``). Where a row names both temperature ends or a second supply, its column holds the worse. The read and model benches simulate the drawn tile extracted and every other block from its schematic (xschem leaves, the yosys netlist of rom_ctrl, the array from rom_gen). The whole, power, vref, sense, trim and trim_full benches simulate schematics. rom_sense is drawn and signed off on its own (section 10), but every macro bench still simulates its schematic. The logic bench simulates the RTL with the real-number model and the synthesised rom_ctrl with the kit's cell models, and the flow bench routes the synthesised netlist of rom_ctrl at the kit's slow and fast Liberty corners. The table is made by ``python3 -m benches.results_table spec/values.csv``. It is the clean-clone run before rom_sense was resized and before the bench repairs of the design review (section 6). The clean-clone run after them (rom_sense resized, schematic) ended SIGNOFF FAIL on four items that were repaired afterwards and not yet run again in a clean clone: the vref bench's operating point at ss (now converged with rshunt), the model bench's regeneration run at ff (now at 100 and 30 mV), and one trim run whose trip search read one off time six times (section 7). The 0-read at trim code 0 takes 5.01 ns at ss, -40 C with the resized SA, against 5.0 ns (rows trim_end_access and trim_end_reads, open in signoff/pending).
+The table below gives the worst figure of every row of the specification and of the project's own rows at each corner, from ``make check`` in a clean clone (``signoff run signoff/rom.toml``). Where a row names both temperature ends or a second supply, its column holds the worse. The read and model benches simulate the drawn tile extracted and every other block from its schematic (xschem leaves, the yosys netlist of rom_ctrl, the array from rom_gen). The whole, power, vref, sense, trim and trim_full benches simulate schematics. rom_sense is drawn and signed off on its own (section 10), but every macro bench still simulates its schematic. The logic bench simulates the RTL with the real-number model and the synthesised rom_ctrl with the kit's cell models, and the flow bench routes the synthesised netlist of rom_ctrl at the kit's slow and fast Liberty corners. The table is made by ``python3 -m benches.results_table spec/values.csv``. It is the clean-clone run before rom_sense was resized and before the bench repairs of the design review (section 6). The clean-clone run after them (rom_sense resized, schematic) ended SIGNOFF FAIL. Three causes were repaired afterwards and have not been run again in a clean clone: the vref bench's operating point at ss, now converged with rshunt (rows trim_step_min and vref_wakeup), the model bench's regeneration run at ff, now at 100 and 30 mV (model_droop, clamp_hold, victim_reads and the fault clamp_parity), and one trim run whose trip search read one off time six times (trimmed_margin_one, trimmed_margin_zero and trim_read_errors, section 7). The 0-read at trim code 0 takes 5.01 ns at ss, -40 C with the resized SA, against 5.0 ns (rows trim_end_access and trim_end_reads, open in signoff/pending).
 
 The kit scales its wire loads (cparasitic) by 0.9 at cap_bcs and 1.1 at cap_wcs, while signoff hands an extraction in as plain capacitors at every corner. The command benches (read, model, whole, power, trim, trim_full) therefore write every capacitor of an extracted block as its value times the kit's cap_cpara, so the drawn tile follows the cap corner as rom_gen's loads around it do. The deck benches (tile, vref, sense, and those of signoff/sense.toml) and signoff's own pex figures keep the plain values, about 10% light at ss and sf and 10% heavy at ff and fs. This stands open in signoff/pending as extraction_cap_corner.
 
