@@ -174,7 +174,7 @@ Operating point of the vref bench at ss
    In the clean-clone run with the resized SA, the vref bench's operating point at ss, -40 C found a singular matrix at the string (node xdut.s1), gmin and source stepping failed, and VREF came out at 0.13 mV at every code, so trim_step_min read 0 mV and the wake-up 300 ns. The deck now sets rshunt to 1 Tohm, which converges with VREF at 0.675 V at code 0 and changes no level by more than the 1 pA it draws. A run of the vref bench at each corner afterwards met every row (27.0 to 33.0 mV steps, wake-up 1.9 to 47.7 ns).
 
 Slower 0-read at trim code 0
-   The resized SA reads the 0 after a 1 at trim code 0 in 5.01 ns at ss, -40 C, against 4.92 ns before the resize and 5.0 ns allowed, so the new rows trim_end_access and trim_end_reads fail (open in signoff/pending). At code 0 VREF is lowest, so the input pair has least overdrive and the larger latch NMOS decide more slowly. The SA's output stage or latch must win back about 20 ps.
+   The resized SA reads the 0 after a 1 at trim code 0 in 5.01 ns at ss, -40 C, against 4.92 ns before the resize and 5.0 ns allowed, so the new rows trim_end_access and trim_end_reads fail (open in signoff/pending). At code 0 VREF is lowest, so the input pair has least overdrive and the larger latch NMOS decide more slowly. The SA's output stage or latch must win back about 20 ps. A first attempt widened the Q and QB pull-down NMOS M16/M18 from 1.48 to 2.0 um in the schematic alone (read bench at ss, run by hand): the code-0 read stayed at 5.011 ns, so the delay lies in the latch's decision at low VREF and not in the output stage.
 
 Trip search stuck on one off time
    In the clean-clone run with the resized SA, the trim run of seed 30 at ss, 105 C failed: SA 5 read a clean 0 at 0.7506 V, an undecided read at 0.7621 V and a clean 1 at 0.7719 V, a band of 21.3 mV. The search then aimed at 0.7564 V six times, and the line through the held levels led back each time to a word-line-off time of 2.26 ns, which holds DL at 0.7500 V, because the held level is not monotonic in the off time within a few 10 ps grid steps. The hold map now moves one grid step at a time towards the aim past any time already read, and the failing case is a pytest.
