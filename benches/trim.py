@@ -397,18 +397,17 @@ class HoldMap:
         the off time within a few grid steps, so the line through two held
         levels can lead back to a time already read, and every later step
         would read it again."""
-        offset = on_grid(self.time_for(level))
         tried = {round(time / HOLD_GRID): held for time, held in self.points}
+        slot = round(on_grid(self.time_for(level)) / HOLD_GRID)
         seen = set()
-        while round(offset / HOLD_GRID) in tried and round(offset / HOLD_GRID) not in seen:
-            seen.add(round(offset / HOLD_GRID))
+        while slot in tried and slot not in seen:
+            seen.add(slot)
             # an earlier word-line-off time holds DL higher
-            step = -HOLD_GRID if tried[round(offset / HOLD_GRID)] < level else HOLD_GRID
-            moved = on_grid(offset + step)
-            if not self.earliest - 1e-15 <= moved <= self.latest + 1e-15:
+            moved = slot - 1 if tried[slot] < level else slot + 1
+            if not self.earliest - 1e-15 <= moved * HOLD_GRID <= self.latest + 1e-15:
                 break
-            offset = moved
-        return offset
+            slot = moved
+        return slot * HOLD_GRID
 
     def _seed_time_for(self, level):
         start = self.seed_rise + self.earliest
