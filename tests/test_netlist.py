@@ -37,3 +37,40 @@ def test_signal_on_a_supply_fails():
     tied = design({'B_N': ['1'], 'A': [2], 'Y': [4]})
     with pytest.raises(yosys2spice.NetlistError):
         yosys2spice.verilog(tied, 'top', LIBRARY)
+
+
+# -----------------------------------------------------------------------------
+# Port order of the built rom_ctrl against the macro's instance
+# -----------------------------------------------------------------------------
+# The macro connects rom_ctrl by position, so its .subckt line (built from the
+# Makefile's port list) must hold exactly the macro's nets, in the order of the
+# gate-level module's ports. Needs `make ctrl` first; a missing file fails.
+
+def subckt_pins(path, name):
+    with open(path) as handle:
+        text = handle.read().replace('\n+', ' ')
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == ['.subckt', name]:
+            return words[2:]
+    raise AssertionError(f'no .subckt {name} in {path}')
+
+
+def test_built_rom_ctrl_ports_follow_the_macro_instance():
+    import collections
+
+    from rom import gen
+
+    pins = subckt_pins('build/ctrl/rom_ctrl.spice', 'rom_ctrl')
+    blank = collections.defaultdict(int)
+    instance = next(line for line in gen.macro_netlist(blank).splitlines()
+                    if line.startswith('XCTRL '))
+    assert instance.split()[1:-1] == pins
+
+    with open('build/ctrl/rom_ctrl_gates.v') as handle:
+        header = next(line for line in handle if line.startswith('module rom_ctrl'))
+    buses = header[header.index('(') + 1:header.index(')')].replace(',', ' ').split()
+    signal_pins = [pin for pin in pins if pin not in ('VDD', 'VSS')]
+    expanded = [pin for bus in buses for pin in signal_pins
+                if pin.rstrip('0123456789') == bus]
+    assert expanded == signal_pins
