@@ -23,7 +23,7 @@ RRD    RDS   RDENB 50
 
 XDRV   CLK RDENB SE VDD VSS rom_sedrv
 XCSE   SE VSS cparasitic c=10f
-XLSEN  VSS SE VSS VSS sg13_lv_nmos w=6u l=0.13u ng=1 ad=1.56p as=1.56p pd=6.52u ps=6.52u m=14
+XLSEN  VSS SE VSS VSS sg13_lv_nmos w=7.2u l=0.13u ng=1 ad=1.872p as=1.872p pd=7.72u ps=7.72u m=14
 XLSEP  VDD SE VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 ad=0.65p as=0.65p pd=3.02u ps=3.02u m=14
 
 VVR    VRS   0     dc {0.7*vdd}

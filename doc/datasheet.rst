@@ -155,7 +155,7 @@ The corners are tt (1.20 V, 27 C), ss (1.08 V, -40 C, with its 105 C end where a
 5. Results
 ----------
 
-The table below gives the worst figure of every row of the specification and of the project's own rows at each corner, from ``make check`` in a clean clone (``signoff run signoff/rom.toml``). Where a row names both temperature ends or a second supply, its column holds the worse. The read and model benches simulate the drawn tile extracted and every other block from its schematic (xschem leaves, the yosys netlist of rom_ctrl, the array from rom_gen). The whole, power, vref, sense, trim and trim_full benches simulate schematics. rom_sense is drawn and signed off on its own (section 10), but every macro bench still simulates its schematic. The logic bench simulates the RTL with the real-number model and the synthesised rom_ctrl with the kit's cell models, and the flow bench routes the synthesised netlist of rom_ctrl at the kit's slow and fast Liberty corners. The table is made by ``python3 -m benches.results_table spec/values.csv``. It is the clean-clone run before rom_sense was resized and before the bench repairs of the design review (section 6). The clean-clone run after them (rom_sense resized, schematic) ended SIGNOFF FAIL. Three causes were repaired afterwards and have not been run again in a clean clone: the vref bench's operating point at ss, now converged with rshunt (rows trim_step_min and vref_wakeup), the model bench's regeneration run at ff, now at 100 and 30 mV (model_droop, clamp_hold, victim_reads and the fault clamp_parity), and one trim run whose trip search read one off time six times (trimmed_margin_one, trimmed_margin_zero and trim_read_errors, section 7). The 0-read at trim code 0 takes 5.01 ns at ss, -40 C with the resized SA, against 5.0 ns (rows trim_end_access and trim_end_reads, open in signoff/pending).
+The table below gives the worst figure of every row of the specification and of the project's own rows at each corner, from ``make check`` in a clean clone (``signoff run signoff/rom.toml``). Where a row names both temperature ends or a second supply, its column holds the worse. Every macro bench simulates the drawn rom_sense extracted (section 10), and the read and model benches also the drawn tile. The other blocks are simulated from their schematics (xschem leaves, the yosys netlist of rom_ctrl, the array from rom_gen). The logic bench simulates the RTL with the real-number model and the synthesised rom_ctrl with the kit's cell models, and the flow bench routes the synthesised netlist of rom_ctrl at the kit's slow and fast Liberty corners. The table is made by ``python3 -m benches.results_table spec/values.csv``. It is the clean-clone run before rom_sense was resized and drawn and before the bench repairs of the design review (section 6), and it has not been made again since. Section 10 and the design notes give the figures of the present SA from runs by hand. The clean-clone run after them (rom_sense resized, schematic) ended SIGNOFF FAIL. Three causes were repaired afterwards and have not been run again in a clean clone: the vref bench's operating point at ss, now converged with rshunt (rows trim_step_min and vref_wakeup), the model bench's regeneration run at ff, now at 100 and 30 mV (model_droop, clamp_hold, victim_reads and the fault clamp_parity), and one trim run whose trip search read one off time six times (trimmed_margin_one, trimmed_margin_zero and trim_read_errors, section 7). The 0-read at trim code 0 takes 5.01 ns at ss, -40 C with the resized SA, against 5.0 ns (rows trim_end_access and trim_end_reads, open in signoff/pending).
 
 The kit scales its wire loads (cparasitic) by 0.9 at cap_bcs and 1.1 at cap_wcs, while signoff hands an extraction in as plain capacitors at every corner. The command benches (read, model, whole, power, trim, trim_full) therefore write every capacitor of an extracted block as its value times the kit's cap_cpara, so the drawn tile follows the cap corner as rom_gen's loads around it do. The deck benches (tile, vref, sense, and those of signoff/sense.toml) and signoff's own pex figures keep the plain values, about 10% light at ss and sf and 10% heavy at ff and fs. This stands open in signoff/pending as extraction_cap_corner.
 
@@ -472,7 +472,7 @@ The remaining margin at the trimmed code, including each sense amplifier's offse
      - 116.2
      - 3
 
-These figures are from the clean-clone run with rom_sense resized (latch NMOS 3/0.3 um, schematic). Before the resize the least margins were 224.5 mV (1 side) and 46.0 mV (0 side). At 105 C, 39 of the 40 runs gave figures. The trip search of seed 30 read one word-line-off time six times and failed the run, and after the repair of the hold map (design notes, section 1) the same die, run by hand from that run's header and netlist, gave 264.2 and 126.6 mV in 7 search steps.
+These figures are from the clean-clone run with rom_sense at its first resize (latch NMOS 3/0.3 um, schematic), not the present drawn SA. Before the resize the least margins were 224.5 mV (1 side) and 46.0 mV (0 side). At 105 C, 39 of the 40 runs gave figures. The trip search of seed 30 read one word-line-off time six times and failed the run, and after the repair of the hold map (design notes, section 1) the same die, run by hand from that run's header and netlist, gave 264.2 and 126.6 mV in 7 search steps.
 
 The procedure reports how many window edges its reads showed. Today it sees none on any die, because every code passes at both supplies at 27 C, so every die takes code 3, the middle of the range, and not the centre of its own window. A margin-read test mode that shows the edges is not built yet. Every trip band was narrowed to 20 mV between a clean 0 and a clean 1, and no margin read was wrong (trim_read_errors). Before the resize the 1,280 SA offsets from VREF spread from -48.2 to +64.4 mV with a standard deviation of 16.5 mV, each known to within 10 mV, and the bench took a median of 195.4 CPU-s a sample against a goal of 90 s that stays open in signoff/pending.
 
@@ -529,11 +529,11 @@ The layout of the tile is shown below.
 10. Sense amplifier
 -------------------
 
-rom_sense is a StrongARM latch: the input pair M1/M2 (2/0.4 um as four 0.5 um fingers each, interdigitated AABBBBAA with a dummy finger at each end) on a 3 um tail, the latch NMOS M3/M4 (3/0.3 um as four fingers), the latch PMOS M5/M6 (1/0.13 um), reset PMOS on every inner node, and an output stage whose Q and QB are driven only while SE is high and held by a small keeper. The dummies MD1/MD2 (1.48/0.4 um) sit on DL and VREF and return the channel charge of the input pair as a delayed SE rises, and a 31 fF MIM (1.2 um by 16.49 um) holds DL.
+rom_sense is a StrongARM latch: the input pair M1/M2 (4/0.3 um as eight 0.5 um fingers each, interdigitated AABBBBAAAABBBBAA with a dummy finger at each end) on a 4.2 um tail, the latch NMOS M3/M4 (2/0.2 um as four fingers), the latch PMOS M5/M6 (1/0.13 um), reset PMOS on every inner node, and an output stage whose Q and QB are driven only while SE is high and held by a small keeper. The dummies MD1/MD2 (2.2/0.4 um as four fingers, CCDDDDCC) sit on DL and VREF and return the channel charge of the input pair as a delayed SE rises, and a 31 fF MIM (1.2 um by 16.49 um) holds DL. SE comes from rom_sedrv, one NOR stage of CLK and RDENB with 80 um PMOS devices.
 
-With the latch NMOS at 1/0.13 um the trip level spread with a standard deviation of 17.4 mV over 40 seeds at tt, and mismatch on M3/M4 alone gave 18.9 mV against 6.4 mV for the input pair alone. The latch NMOS are now 3/0.3 um. At 1 um width, lengths of 0.13, 0.2, 0.3 and 0.4 um gave SE to Q of 540/565, 480/519, 489/533 and 528/574 ps (1-read/0-read, 20 mV input, ss, 1.08 V, -40 C, schematic), with the DL dip at 39.5 to 40 mV in every case. Lengthening the latch moved the trip level by -10 to -17 mV, because the slower decision lands while MD1 is still pushing DL up, and MD1/MD2 were narrowed from 2.5 to 1.48 um to centre it again.
+The sizes are set by two figures. With the latch NMOS at 1/0.13 um the trip level spread with a standard deviation of 17.4 mV over 40 seeds at tt, and mismatch on M3/M4 alone gave 18.9 mV against 6.4 mV for the input pair alone. Latch NMOS of 3/0.3 um brought it to 9.95 mV, but then the slowest read of the macro, a 0-read at trim code 0 at ss, -40 C, came 150 ps late with the drawn SA. Its fall of XB is carried by M2 alone, whose gate sits at VREF (0.675 V at code 0), so the input pair was made wider and shorter, and the latch NMOS lighter (design notes, Slower 0-read at trim code 0). The wider pair draws more charge from DL when the tail turns on, so the trip sits above VREF, by more at higher codes.
 
-The table below gives the input-referred offset over 40 fixed seeds at tt, 1.2 V, 27 C (``signoff run signoff/sense.toml``, sense_offset bench, row sense_offset). Each seed's trip level is the mean of a nine-step search after Q = 0 and one after Q = 1. The extracted and the schematic SA are simulated side by side in the same runs.
+The table below gives the input-referred offset over 40 fixed seeds at tt, 1.2 V, 27 C (``signoff run signoff/sense.toml``, sense_offset bench, row sense_offset, limit 10 mV). Each seed's trip level is the mean of a nine-step search after Q = 0 and one after Q = 1. The extracted and the schematic SA are simulated side by side in the same runs.
 
 .. list-table::
    :header-rows: 1
@@ -543,19 +543,23 @@ The table below gives the input-referred offset over 40 fixed seeds at tt, 1.2 V
      - Mean (mV)
      - Range (mV)
    * - Extracted (drawn SA)
-     - 7.75
-     - +6.0
-     - -5.0 to +27.1
+     - 9.26
+     - +2.5
+     - -22.6 to +22.1
    * - Schematic, as sized
+     - 9.40
+     - +26.1
+     - +9.4 to +51.0
+   * - Schematic, latch NMOS 3/0.3 um (the first drawn SA)
      - 9.95
      - -0.5
      - -20.8 to +22.0
-   * - Schematic, latch NMOS 1/0.13 um (before the resize)
+   * - Schematic, latch NMOS 1/0.13 um
      - 17.4
      - -2.1
      -
 
-The table below gives the decision of the drawn SA alone after its own rom_sedrv, with DL 20 mV above and below VREF behind rom_colmux4 (sense_block bench, extracted, row sense_decision, 665 ps at most). The limit is the 565 ps of the SA before the resize plus the 100 ps that the access time had left. Both reads are right at every corner.
+The table below gives the decision of the drawn SA alone after its own rom_sedrv, with DL 20 mV above and below VREF behind rom_colmux4 (sense_block bench, extracted, row sense_decision, 665 ps at most, same run). Both reads are right at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -565,28 +569,28 @@ The table below gives the decision of the drawn SA alone after its own rom_sedrv
      - CLK to Q (ps)
      - DL dip within 150 ps of SE (mV)
    * - tt
-     - 372
-     - 429
-     - 26.0
+     - 277
+     - 319
+     - 48.2
    * - ss
-     - 640
-     - 721
-     - 24.1
+     - 497
+     - 555
+     - 42.3
    * - ff
-     - 328
-     - 370
-     - 25.9
+     - 212
+     - 243
+     - 49.2
    * - sf
-     - 505
-     - 564
-     - 18.1
+     - 345
+     - 387
+     - 36.3
    * - fs
-     - 286
-     - 339
-     - 34.5
+     - 232
+     - 271
+     - 60.3
 
-The SA is drawn in one column of four bit-line pitches, 2.04 um by 63.46 um (129.5 um2 inside its boundary; signoff reads 152.3 um2 because the Metal5 plate under the MIM reaches 0.18 um past each side and merges with the neighbour's). It passes the kit's DRC and matches its schematic in LVS (``signoff run signoff/sense.toml`` ends SIGNOFF PASS). TopMetal1 needs 1.64 um of width and space, so the MIM patches of neighbours cannot sit at the same height in a 2.04 um row. ``layout/sense.py`` therefore draws a second variant (``-rd variant=b``) with the MIM, its patch and the DL landing 4.8 um higher, and a row alternates the two. signoff judges variant a. A row of four (a, b, a, b) was checked with the kit's DRC decks by hand. VDD, VSS and SE come in several labelled Metal3 straps across the cell, which the row and the macro's grid join. SE is split so that no long SE wire runs beside VREF.
+The SA is drawn in one column of four bit-line pitches, 2.04 um by 68.08 um. signoff reads 163.4 um2 because the Metal5 plate under the MIM reaches 0.18 um past each side and merges with the neighbour's. It passes the kit's DRC and matches its schematic in LVS (``signoff run signoff/sense.toml`` ends SIGNOFF PASS). XA and XB run on the poly spines at the column's edges, through the inverters, the Q/QB drivers, the latch PMOS and the latch NMOS, so their extracted wiring is 5.5 fF each (7.7 fF in the first drawing), and DP and DN carry 4.2 fF each (7.3 fF). TopMetal1 needs 1.64 um of width and space, so the MIM patches of neighbours cannot sit at the same height in a 2.04 um row. ``layout/sense.py`` therefore draws a second variant (``-rd variant=b``) with the MIM, its patch and the DL landing 4.8 um higher, and a row alternates the two. signoff judges variant a. Variant b and a row of a, b, a were checked with the kit's DRC decks outside signoff. VDD, VSS and SE come in several labelled Metal3 straps across the cell, which the row and the macro's grid join.
 
-The macro's benches still simulate the schematic of rom_sense. With its extraction the wiring of the 63 um column adds 7.3 to 7.7 fF to each of XA, XB, DP and DN, and the read bench's clock to data at ss, -40 C became 5.02 ns against the 5.0 ns of access_time (4.92 ns with the schematic; ``signoff sim signoff/rom.toml read --corner ss`` with rom_sense's layout key, extracted tile). This stands open in signoff/pending as sense_extracted, and so the trimmed margins of section 7 are judged on the schematic SA. The layout of variant a is shown below, with the output stage at the bottom and the input pair and its dummies under the MIM near the top.
+Every bench of the macro simulates the extraction of rom_sense (rom.toml gives it a layout key). With it, the read bench gives clock to data of 4.853 ns on the access reads and 4.917 ns on the 0-read at trim code 0, which is the slowest read, at ss, -40 C, with no bit wrong at codes 0 and 7 (``signoff sim signoff/rom.toml read --corner ss``, extracted tile and SA). The first drawing of the SA at the earlier sizes gave 5.02 and 5.15 ns there. The layout of variant a is shown below, with the output stage at the bottom and the input pair and its dummies under the MIM near the top.
 
 .. image:: rom_sense.png

@@ -48,7 +48,7 @@ Tail too narrow
    A 2 um tail gave the smallest kick (89 mV), but an input 100 mV below VREF at code 0 then decided in 618 ps, after SE had fallen, and Q was read wrong. The tail is back at 3 um.
 
 Slow sense enable
-   Three stages from CLK into about 150 fF of SE load took 190 to 200 ps at ss. CLK enters from the pin, so its gate load is cheap, and SE is now NOR(CLK, RDENB) in one stage with 40 um PMOS devices: about 70 ps.
+   Three stages from CLK into about 150 fF of SE load took 190 to 200 ps at ss. CLK enters from the pin, so its gate load is cheap, and SE is now NOR(CLK, RDENB) in one stage with 40 um PMOS devices: about 70 ps. They are now 80 um (see Slower 0-read at trim code 0).
 
 Q three stages behind the latch
    The SR latch and Q inverter put Q three gate delays behind XA on a 1-read, so SE to Q was 0.54 ns. Q is now pulled up by a 3 um PMOS on XA and pulled down by a 1.5 um NMOS on the inverse of XB, with a weak keeper pair between decisions. CLK fall to Q is 0.47 ns at ss in the read bench.
@@ -174,7 +174,18 @@ Operating point of the vref bench at ss
    In the clean-clone run with the resized SA, the vref bench's operating point at ss, -40 C found a singular matrix at the string (node xdut.s1), gmin and source stepping failed, and VREF came out at 0.13 mV at every code, so trim_step_min read 0 mV and the wake-up 300 ns. The deck now sets rshunt to 1 Tohm, which converges with VREF at 0.675 V at code 0 and changes no level by more than the 1 pA it draws. A run of the vref bench at each corner afterwards met every row (27.0 to 33.0 mV steps, wake-up 1.9 to 47.7 ns).
 
 Slower 0-read at trim code 0
-   The resized SA reads the 0 after a 1 at trim code 0 in 5.01 ns at ss, -40 C, against 4.92 ns before the resize and 5.0 ns allowed, so the new rows trim_end_access and trim_end_reads fail (open in signoff/pending). At code 0 VREF is lowest, so the input pair has least overdrive and the larger latch NMOS decide more slowly. The SA's output stage or latch must win back about 20 ps. A first attempt widened the Q and QB pull-down NMOS M16/M18 from 1.48 to 2.0 um in the schematic alone (read bench at ss, run by hand): the code-0 read stayed at 5.011 ns, so the delay lies in the latch's decision at low VREF and not in the output stage.
+   The SA resized for its offset (latch NMOS 3/0.3 um) read the 0 after a 1 at trim code 0 in 5.01 ns at ss, -40 C, against 4.92 ns before the resize and 5.0 ns allowed, and with its first drawing in the macro 5.15 ns. Four attempts are recorded (read bench at ss, run by hand, extracted tile).
+
+   1. The Q and QB pull-down NMOS M16/M18 widened from 1.48 to 2.0 um, schematic SA: the code-0 read stayed at 5.011 ns.
+   2. Probes of XA, XB, XBN and Q in that read (drawn SA) showed where the time goes. DL of the 0-read is at 0.11 V, so the input is large, and SE rises 87 ps after CLK falls. XB then takes 392 ps to fall to half the supply, XBN 128 ps more and Q 116 ps more. The fall of XB is carried by M2 alone, whose gate sits at VREF (0.675 V at code 0), so at ss, -40 C it has about 0.2 V of overdrive, while XB carries 12 fF of latch NMOS gate at 3/0.3 um besides its wiring. A bench of 16 SAs with their own rom_sedrv and rom_vref at code 0 (DL at 0.10 and 1.06 V, 20 fF on each Q) gave CLK to Q of the 0-read of 584 ps on the schematic, 721 ps on the extraction and 728 ps on the schematic with 5 fF added to XA, XB, DP and DN, so that last served as the stand-in for the drawing. On it, the input pair at 3/0.3 um cut 115 ps, the latch NMOS at 2/0.2 um with M15/M17 at 2 um cut 48 ps more, the tail at 4.2 um 22 ps, and an input pair of 4/0.3 um 50 ps more. The input pair at 2.96/0.25 um was slower than at 2.96/0.3 um (580 against 564 ps), since its threshold rises at the shorter length.
+   3. Kept: input pair 4/0.3 um as eight 0.5 um fingers a side, latch NMOS 2/0.2 um, tail 4.2 um, M15/M17 2 um, inverter NMOS M12/M14 0.3 um, and MD1/MD2 2.2 um as four fingers to put the trip 0 to 10 mV above VREF at code 0. The stand-in gives 530 ps. The schematic SA reads the code-0 read in 4.887 ns and code 7 in 4.832 ns with no bit wrong, and the access reads in 4.843 ns (``signoff sim signoff/rom.toml read --corner ss``, -40 C). The offset sigma over 40 seeds at tt is 8.68 mV, against 9.95 mV before (``signoff sim signoff/sense.toml sense_offset --schematic --samples 40``).
+
+   4. The drawn SA (layout/sense.py redrawn for these sizes, XA and XB on the poly spines, 5.5 fF of wiring on each against 7.7 fF before) read the code-0 read at 4.978 ns to half the supply, but Q was still above 20% of the supply at the 5.0 ns sample, so its 16 bits counted wrong (``signoff sim signoff/rom.toml read --corner ss`` with rom_sense's layout key). In the 16-SA bench with the extraction, SE came 91 ps after CLK, and rom_sedrv's PMOS pair at 60 and 80 um brought the 20% point of Q in by 41 and 62 ps, where an extra finger on M16/M18 gave 17 ps and one on M11/M13 6 ps. rom_sedrv's pair is now 80 um, which puts about 160 fF on the CLK pin. The same read bench then gave clock to data of 4.853 ns on the access reads and 4.917 ns on the code-0 read, with no bit wrong at codes 0 and 7 and 4.840 ns at 105 C. trim_end_access and trim_end_reads are met.
+
+   The larger input pair draws more channel charge from DL. The read bench's DL dip after SE rose from 33 to 77.6 mV at ss, -40 C, and the trip now sits above VREF by 2.8 to 22.5 mV at code 0 and 17.8 to 45.0 mV at code 7 over the five corners (sense bench, schematic). At code 7 the decision lands before SED rises, so MD1/MD2 hardly move it (27.5 to 35 mV at ss for 1.48 to 2.8 um, where code 0 moved from 22.5 to -2.5 mV). The shift lies on the 0 side's favour, where the trimmed margin is smaller. VREF's own kick fell to 9.2 to 16.8 mV (vref bench).
+
+Slower VREF wake-up with the drawn SA
+   With rom_sense extracted, the vref bench's wake-up after power-up rose from 1.3 to 77.5 ns at ss, and the worst over the corners from 48 to 91.7 ns at sf, against the 100 ns of vref_wakeup, which is still met (``signoff sim signoff/rom.toml vref`` at each corner). The step after a code change takes 5.5 ns up and 31 ns down at ss. The schematic SA of the same sizes gave 1.3 to 48 ns, so the slow part comes from the drawn SA's wiring on VREF and the nodes that couple to it. Its cause was not traced further.
 
 Trip search stuck on one off time
    In the clean-clone run with the resized SA, the trim run of seed 30 at ss, 105 C failed: SA 5 read a clean 0 at 0.7506 V, an undecided read at 0.7621 V and a clean 1 at 0.7719 V, a band of 21.3 mV. The search then aimed at 0.7564 V six times, and the line through the held levels led back each time to a word-line-off time of 2.26 ns, which holds DL at 0.7500 V, because the held level is not monotonic in the off time within a few 10 ps grid steps. The hold map now moves one grid step at a time towards the aim past any time already read, and the failing case is a pytest.

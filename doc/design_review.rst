@@ -296,4 +296,4 @@ The plan's column mux passes DL precharge through the selected bit line. In the 
 
 The plan names a transmission-gate tap mux for rom_vref. The taps sit between 0.625 and 0.8 of VDD, where an NMOS has under 0.45 V of gate drive, so rom_vref uses one level of eight PMOS switches.
 
-The plan gates SE with a custom gate and driver behind the clock pin. rom_sedrv is a single NOR stage whose 40 um PMOS pair sits on CLK, so CLK fall to SE is about 70 ps at ss. The CLK pin therefore carries about 80 fF more than a kit flip-flop's clock pin.
+The plan gates SE with a custom gate and driver behind the clock pin. rom_sedrv is a single NOR stage whose 80 um PMOS pair sits on CLK, so CLK fall to SE is about 60 ps at ss, -40 C with the drawn SAs. The CLK pin therefore carries about 160 fF more than a kit flip-flop's clock pin.

@@ -6,16 +6,22 @@
 #         [-rd png_path=doc/rom_sense.png] [-rd variant=b]
 #
 # One column of horizontal-gate stacks, four bit-line columns (2.04 um) wide,
-# bottom to top: output NMOS, output and latch PMOS (NWell), latch NMOS, tail,
-# the input pair M1/M2 (AABBBBAA, dummy fingers at both ends) and the charge-
-# returning dummies MD1/MD2 (CDDC, dummy fingers at both ends). The DL hold
-# MIM is a 1.2 um strip over the input devices.
+# bottom to top: output NMOS, then in one NWell the output PMOS, the latch
+# PMOS and the resets, then the latch NMOS, the input pair M1/M2
+# (AABBBBAAAABBBBAA), the tail, the charge-returning dummies MD1/MD2
+# (CCDDDDCC) and the SED driver. The DL hold MIM is a 1.2 um strip over the
+# input devices.
+#
+# XA and XB are kept short: their gates and most of their drains sit on the
+# left (XA) and right (XB) poly spines, which run through the output PMOS and
+# latch PMOS and again through the latch NMOS. Metal4 jumpers on P0 and P3
+# join the spine pieces past the keepers and the resets. DP and DN
+# run on the outer tracks P3 and P0 with TAIL on the middle of the column.
 #
 # Routing grid: Metal1 across each stack row, Metal2 and Metal4 upright on four
 # tracks P0..P3, Metal3 across (jogs and the full-width VREF, SE, VDD and VSS
-# straps, which join the next SA of the row). DL and VREF gates hang on poly
-# spines at the left and right edges; every other gate has a poly pad at the
-# side, beside its own row or past the stack's end.
+# straps, which join the next SA of the row). Other gates have a poly pad at
+# the side, beside their own row or past the stack's end.
 #
 # TopMetal1 needs 1.64 um width and space, so neighbours in a 2.04 um row must
 # put their TopMetal1 patches at different heights: variant b (-rd variant=b)
@@ -46,7 +52,7 @@ CELL_W = 2040                 # four bit-line columns of 0.51
 XC = CELL_W // 2              # stack centre
 P = (300, 770, 1270, 1740)    # upright tracks; 0.2 wide, 0.27 to 0.3 apart
 PAD = (300, 1740)             # gate pad contacts, left and right
-SPINE = ((90, 290), (1750, 1950))   # DL and VREF poly spines, 0.09 from the edge
+SPINE = ((90, 220), (1820, 1950))   # poly spines, 0.13 wide, 0.09 from the edge
 ROW_HALF = 190                # contact half (80) + contact to gate (110)
 
 layout = db.Layout()
@@ -115,11 +121,18 @@ def label(level, x1, y1, x2, y2, name):
 # two rows. Row pitch = 0.38 + L. Where the width steps, the wider Activ runs
 # 0.04 past the row centre, which keeps 0.23 beyond its own gate (Act.c).
 #
-# rows:  dict(net, via=[track x ...], ext='L'|'R'|'LR'|None, cx=(x1, x2))
-#        via lands the row on Metal2 there; ext runs its Metal1 to the side.
+# rows:  dict(net, via=[track x ...], ext='L'|'R'|'LR'|None, cx=(x1, x2),
+#        m1=(x1, x2), tap='L'|'R'|None)
+#        via lands the row on Metal2 there; ext runs its Metal1 to the side,
+#        m1 at least over x1..x2;
+#        tap contacts the spine on that side through a pad at the row.
 # gates: dict(net, w, l, pad='L'|'R'|None, at='here'|'below'|'above',
-#        spine='L'|'R'|None, via=True)
-#        a pad 'below' or 'above' sits one pitch past the stack's end row.
+#        spine='L'|'R'|None, via=True, dx=0)
+#        a pad 'below' or 'above' sits one pitch past the stack's end row;
+#        dx moves the finger off the stack's centre.
+
+TAP = (260, CELL_W - 260)     # row taps on the spines, 0.18 off the far spine's gates
+
 
 def stack(y0, rows, gates, xc=XC):
     # contact to gate 0.11, or 0.14 beside a gate narrower than a contact row,
@@ -129,19 +142,24 @@ def stack(y0, rows, gates, xc=XC):
     for g, h in zip(gates, gap):
         ys.append(ys[-1] + 2 * h + g['l'])
     gys = [(ys[j] + ys[j + 1]) // 2 for j in range(len(gates))]
+    cs = [xc + g.get('dx', 0) for g in gates]
 
-    # Activ
+    # Activ; a row between offset fingers keeps their common part
     for j, g in enumerate(gates):
-        box(ACTIV, xc - g['w'] // 2, ys[j] - 40, xc + g['w'] // 2, ys[j + 1] + 40)
-    widths = []
+        box(ACTIV, cs[j] - g['w'] // 2, ys[j] - 40, cs[j] + g['w'] // 2, ys[j + 1] + 40)
+    edges = []
     for i, y in enumerate(ys):
-        w = max(300, min(gates[j]['w'] for j in (i - 1, i) if 0 <= j < len(gates)))
-        widths.append(w)
-        box(ACTIV, xc - w // 2, y - 150, xc + w // 2, y + 150)
+        near = [j for j in (i - 1, i) if 0 <= j < len(gates)]
+        a = max(cs[j] - gates[j]['w'] // 2 for j in near)
+        b = min(cs[j] + gates[j]['w'] // 2 for j in near)
+        if b - a < 300:
+            a, b = (a + b) // 2 - 150, (a + b) // 2 + 150
+        edges.append((a, b))
+        box(ACTIV, a, y - 150, b, y + 150)
 
     # contacts and Metal1 of each row
-    for i, (y, row, w) in enumerate(zip(ys, rows, widths)):
-        lo, hi = xc - w // 2 + 150, xc + w // 2 - 150      # contact centres
+    for i, (y, row, (a, b)) in enumerate(zip(ys, rows, edges)):
+        lo, hi = a + 150, b - 150                          # contact centres
         for j in (i - 1, i):            # keep Metal1 0.18 off a pad beside the row
             if 0 <= j < len(gates) and gates[j].get('at', 'here') == 'here':
                 if gates[j].get('pad') == 'L':
@@ -164,12 +182,20 @@ def stack(y0, rows, gates, xc=XC):
             x1 = 150
         if 'R' in ext:
             x2 = CELL_W - 150
+        if 'm1' in row:                 # Metal1 area at least 0.09 um2
+            x1, x2 = min(x1, row['m1'][0]), max(x2, row['m1'][1])
+        tap = row.get('tap')
+        if tap:
+            tx = TAP[0] if tap == 'L' else TAP[1]
+            box(GATPOLY, tx - 150, y - 150, tx + 150, y + 150)
+            contact(tx, y)
+            x1, x2 = min(x1, tx - 130), max(x2, tx + 130)
         metal(1, x1, y - 105, x2, y + 105, row['net'])
 
     # gates
     for j, (gy, g) in enumerate(zip(gys, gates)):
         half = g['l'] // 2
-        x1, x2 = xc - g['w'] // 2 - 180, xc + g['w'] // 2 + 180
+        x1, x2 = cs[j] - g['w'] // 2 - 180, cs[j] + g['w'] // 2 + 180
         spine = g.get('spine')
         if spine == 'L':
             x1 = SPINE[0][0]
@@ -295,7 +321,7 @@ def jog(y, xa, xb, net, via_a=2, via_b=2):
             reach(4, x, net, y)
 
 
-def to_m4(x, y, net, toward=None):
+def to_m4(x, y, net, toward=None, seg=''):
     """From Metal2 at (x, y) up to the Metal4 wire on the same track; the
     Metal3 landing lies across, 0.5 x 0.29, toward the cell's centre."""
     via(2, x, y)
@@ -303,7 +329,7 @@ def to_m4(x, y, net, toward=None):
     x1, x2 = (x - 100, x + 400) if toward > 0 else (x - 400, x + 100)
     metal(3, x1, y - 145, x2, y + 145, net)
     via(3, x, y)
-    reach(4, x, net, y)
+    reach(4, x, net, y, seg=seg)
 
 
 def pad_to(g, net, level=2):
@@ -315,6 +341,31 @@ def pad_to(g, net, level=2):
 
 def row_to(ys, i, x, net):
     reach(2, x, net, ys[i])
+
+
+def spine_via(side, y, net, x):
+    """Spine contact whose Metal1 runs across to Via1 and a Metal2 landing on track x."""
+    px = spine_contact(side, y, net, with_via=False)
+    metal(1, min(px - 130, x - 145), y - 105, max(px + 130, x + 145), y + 105, net)
+    via(1, x, y)
+    island(2, x, y, net, tall=500)
+
+
+def step_m4(x, y, net):
+    """From Metal2 on track x across Metal3 to a Metal4 jumper on the outer
+    track of its side, 1.4 um from the other side's jumper."""
+    outer = P[0] if x < XC else P[3]
+    via(2, x, y)
+    strap(3, y, min(x, outer) - 145, max(x, outer) + 145, net)
+    via(3, outer, y)
+    reach(4, outer, net, y, seg='up')
+
+
+def vdd_tap(ys, i, x):
+    """VDD row of a PMOS stack to the Metal3 VDD strap through track x."""
+    island(2, x, ys[i], 'VDD')
+    via(2, x, ys[i])
+    full_strap(ys[i], 'VDD')
 
 
 # -----------------------------------------------------------------------------
@@ -384,17 +435,13 @@ island(2, P[0], y_xn, 'XAN', tall=500)
 jog(y_xn, P[0], P[1], 'XAN')
 reach(2, P[1], 'XAN', y_xn)
 reach(2, P[2], 'XBN', y_xn)
-Y_DRV = ys
-# Q and QB cross over on Metal3 to Metal4 on P2 and P1, so that Q runs beside
-# XB and QB beside XA up to the PMOS: that coupling works against the
-# hysteresis that the gate-drain charge of M15 and M17 puts on XA and XB.
 jog(ys[4], P[1], P[2], 'Q', 2, 3)
 jog(ys[2], P[1], P[2], 'QB', 3, 2)
 
-# Inverters M12 (XA) and M14 (XB), both pads above (left and right), under
-# the pads of M11 and M13; the middle VSS row to P0.
-g_inv = [dict(net='XA', w=500, l=130, pad='L', at='above'),
-         dict(net='XB', w=500, l=130, pad='R', at='above')]
+# Inverters M12 (XA) and M14 (XB), pads above (left and right) under the
+# spines of M11 and M13; the middle VSS row to P0
+g_inv = [dict(net='XA', w=300, l=130, pad='L', at='above', via=False),
+         dict(net='XB', w=300, l=130, pad='R', at='above', via=False)]
 ys, _ = stack(y_xn + 1020,
               [dict(net='XAN', via=[P[1]]),
                dict(net='VSS', ext='L', via=[P[0]]),
@@ -407,23 +454,17 @@ full_strap(ys[1], 'VSS')
 Y_INV = ys
 y_xa_n = g_inv[0]['pad_xy'][1]
 
-# -----------------------------------------------------------------------------
-# NWell: output PMOS, latch PMOS and the four resets
-# -----------------------------------------------------------------------------
+# =============================================================================
+# NWell: output PMOS, keepers, resets and latch PMOS
+# =============================================================================
+# The XA (left) and XB (right) spines run from the pads of M12 and M14 up
+# through the inverters and the Q and QB drivers, and again from the latch
+# PMOS through the latch NMOS. Metal4 jumpers on P0 and P3 join the two pieces
+# past the keepers and the resets.
 
 Y_NW_BOT = Y_INV[2] + 460
 
-
-def vdd_tap(ys, i, x):
-    """VDD row of a PMOS stack to the Metal3 VDD strap through track x."""
-    island(2, x, ys[i], 'VDD')
-    via(2, x, ys[i])
-    full_strap(ys[i], 'VDD')
-
-
-# Inverters M11 (XA, spine left) and M13 (XB, spine right), two 0.74
-# fingers each, M11 outside. Both spines run down into the pads of M12 and
-# M14, so poly joins each pair of inverter gates.
+# Inverters M11 (XA) and M13 (XB), two 0.74 fingers each, M11 outside
 ys, gys = stack(y_xa_n + 1020,
                 [dict(net='XAN', via=[P[1]]), dict(net='VDD', ext='L', via=[P[0]]),
                  dict(net='XBN', via=[P[2]]), dict(net='VDD', ext='L', via=[P[0]]),
@@ -438,18 +479,38 @@ via(2, P[0], ys[1])
 full_strap(ys[1], 'VDD')
 reach(2, P[1], 'XAN', ys[0], ys[4])
 reach(2, P[2], 'XBN', ys[2])
-spine('L', y_xa_n, gys[3] + 65)
-spine('R', y_xa_n, gys[2] + 65)
-for x, net in ((P[0], 'XA'), (P[3], 'XB')):
-    island(2, x, y_xa_n, net, tall=500)
-    to_m4(x, y_xa_n, net)
 Y_INVP = ys
 
-# Keepers M19 (QB) and M21 (Q), both pads above (right and left); Q and QB
-# come down to Metal2 here from Metal4.
+# Q and QB drivers M15 (XA) and M17 (XB), three 0.68 fingers each in one
+# stack; 0.68 leaves 0.18 to the far spine. Q and QB come down from Metal4.
+ys, gys = stack(Y_INVP[4] + 600,
+                [dict(net='Q', via=[P[1]]), dict(net='VDD', ext='L', via=[P[0]]),
+                 dict(net='Q', via=[P[1]]), dict(net='VDD', ext='L', via=[P[0]]),
+                 dict(net='QB', via=[P[2]]), dict(net='VDD', ext='R', via=[P[3]]),
+                 dict(net='QB', via=[P[2]])],
+                [dict(net='XA', w=680, l=130, spine='L') for _ in range(3)]
+                + [dict(net='XB', w=680, l=130, spine='R') for _ in range(3)])
+reach(2, P[1], 'Q', ys[0], ys[2], seg='p')
+reach(2, P[2], 'QB', ys[4], ys[6], seg='p')
+reach(2, P[0], 'VDD', ys[1], ys[3], seg='drvp')
+vdd_tap(ys, 1, P[0])
+vdd_tap(ys, 5, P[3])
+jog(ys[0], P[1], P[2], 'Q', 2, 3)
+jog(ys[4], P[1], P[2], 'QB', 3, 2)
+y_xd = ys[6] + 510
+spine('L', y_xa_n, y_xd)
+spine('R', y_xa_n, y_xd)
+spine_contact('L', y_xd, 'XA')
+spine_contact('R', y_xd, 'XB')
+for x, net in ((P[0], 'XA'), (P[3], 'XB')):
+    island(2, x, y_xd, net, tall=500)
+    to_m4(x, y_xd, net, seg='up')
+Y_DP = ys
+
+# Keepers M19 (QB) and M21 (Q), both pads above (right and left)
 g_kp = [dict(net='QB', w=150, l=200, pad='R', at='above'),
         dict(net='Q', w=150, l=200, pad='L', at='above')]
-ys, _ = stack(Y_INVP[4] + 1020,
+ys, _ = stack(y_xd + 510,
               [dict(net='Q', via=[P[1]]),
                dict(net='VDD', ext='L', via=[P[0]]),
                dict(net='QB', via=[P[2]])], g_kp)
@@ -461,247 +522,221 @@ island(2, P[3], y_qq, 'QB', tall=500)
 jog(y_qq, P[2], P[3], 'QB')
 island(2, P[0], y_qq, 'Q', tall=500)
 jog(y_qq, P[0], P[1], 'Q')
-jog(ys[0], P[1], P[2], 'Q', 2, 3)
-jog(ys[2], P[1], P[2], 'QB', 3, 2)
 Y_KP = ys
 
-# Q driver M15, three 1/0.13 fingers on an XA spine at the left, contact
-# above; VDD rows to P3
-ys, gys = stack(Y_KP[2] + 960,
-                [dict(net='Q', via=[P[1]]), dict(net='VDD', ext='R', via=[P[3]]),
-                 dict(net='Q', via=[P[1]]), dict(net='VDD', ext='R', via=[P[3]])],
-                [dict(net='XA', w=1000, l=130, spine='L') for _ in range(3)])
-reach(2, P[1], 'Q', ys[0], ys[2], seg='p')
-reach(2, P[3], 'VDD', ys[1], ys[3], seg='qd')
-vdd_tap(ys, 1, P[3])
-spine('L', gys[0] - 65, ys[3] + 510)
-spine_contact('L', ys[3] + 510, 'XA')
-island(2, P[0], ys[3] + 510, 'XA')
-to_m4(P[0], ys[3] + 510, 'XA')
-Y_QD = ys
-
-# QB driver M17, three 1/0.13 fingers on an XB spine at the right, contact
-# below; VDD rows to P0
-ys, gys = stack(Y_QD[3] + 1300,
-                [dict(net='QB', via=[P[2]]), dict(net='VDD', ext='L', via=[P[0]]),
-                 dict(net='QB', via=[P[2]]), dict(net='VDD', ext='L', via=[P[0]])],
-                [dict(net='XB', w=1000, l=130, spine='R') for _ in range(3)])
-reach(2, P[2], 'QB', ys[0], ys[2], seg='p')
-reach(2, P[0], 'VDD', ys[1], ys[3], seg='qbd')
-vdd_tap(ys, 1, P[0])
-spine('R', ys[0] - 510, gys[2] + 65)
-spine_contact('R', ys[0] - 510, 'XB')
-island(2, P[3], ys[0] - 510, 'XB', tall=500)
-to_m4(P[3], ys[0] - 510, 'XB')
-Y_QBD = ys
-Y_INVP = ys[1:]
-
-
-# Latch PMOS M5 (XB, pad right) and M6 (XA, pad left), rows XA and XB
-g_lp = [dict(net='XB', w=1000, l=130, pad='R'),
-        dict(net='XA', w=1000, l=130, pad='L')]
-ys, _ = stack(Y_INVP[2] + 1020,
-              [dict(net='XA', ext='L', via=[P[0]]),
-               dict(net='VDD', via=[P[1]]),
-               dict(net='XB', ext='R', via=[P[3]])], g_lp)
-vdd_tap(ys, 1, P[1])
-reach(2, P[0], 'XA', ys[0], g_lp[1]['pad_xy'][1])
-reach(2, P[3], 'XB', ys[2], g_lp[0]['pad_xy'][1])
-to_m4(P[0], ys[0], 'XA')
-to_m4(P[3], ys[2], 'XB')
-Y_LP = ys
-
-# Resets M7/M8 (XA and XB) and M9/M10 (DP and DN) on one SE spine at the left
-ys, gys = stack(Y_LP[2] + 600,
-                [dict(net='XA', ext='L', via=[P[0]]),
-                 dict(net='VDD', via=[P[1]]),
-                 dict(net='XB', ext='R', via=[P[3]])],
+# Resets M7 (XA) and M8 (XB), then M9 (DP) and M10 (DN), on one SE spine at
+# the left. XA and XB step up to the jumpers.
+ys, gys = stack(y_qq + 720,
+                [dict(net='XA', via=[P[1]]),
+                 dict(net='VDD', ext='L', via=[P[0]]),
+                 dict(net='XB', via=[P[2]])],
                 [dict(net='SE', w=500, l=130, spine='L'),
                  dict(net='SE', w=500, l=130, spine='L')])
-vdd_tap(ys, 1, P[1])
-reach(2, P[0], 'XA', ys[0])
-reach(2, P[3], 'XB', ys[2])
+vdd_tap(ys, 1, P[0])
+island(2, P[1], ys[0], 'XA')
+island(2, P[2], ys[2], 'XB')
+step_m4(P[1], ys[0], 'XA')
+step_m4(P[2], ys[2], 'XB')
 Y_RX = ys
 y_se = Y_RX[2] + 510
 ys, gys2 = stack(Y_RX[2] + 1020,
-                 [dict(net='DP', via=[P[1]]),
-                  dict(net='VDD', ext='R', via=[P[3]]),
-                  dict(net='DN', via=[P[2]])],
+                 [dict(net='DP', via=[P[3]]),
+                  dict(net='VDD', via=[P[1]]),
+                  dict(net='DN', via=[P[0]])],
                  [dict(net='SE', w=500, l=130, spine='L'),
                   dict(net='SE', w=500, l=130, spine='L')])
-vdd_tap(ys, 1, P[3])
-row_to(ys, 0, P[1], 'DP')
-row_to(ys, 2, P[2], 'DN')
+vdd_tap(ys, 1, P[1])
+reach(2, P[3], 'DP', ys[0])
+reach(2, P[0], 'DN', ys[0], ys[2])   # DN starts level with DP
 spine('L', gys[0] - 65, gys2[1] + 65)
-spine_contact('L', y_se, 'SE')
-island(2, P[0], y_se, 'SE')
-via(2, P[0], y_se)
+spine_via('L', y_se, 'SE', P[1])
+via(2, P[1], y_se)
 full_strap(y_se, 'SE')
 Y_RD = ys
 
-Y_NTAP = Y_RD[2] + 600
-tie(Y_NTAP, 'n', 'VDD', vias=(P[0],))
-vdd_tap([Y_NTAP], 0, P[0])
+# Latch PMOS M5 (XB, 1.0 finger moved right) and M6 (XA, moved left): each
+# finger keeps 0.21 from the spine of the other side. The XA and XB rows join
+# their spines through contacts just outside the stack; the jumpers land on
+# the XA one.
+y_xl = Y_RD[2] + 600
+g_lp = [dict(net='XB', w=1000, l=130, spine='R', dx=160),
+        dict(net='XA', w=1000, l=130, spine='L', dx=-160)]
+ys, gys = stack(y_xl + 500,
+                [dict(net='XA', ext='L'),
+                 dict(net='VDD', via=[P[2]]),
+                 dict(net='XB', ext='R')], g_lp)
+spine_via('L', y_xl, 'XA', P[1])
+spine_via('R', y_xl, 'XB', P[2])
+step_m4(P[1], y_xl, 'XA')
+step_m4(P[2], y_xl, 'XB')
+metal(1, PAD[0] - 130, y_xl, PAD[0] + 130, ys[0], 'XA')
+spine_contact('R', ys[2] + 200, 'XB', with_via=False)
+island(2, P[2], ys[1], 'VDD', tall=500)
+via(2, P[2], ys[1])
+full_strap(ys[1], 'VDD')
+Y_LP = ys
+
+# the N tap stays 0.07 clear of the spines, which cross it
+Y_NTAP = Y_LP[2] + 660
+tie(Y_NTAP, 'n', 'VDD', x1=400, x2=CELL_W - 400, vias=(P[1],))
+island(2, P[1], Y_NTAP, 'VDD', tall=500)
+via(2, P[1], Y_NTAP)
+full_strap(Y_NTAP, 'VDD')
 Y_NW_TOP = Y_NTAP + 150 + 310
 box(NWELL, 0, Y_NW_BOT, CELL_W, Y_NW_TOP)
-box(PSD, 200, Y_NP_BOT - 400, CELL_W - 200, Y_RD[2] + 330)
+# pSD runs the full width: the offset latch PMOS fingers come within 0.07
+# of the spines and need 0.30 of pSD around their gates
+box(PSD, 0, Y_NP_BOT - 400, CELL_W, Y_LP[2] + 330)
 
 # -----------------------------------------------------------------------------
-# Latch NMOS M4 (DN side, XA spine left) and M3 (DP side, XB spine right)
+# Latch NMOS M4 (DN side, XA gates) and M3 (DP side, XB gates)
 # -----------------------------------------------------------------------------
-# Four 0.75/0.3 fingers each, sources at both ends, mirror images of each
-# other. XA and XB drop to Metal4 below, for the PMOS and the output stage.
+# Four 0.5/0.2 fingers each. The drain rows tap the spines directly, so XA
+# and XB need no Metal2 here. DP runs on P3 and DN on P0, as far apart as the
+# column allows, and each on the side away from the rows it alternates with,
+# which keeps the Metal1 of DP and XA rows (DN and XB) from running side by
+# side.
 
-Y_X_M4 = Y_NTAP + 720
-to_m4(P[0], Y_X_M4, 'XA')
-to_m4(P[3], Y_X_M4, 'XB')
-reach(2, P[0], 'XA', Y_X_M4, seg='lat')
-reach(2, P[3], 'XB', Y_X_M4, seg='lat')
-
-g_l4 = [dict(net='XA', w=750, l=300, spine='L') for _ in range(4)]
-ys, gys = stack(Y_NTAP + 1100,
-                [dict(net='DN', via=[P[2]]), dict(net='XB', ext='R', via=[P[3]]),
-                 dict(net='DN', via=[P[2]]), dict(net='XB', ext='R', via=[P[3]]),
-                 dict(net='DN', via=[P[2]])], g_l4)
-spine('L', Y_X_M4, gys[3] + 150)
-spine_contact('L', Y_X_M4, 'XA')
+ys, gys = stack(Y_NTAP + 1000,
+                [dict(net='DN', via=[P[0]]), dict(net='XB', tap='R'),
+                 dict(net='DN', via=[P[0]]), dict(net='XB', tap='R'),
+                 dict(net='DN', via=[P[0]])],
+                [dict(net='XA', w=500, l=200, spine='L') for _ in range(4)])
 for i in (0, 2, 4):
-    row_to(ys, i, P[2], 'DN')
-for i in (1, 3):
-    reach(2, P[3], 'XB', ys[i], seg='lat')
+    row_to(ys, i, P[0], 'DN')
 Y_L4 = ys
 
-g_l3 = [dict(net='XB', w=750, l=300, spine='R') for _ in range(4)]
-ys, gys = stack(Y_L4[4] + 600,
-                [dict(net='DP', via=[P[1]]), dict(net='XA', ext='L', via=[P[0]]),
-                 dict(net='DP', via=[P[1]]), dict(net='XA', ext='L', via=[P[0]]),
-                 dict(net='DP', via=[P[1]])], g_l3)
-Y_XB_SP = ys[4] + 450
-spine('R', gys[0] - 150, Y_XB_SP)
-spine_contact('R', Y_XB_SP, 'XB')
+ys, gys = stack(Y_L4[4] + 520,
+                [dict(net='DP', via=[P[3]]), dict(net='XA', tap='L'),
+                 dict(net='DP', via=[P[3]]), dict(net='XA', tap='L'),
+                 dict(net='DP', via=[P[3]])],
+                [dict(net='XB', w=500, l=200, spine='R') for _ in range(4)])
 for i in (0, 2, 4):
-    row_to(ys, i, P[1], 'DP')
-for i in (1, 3):
-    reach(2, P[0], 'XA', ys[i], seg='lat')
-reach(2, P[3], 'XB', Y_XB_SP, seg='lat')
+    row_to(ys, i, P[3], 'DP')
+y_lat = gys[3] + 100
+spine('L', y_xl, y_lat)
+spine('R', y_xl, y_lat)
 Y_L3 = ys
-# DP and DN run the same length from the latch down to the resets
-reach(2, P[1], 'DP', Y_L4[0])
-reach(2, P[2], 'DN', Y_L3[4])
 
 # -----------------------------------------------------------------------------
-# Substrate tie, then the tail MT (3 x 1/0.13 on an SE spine at the left)
+# Input pair M1 (A, DL) and M2 (B, VREF): AABBBBAAAABBBBAA, 0.5/0.3 fingers,
+# with a dummy finger at each end (gate and both sides on TAIL)
+# -----------------------------------------------------------------------------
+# DP rows reach P3, DN rows P0 and TAIL rows the middle track, which rises to
+# the tail above. The VREF spine has its contact below the stack and goes up
+# on Metal4 P2; the DL spine has its contact above.
+
+X_TAIL = XC
+y_vref_m = Y_L3[4] + 460
+spine_via('R', y_vref_m, 'VREF', P[2])
+to_m4(P[2], y_vref_m, 'VREF')
+
+M_GATES = 'XAABBBBAAAABBBBAAX'
+M_ROWS = ['TAIL', 'TAIL', 'DP', 'TAIL', 'DN', 'TAIL', 'DN', 'TAIL', 'DP', 'TAIL',
+          'DP', 'TAIL', 'DN', 'TAIL', 'DN', 'TAIL', 'DP', 'TAIL', 'TAIL']
+
+
+def in_row(net, i):
+    if net == 'TAIL':
+        ext = 'L' if i <= 1 else 'R' if i >= len(M_ROWS) - 2 else None
+        return dict(net=net, ext=ext, via=[X_TAIL], m1=(800, 1240))
+    return dict(net=net, via=[P[3]] if net == 'DP' else [P[0]])
+
+
+def in_gate(kind, side_dummy, w, l, net_dummy, dl='A'):
+    if kind == 'X':
+        return dict(net=net_dummy, w=w, l=l, pad=side_dummy, via=False)
+    if kind == dl:
+        return dict(net='DL', w=w, l=l, spine='L')
+    return dict(net='VREF', w=w, l=l, spine='R')
+
+
+gates = [in_gate(k, 'L' if j == 0 else 'R', 500, 300, 'TAIL') for j, k in enumerate(M_GATES)]
+ys, gys = stack(y_vref_m + 610, [in_row(n, i) for i, n in enumerate(M_ROWS)], gates)
+Y_M, GY_M = ys, gys
+for i, n in enumerate(M_ROWS):
+    x = {'TAIL': X_TAIL, 'DP': P[3], 'DN': P[0]}[n]
+    reach(2, x, n, ys[i])
+reach(2, P[0], 'DN', ys[16])         # DN as long as DP
+# dummy ties: pad Metal1 joined to both TAIL rows beside it
+metal(1, PAD[0] - 130, ys[0] - 105, PAD[0] + 130, ys[1] + 105, 'TAIL')
+metal(1, PAD[1] - 130, ys[17] - 105, PAD[1] + 130, ys[18] + 105, 'TAIL')
+spine('R', y_vref_m, gys[14] + 200)
+# DL spine, contact above the stack, up to Metal4 P0
+y_dl = ys[18] + 460
+spine('L', gys[1] - 200, y_dl)
+spine_contact('L', y_dl, 'DL')
+island(2, P[0], y_dl, 'DL', tall=500)
+to_m4(P[0], y_dl, 'DL')
+
+# -----------------------------------------------------------------------------
+# Tail MT: three 1.4/0.13 fingers on an SE spine at the left
 # -----------------------------------------------------------------------------
 
-Y_TIE1 = Y_L3[4] + 1300
+ys, gys = stack(y_dl + 520,
+                [dict(net='TAIL', via=[X_TAIL]), dict(net='VSS', ext='R', via=[P[3]]),
+                 dict(net='TAIL', via=[X_TAIL]), dict(net='VSS', ext='R', via=[P[3]])],
+                [dict(net='SE', w=1400, l=130, spine='L') for _ in range(3)])
+for i in (0, 2):
+    reach(2, X_TAIL, 'TAIL', ys[i])
+reach(2, P[3], 'VSS', ys[1], ys[3])
+island(2, P[3], ys[3], 'VSS')
+via(2, P[3], ys[3])
+full_strap(ys[3], 'VSS')
+y_se2 = ys[3] + 510
+spine('L', gys[0] - 65, y_se2)
+spine_contact('L', y_se2, 'SE')
+island(2, P[0], y_se2, 'SE', tall=500)
+via(2, P[0], y_se2)
+full_strap(y_se2, 'SE')
+Y_MT = ys
+
+Y_TIE1 = y_se2 + 520
 tie(Y_TIE1, 'p', 'VSS', vias=(P[3],))
 island(2, P[3], Y_TIE1, 'VSS', tall=500)
 via(2, P[3], Y_TIE1)
 full_strap(Y_TIE1, 'VSS')
 
-y_se2 = Y_TIE1 + 700
-ys, gys = stack(y_se2 + 700,
-                [dict(net='VSS', ext='R', via=[P[3]]), dict(net='TAIL', ext='L', via=[P[0]]),
-                 dict(net='VSS', ext='R', via=[P[3]]), dict(net='TAIL', ext='L', via=[P[0]])],
-                [dict(net='SE', w=1000, l=130, spine='L') for _ in range(3)])
-spine('L', y_se2, gys[2] + 65)
-spine_contact('L', y_se2, 'SE')
-island(2, P[0], y_se2, 'SE')
-via(2, P[0], y_se2)
-full_strap(y_se2, 'SE')
-island(2, P[3], ys[0], 'VSS')
-via(2, P[3], ys[0])
-reach(2, P[3], 'VSS', ys[0], ys[2])
-full_strap(ys[0], 'VSS')
-for i in (1, 3):
-    row_to(ys, i, P[0], 'TAIL')
-Y_MT = ys
-
 # -----------------------------------------------------------------------------
-# Input pair M1 (A, DL) and M2 (B, VREF): AABBBBAA, 0.5/0.4 fingers, with a
-# dummy finger at each end (gate and both sides on TAIL)
+# Charge-returning dummies MD1 (C, DL) and MD2 (D, VREF): CCDDDDCC, with a
+# dummy finger at each end (gate and both sides on SED)
 # -----------------------------------------------------------------------------
-# TAIL rows reach P0 and P3, DP rows P1 and DN rows P2. The DL spine runs on
-# up to the C fingers of MD1; the VREF spine of the B fingers drops to its
-# contact below the stack.
+# MD_W may move between 0.45 and 0.65 um to trim the trip point.
 
-y_vref_m = Y_MT[3] + 510
-M_ROWS = ['TAIL', 'TAIL', 'DP', 'TAIL', 'DN', 'TAIL', 'DN', 'TAIL', 'DP', 'TAIL', 'TAIL']
-M_GATES = ['X', 'A', 'A', 'B', 'B', 'B', 'B', 'A', 'A', 'X']
-
-
-def in_row(net):
-    if net == 'TAIL':
-        return dict(net=net, ext='LR', via=[P[0], P[3]])
-    return dict(net=net, via=[P[1]] if net == 'DP' else [P[2]])
-
-
-def in_gate(kind, side_dummy, w, net_dummy, dl='A', vref='B'):
-    if kind == 'X':
-        return dict(net=net_dummy, w=w, l=400, pad=side_dummy, via=False)
-    if kind == dl:
-        return dict(net='DL', w=w, l=400, spine='L')
-    return dict(net='VREF', w=w, l=400, spine='R')
-
-
-gates = [in_gate(k, 'L' if j == 0 else 'R', 500, 'TAIL') for j, k in enumerate(M_GATES)]
-ys, gys = stack(y_vref_m + 640, [in_row(n) for n in M_ROWS], gates)
-Y_M, GY_M = ys, gys
-for i, n in enumerate(M_ROWS):
-    if n == 'TAIL':
-        reach(2, P[0], 'TAIL', ys[i])
-        reach(2, P[3], 'TAIL', ys[i], seg='in')
-    else:
-        reach(2, P[1] if n == 'DP' else P[2], n, ys[i])
-reach(2, P[2], 'DN', ys[8])          # DN as long as DP
-# dummy ties: pad Metal1 joined to both TAIL rows beside it
-metal(1, PAD[0] - 130, ys[0] - 105, PAD[0] + 130, ys[1] + 105, 'TAIL')
-metal(1, PAD[1] - 130, ys[9] - 105, PAD[1] + 130, ys[10] + 105, 'TAIL')
-# VREF spine of the B fingers and its contact below, up to Metal4 P3
-spine('R', y_vref_m, gys[6] + 200)
-spine_contact('R', y_vref_m, 'VREF')
-island(2, P[3], y_vref_m, 'VREF', tall=500)
-to_m4(P[3], y_vref_m, 'VREF')
-
-# -----------------------------------------------------------------------------
-# Charge-returning dummies MD1 (C, DL) and MD2 (D, VREF): CDDC, 0.74/0.4
-# fingers, a dummy finger at each end (gate and both sides on SED)
-# -----------------------------------------------------------------------------
-
-y_dl = Y_M[10] + 640
-MD_GATES = ['X', 'C', 'D', 'D', 'C', 'X']
-gates = [in_gate(k, 'R' if j == 0 else 'L', 740, 'SED', dl='C') for j, k in enumerate(MD_GATES)]
-ys, gys = stack(Y_M[10] + 1280, [dict(net='SED', via=[P[1], P[2]]) for _ in range(7)], gates)
+MD_W = 550
+MD_GATES = 'XCCDDDDCCX'
+y_dl2 = Y_TIE1 + 520
+spine_contact('L', y_dl2, 'DL')
+island(2, P[0], y_dl2, 'DL', tall=500)
+to_m4(P[0], y_dl2, 'DL')
+gates = [in_gate(k, 'R' if j == 0 else 'L', MD_W, 400, 'SED', dl='C')
+         for j, k in enumerate(MD_GATES)]
+ys, gys = stack(y_dl2 + 460, [dict(net='SED', via=[P[1], P[2]]) for _ in range(11)], gates)
 Y_MD, GY_MD = ys, gys
-for i in range(7):
+for i in range(11):
     reach(2, P[1], 'SED', ys[i])
     reach(2, P[2], 'SED', ys[i])
 metal(1, PAD[1] - 130, ys[0] - 105, PAD[1] + 130, ys[1] + 105, 'SED')
-metal(1, PAD[0] - 130, ys[5] - 105, PAD[0] + 130, ys[6] + 105, 'SED')
+metal(1, PAD[0] - 130, ys[9] - 105, PAD[0] + 130, ys[10] + 105, 'SED')
 for i in (0, 1):
     metal(1, P[2], ys[i] - 105, PAD[1] + 130, ys[i] + 105, 'SED')
-for i in (5, 6):
+for i in (9, 10):
     metal(1, PAD[0] - 130, ys[i] - 105, P[1], ys[i] + 105, 'SED')
-# DL spine from the lowest A finger to the upper C finger, contact between
-spine('L', GY_M[1] - 200, gys[4] + 200)
-spine_contact('L', y_dl, 'DL')
-island(2, P[0], y_dl, 'DL', tall=500)
-# VREF spine of the D fingers, contact above the stack
-y_vref_t = ys[6] + 640
-spine('R', gys[2] - 200, y_vref_t)
+spine('L', y_dl2, gys[8] + 200)
+y_vref_t = ys[10] + 640
+spine('R', gys[3] - 200, y_vref_t)
+# SED holds P2 here, so VREF lands on P3 and steps over on Metal3
 spine_contact('R', y_vref_t, 'VREF')
 island(2, P[3], y_vref_t, 'VREF', tall=500)
-to_m4(P[3], y_vref_t, 'VREF')
-# DL rises to Metal4 at its spine contact, away from SED on Metal2
-to_m4(P[0], y_dl, 'DL')
+jog(y_vref_t, P[2], P[3], 'VREF', 3, 2)
 
 # -----------------------------------------------------------------------------
 # SED driver: MS4 and MS2 (PWell), MS1 and MS3 (NWell) above the dummies
 # -----------------------------------------------------------------------------
-# SED rises on Metal2 P1 and P2 from MD1/MD2 through both stacks; SEN on P2.
+# SED rises on Metal2 P1 and P2 from MD1/MD2 through both stacks; SEN on P3.
 
 g_ms4 = dict(net='SEN', w=500, l=130, pad='R')
-ys, gys = stack(Y_MD[6] + 1280,
+ys, gys = stack(Y_MD[10] + 1280,
                 [dict(net='SED', via=[P[1], P[2]]), dict(net='VSS', ext='L', via=[P[0]]),
                  dict(net='SEN', ext='R', via=[P[3]]), dict(net='VSS', ext='L', via=[P[0]]),
                  dict(net='SEN', ext='R', via=[P[3]])],
@@ -760,8 +795,8 @@ box(PSD, 200, ys[0] - 330, CELL_W - 200, ys[7] + 330)
 
 Y_VREF = Y_NTAP2 + 150 + 310 + 400
 full_strap(Y_VREF, 'VREF')
-via(3, P[3], Y_VREF)
-reach(4, P[3], 'VREF', Y_VREF)
+via(3, P[2], Y_VREF)
+reach(4, P[2], 'VREF', Y_VREF)
 Y_TOP = Y_VREF + 400
 reach(4, P[0], 'DL', Y_TOP - 145)
 
@@ -773,18 +808,18 @@ reach(4, P[0], 'DL', Y_TOP - 145)
 # -----------------------------------------------------------------------------
 
 MIM_W, MIM_L = 1200, 16490
-y_isl = Y_MD[6] + 1400
+y_isl = Y_MD[10] + 1400
 if VARIANT == 'b':                 # TopMetal1 patch 4.8 um higher than a's
     y_isl += 4800
 mim_top = y_isl - 310 - 210 - 600
 mim_bot = mim_top - MIM_L
 box(MIM, XC - MIM_W // 2, mim_bot, XC + MIM_W // 2, mim_top)
-plate_bot = Y_MT[0] - 400
+plate_bot = min(mim_bot, Y_TIE1) - 600
 metal(5, XC - MIM_W // 2 - 600, plate_bot, XC + MIM_W // 2 + 600, mim_top + 600, 'VSS')
-# plate to VSS through the tail's VSS strap
-via(3, P[1], Y_MT[0])
-island(4, P[1], Y_MT[0], 'VSS')
-via(4, P[1], Y_MT[0])
+# plate to VSS through the tie's strap between the tail and MD
+via(3, P[1], Y_TIE1)
+island(4, P[1], Y_TIE1, 'VSS')
+via(4, P[1], Y_TIE1)
 # DL island and TopMetal1 patch
 # the island keeps 0.21 from the next SA's plate, which reaches 0.18 into
 # this cell; Metal4 steps over from P0 to its Via4

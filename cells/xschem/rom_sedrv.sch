@@ -11,7 +11,7 @@ C {opin.sym} -200 -260 0 0 {name=p3 lab=SE}
 C {iopin.sym} -200 -240 0 0 {name=p4 lab=VDD}
 C {iopin.sym} -200 -220 0 0 {name=p5 lab=VSS}
 T {SE = NOR(CLK, RDENB) in one stage, because CLK is driven from the pin through 50 ohm} 200 -360 0 0 0.2 0.2 {}
-T {and its 45 fF gate load costs little. RDENB is buffered, which only delays the SE fall.} 200 -340 0 0 0.2 0.2 {}
+T {and its 90 fF gate load costs little. RDENB is buffered, which only delays the SE fall.} 200 -340 0 0 0.2 0.2 {}
 C {sym/rom_pmos.sym} 0 0 0 0 {name=M1 w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=RDENB}
@@ -28,19 +28,19 @@ C {lab_pin.sym} 740 -30 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 700 0 0 0 {name=l10 lab=RDEN}
 C {lab_pin.sym} 740 30 0 1 {name=l11 lab=RDENBI}
 C {lab_pin.sym} 740 0 0 1 {name=l12 lab=VDD}
-T {drives the 40 um gate of M5} 680 50 0 0 0.15 0.15 {}
+T {drives the 80 um gate of M5} 680 50 0 0 0.15 0.15 {}
 C {sym/rom_nmos.sym} 1080 0 0 0 {name=M4 w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 -30 0 1 {name=l13 lab=RDENBI}
 C {lab_pin.sym} 1060 0 0 0 {name=l14 lab=RDEN}
 C {lab_pin.sym} 1100 30 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 1100 0 0 1 {name=l16 lab=VSS}
-C {sym/rom_pmos.sym} 0 260 0 0 {name=M5 w=40u l=0.13u ng=8 ad=7.6p as=10.6p pd=44.4u ps=66u model=sg13_lv_pmos spiceprefix=X}
+C {sym/rom_pmos.sym} 0 260 0 0 {name=M5 w=80u l=0.13u ng=16 ad=15.2p as=21.2p pd=88.8u ps=132u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} -20 260 0 0 {name=l18 lab=RDENBI}
 C {lab_pin.sym} 20 290 0 1 {name=l19 lab=NP}
 C {lab_pin.sym} 20 260 0 1 {name=l20 lab=VDD}
-T {NOR pull-up, 40 um per device for a 60 ps SE rise into 16 SAs} -40 310 0 0 0.15 0.15 {}
-C {sym/rom_pmos.sym} 360 260 0 0 {name=M6 w=40u l=0.13u ng=8 ad=7.6p as=10.6p pd=44.4u ps=66u model=sg13_lv_pmos spiceprefix=X}
+T {NOR pull-up, 80 um per device: at 40 um SE came 91 ps after CLK at ss -40 C and the code 0 0-read of the drawn SA settled too late} -40 310 0 0 0.15 0.15 {}
+C {sym/rom_pmos.sym} 360 260 0 0 {name=M6 w=80u l=0.13u ng=16 ad=15.2p as=21.2p pd=88.8u ps=132u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 230 0 1 {name=l21 lab=NP}
 C {lab_pin.sym} 340 260 0 0 {name=l22 lab=CLK}
 C {lab_pin.sym} 380 290 0 1 {name=l23 lab=SE}

@@ -16,149 +16,209 @@ T {kind of charge while SED is low and returns it as SED rises. SED is SE delaye
 T {skewed inverters. At ss it still lags the tail fall by about 50 ps, so part of the dip remains.} 200 -360 0 0 0.2 0.2 {}
 T {Output: Q and QB are driven only while SE is high, and the keeper holds them until the} 200 -340 0 0 0.2 0.2 {}
 T {next decision. No node is defined at power-up. The first decision sets the latch.} 200 -320 0 0 0.2 0.2 {}
-T {Offset: at 1/0.13 the latch NMOS M3/M4 set the trip spread (17.4 mV sigma at tt, 40 seeds, sense_offset);} 200 -300 0 0 0.2 0.2 {}
-T {at 3/0.3 with MD 1.48: 9.9 mV here, 7.7 mV drawn; SE to Q at ss 558 ps here, 639 ps drawn (565 before).} 200 -280 0 0 0.2 0.2 {}
+T {Offset: at 1/0.13 the latch NMOS M3/M4 set the trip spread (17.4 mV sigma at tt, 40 seeds, sense_offset).} 200 -300 0 0 0.2 0.2 {}
+T {Speed: the code 0 0-read at ss -40 C is the slowest read; the input pair and tail set it (design notes).} 200 -280 0 0 0.2 0.2 {}
 T {Fingers and dummies follow layout/sense.py; ad/as/pd/ps approximate its diffusion rows.} 200 -260 0 0 0.2 0.2 {}
-T {tail, 3 um as three 1/0.13 fingers: narrower cuts the kick but slows code 0 0-reads} -40 50 0 0 0.15 0.15 {}
-C {sym/rom_nmos.sym} 0 0 0 0 {name=MTa w=1u l=0.13u ng=1 ad=0.26p as=0.26p pd=1.52u ps=1.52u model=sg13_lv_nmos spiceprefix=X}
+T {tail, 4.2 um as three 1.4/0.13 fingers: the code 0 0-read at ss -40 C needs the current} -40 50 0 0 0.15 0.15 {}
+C {sym/rom_nmos.sym} 0 0 0 0 {name=MTa w=1.4u l=0.13u ng=1 ad=0.364p as=0.364p pd=1.92u ps=1.92u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=TAIL}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=SE}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-C {sym/rom_nmos.sym} 360 0 0 0 {name=MTb w=1u l=0.13u ng=1 ad=0.26p as=0.26p pd=1.52u ps=1.52u model=sg13_lv_nmos spiceprefix=X}
+C {sym/rom_nmos.sym} 360 0 0 0 {name=MTb w=1.4u l=0.13u ng=1 ad=0.364p as=0.364p pd=1.92u ps=1.92u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -30 0 1 {name=l5 lab=TAIL}
 C {lab_pin.sym} 340 0 0 0 {name=l6 lab=SE}
 C {lab_pin.sym} 380 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 380 0 0 1 {name=l8 lab=VSS}
-C {sym/rom_nmos.sym} 720 0 0 0 {name=MTc w=1u l=0.13u ng=1 ad=0.26p as=0.26p pd=1.52u ps=1.52u model=sg13_lv_nmos spiceprefix=X}
+C {sym/rom_nmos.sym} 720 0 0 0 {name=MTc w=1.4u l=0.13u ng=1 ad=0.364p as=0.364p pd=1.92u ps=1.92u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 1 {name=l9 lab=TAIL}
 C {lab_pin.sym} 700 0 0 0 {name=l10 lab=SE}
 C {lab_pin.sym} 740 30 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 740 0 0 1 {name=l12 lab=VSS}
-T {input M1, 2/0.4 as four 0.5 fingers, AABBBBAA with M2: 6.2 mV offset sigma alone} -40 310 0 0 0.15 0.15 {}
-C {sym/rom_nmos.sym} 0 260 0 0 {name=M1a w=0.5u l=0.4u ng=1 ad=0.13p as=0.13p pd=1.02u ps=1.02u model=sg13_lv_nmos spiceprefix=X}
+T {input M1, 4/0.3 as eight 0.5 fingers, AABBBBAAAABBBBAA with M2: at 2/0.4 a code 0 0-read (VREF 0.675 V, ss -40 C) decided 150 ps late; 0.25 long is slower (reverse short channel)} -40 310 0 0 0.15 0.15 {}
+C {sym/rom_nmos.sym} 0 260 0 0 {name=M1a w=0.5u l=0.3u ng=1 ad=0.13p as=0.13p pd=1.02u ps=1.02u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l13 lab=DP}
 C {lab_pin.sym} -20 260 0 0 {name=l14 lab=DL}
 C {lab_pin.sym} 20 290 0 1 {name=l15 lab=TAIL}
 C {lab_pin.sym} 20 260 0 1 {name=l16 lab=VSS}
-C {sym/rom_nmos.sym} 360 260 0 0 {name=M1b w=0.5u l=0.4u ng=1 ad=0.13p as=0.13p pd=1.02u ps=1.02u model=sg13_lv_nmos spiceprefix=X}
+C {sym/rom_nmos.sym} 360 260 0 0 {name=M1b w=0.5u l=0.3u ng=1 ad=0.13p as=0.13p pd=1.02u ps=1.02u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 230 0 1 {name=l17 lab=DP}
 C {lab_pin.sym} 340 260 0 0 {name=l18 lab=DL}
 C {lab_pin.sym} 380 290 0 1 {name=l19 lab=TAIL}
 C {lab_pin.sym} 380 260 0 1 {name=l20 lab=VSS}
-C {sym/rom_nmos.sym} 720 260 0 0 {name=M1c w=0.5u l=0.4u ng=1 ad=0.13p as=0.13p pd=1.02u ps=1.02u model=sg13_lv_nmos spiceprefix=X}
+C {sym/rom_nmos.sym} 720 260 0 0 {name=M1c w=0.5u l=0.3u ng=1 ad=0.13p as=0.13p pd=1.02u ps=1.02u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 230 0 1 {name=l21 lab=DP}
 C {lab_pin.sym} 700 260 0 0 {name=l22 lab=DL}
 C {lab_pin.sym} 740 290 0 1 {name=l23 lab=TAIL}
 C {lab_pin.sym} 740 260 0 1 {name=l24 lab=VSS}
-C {sym/rom_nmos.sym} 1080 260 0 0 {name=M1d w=0.5u l=0.4u ng=1 ad=0.13p as=0.13p pd=1.02u ps=1.02u model=sg13_lv_nmos spiceprefix=X}
+C {sym/rom_nmos.sym} 1080 260 0 0 {name=M1d w=0.5u l=0.3u ng=1 ad=0.13p as=0.13p pd=1.02u ps=1.02u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 230 0 1 {name=l25 lab=DP}
 C {lab_pin.sym} 1060 260 0 0 {name=l26 lab=DL}
 C {lab_pin.sym} 1100 290 0 1 {name=l27 lab=TAIL}
 C {lab_pin.sym} 1100 260 0 1 {name=l28 lab=VSS}
+C {sym/rom_nmos.sym} 1440 260 0 0 {name=M1e w=0.5u l=0.3u ng=1 ad=0.13p as=0.13p pd=1.02u ps=1.02u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 230 0 1 {name=lm1e_25 lab=DP}
+C {lab_pin.sym} 1420 260 0 0 {name=lm1e_26 lab=DL}
+C {lab_pin.sym} 1460 290 0 1 {name=lm1e_27 lab=TAIL}
+C {lab_pin.sym} 1460 260 0 1 {name=lm1e_28 lab=VSS}
+C {sym/rom_nmos.sym} 1800 260 0 0 {name=M1f w=0.5u l=0.3u ng=1 ad=0.13p as=0.13p pd=1.02u ps=1.02u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 230 0 1 {name=lm1f_25 lab=DP}
+C {lab_pin.sym} 1780 260 0 0 {name=lm1f_26 lab=DL}
+C {lab_pin.sym} 1820 290 0 1 {name=lm1f_27 lab=TAIL}
+C {lab_pin.sym} 1820 260 0 1 {name=lm1f_28 lab=VSS}
+C {sym/rom_nmos.sym} 2160 260 0 0 {name=M1g w=0.5u l=0.3u ng=1 ad=0.13p as=0.13p pd=1.02u ps=1.02u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2180 230 0 1 {name=lm1g_25 lab=DP}
+C {lab_pin.sym} 2140 260 0 0 {name=lm1g_26 lab=DL}
+C {lab_pin.sym} 2180 290 0 1 {name=lm1g_27 lab=TAIL}
+C {lab_pin.sym} 2180 260 0 1 {name=lm1g_28 lab=VSS}
+C {sym/rom_nmos.sym} 2520 260 0 0 {name=M1h w=0.5u l=0.3u ng=1 ad=0.13p as=0.13p pd=1.02u ps=1.02u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2540 230 0 1 {name=lm1h_25 lab=DP}
+C {lab_pin.sym} 2500 260 0 0 {name=lm1h_26 lab=DL}
+C {lab_pin.sym} 2540 290 0 1 {name=lm1h_27 lab=TAIL}
+C {lab_pin.sym} 2540 260 0 1 {name=lm1h_28 lab=VSS}
 T {input M2, matches M1} -40 570 0 0 0.15 0.15 {}
-C {sym/rom_nmos.sym} 0 520 0 0 {name=M2a w=0.5u l=0.4u ng=1 ad=0.13p as=0.13p pd=1.02u ps=1.02u model=sg13_lv_nmos spiceprefix=X}
+C {sym/rom_nmos.sym} 0 520 0 0 {name=M2a w=0.5u l=0.3u ng=1 ad=0.13p as=0.13p pd=1.02u ps=1.02u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l29 lab=DN}
 C {lab_pin.sym} -20 520 0 0 {name=l30 lab=VREF}
 C {lab_pin.sym} 20 550 0 1 {name=l31 lab=TAIL}
 C {lab_pin.sym} 20 520 0 1 {name=l32 lab=VSS}
-C {sym/rom_nmos.sym} 360 520 0 0 {name=M2b w=0.5u l=0.4u ng=1 ad=0.13p as=0.13p pd=1.02u ps=1.02u model=sg13_lv_nmos spiceprefix=X}
+C {sym/rom_nmos.sym} 360 520 0 0 {name=M2b w=0.5u l=0.3u ng=1 ad=0.13p as=0.13p pd=1.02u ps=1.02u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 490 0 1 {name=l33 lab=DN}
 C {lab_pin.sym} 340 520 0 0 {name=l34 lab=VREF}
 C {lab_pin.sym} 380 550 0 1 {name=l35 lab=TAIL}
 C {lab_pin.sym} 380 520 0 1 {name=l36 lab=VSS}
-C {sym/rom_nmos.sym} 720 520 0 0 {name=M2c w=0.5u l=0.4u ng=1 ad=0.13p as=0.13p pd=1.02u ps=1.02u model=sg13_lv_nmos spiceprefix=X}
+C {sym/rom_nmos.sym} 720 520 0 0 {name=M2c w=0.5u l=0.3u ng=1 ad=0.13p as=0.13p pd=1.02u ps=1.02u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 490 0 1 {name=l37 lab=DN}
 C {lab_pin.sym} 700 520 0 0 {name=l38 lab=VREF}
 C {lab_pin.sym} 740 550 0 1 {name=l39 lab=TAIL}
 C {lab_pin.sym} 740 520 0 1 {name=l40 lab=VSS}
-C {sym/rom_nmos.sym} 1080 520 0 0 {name=M2d w=0.5u l=0.4u ng=1 ad=0.13p as=0.13p pd=1.02u ps=1.02u model=sg13_lv_nmos spiceprefix=X}
+C {sym/rom_nmos.sym} 1080 520 0 0 {name=M2d w=0.5u l=0.3u ng=1 ad=0.13p as=0.13p pd=1.02u ps=1.02u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 490 0 1 {name=l41 lab=DN}
 C {lab_pin.sym} 1060 520 0 0 {name=l42 lab=VREF}
 C {lab_pin.sym} 1100 550 0 1 {name=l43 lab=TAIL}
 C {lab_pin.sym} 1100 520 0 1 {name=l44 lab=VSS}
+C {sym/rom_nmos.sym} 1440 520 0 0 {name=M2e w=0.5u l=0.3u ng=1 ad=0.13p as=0.13p pd=1.02u ps=1.02u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 490 0 1 {name=lm2e_41 lab=DN}
+C {lab_pin.sym} 1420 520 0 0 {name=lm2e_42 lab=VREF}
+C {lab_pin.sym} 1460 550 0 1 {name=lm2e_43 lab=TAIL}
+C {lab_pin.sym} 1460 520 0 1 {name=lm2e_44 lab=VSS}
+C {sym/rom_nmos.sym} 1800 520 0 0 {name=M2f w=0.5u l=0.3u ng=1 ad=0.13p as=0.13p pd=1.02u ps=1.02u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 490 0 1 {name=lm2f_41 lab=DN}
+C {lab_pin.sym} 1780 520 0 0 {name=lm2f_42 lab=VREF}
+C {lab_pin.sym} 1820 550 0 1 {name=lm2f_43 lab=TAIL}
+C {lab_pin.sym} 1820 520 0 1 {name=lm2f_44 lab=VSS}
+C {sym/rom_nmos.sym} 2160 520 0 0 {name=M2g w=0.5u l=0.3u ng=1 ad=0.13p as=0.13p pd=1.02u ps=1.02u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2180 490 0 1 {name=lm2g_41 lab=DN}
+C {lab_pin.sym} 2140 520 0 0 {name=lm2g_42 lab=VREF}
+C {lab_pin.sym} 2180 550 0 1 {name=lm2g_43 lab=TAIL}
+C {lab_pin.sym} 2180 520 0 1 {name=lm2g_44 lab=VSS}
+C {sym/rom_nmos.sym} 2520 520 0 0 {name=M2h w=0.5u l=0.3u ng=1 ad=0.13p as=0.13p pd=1.02u ps=1.02u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2540 490 0 1 {name=lm2h_41 lab=DN}
+C {lab_pin.sym} 2500 520 0 0 {name=lm2h_42 lab=VREF}
+C {lab_pin.sym} 2540 550 0 1 {name=lm2h_43 lab=TAIL}
+C {lab_pin.sym} 2540 520 0 1 {name=lm2h_44 lab=VSS}
 T {end dummies of the input pair, all terminals on TAIL (LVS drops them)} -40 830 0 0 0.15 0.15 {}
-C {sym/rom_nmos.sym} 0 780 0 0 {name=MXT1 w=0.5u l=0.4u ng=1 ad=0.13p as=0.13p pd=1.02u ps=1.02u model=sg13_lv_nmos spiceprefix=X}
+C {sym/rom_nmos.sym} 0 780 0 0 {name=MXT1 w=0.5u l=0.3u ng=1 ad=0.13p as=0.13p pd=1.02u ps=1.02u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l45 lab=TAIL}
 C {lab_pin.sym} -20 780 0 0 {name=l46 lab=TAIL}
 C {lab_pin.sym} 20 810 0 1 {name=l47 lab=TAIL}
 C {lab_pin.sym} 20 780 0 1 {name=l48 lab=VSS}
-C {sym/rom_nmos.sym} 360 780 0 0 {name=MXT2 w=0.5u l=0.4u ng=1 ad=0.13p as=0.13p pd=1.02u ps=1.02u model=sg13_lv_nmos spiceprefix=X}
+C {sym/rom_nmos.sym} 360 780 0 0 {name=MXT2 w=0.5u l=0.3u ng=1 ad=0.13p as=0.13p pd=1.02u ps=1.02u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 750 0 1 {name=l49 lab=TAIL}
 C {lab_pin.sym} 340 780 0 0 {name=l50 lab=TAIL}
 C {lab_pin.sym} 380 810 0 1 {name=l51 lab=TAIL}
 C {lab_pin.sym} 380 780 0 1 {name=l52 lab=VSS}
-T {MD1 returns the charge M1 draws from DL; 1.48 (was 2.5) centres the trip with the slower latch} -40 1090 0 0 0.15 0.15 {}
-C {sym/rom_nmos.sym} 0 1040 0 0 {name=MD1a w=0.74u l=0.4u ng=1 ad=0.1924p as=0.1924p pd=1.26u ps=1.26u model=sg13_lv_nmos spiceprefix=X}
+T {MD1 returns the charge M1 draws from DL; four fingers, CCDDDDCC with MD2; 2.2 puts the trip 0 to 10 mV above VREF at code 0 (sense bench, ss); at code 7 the decision beats SED} -40 1090 0 0 0.15 0.15 {}
+C {sym/rom_nmos.sym} 0 1040 0 0 {name=MD1a w=0.55u l=0.4u ng=1 ad=0.143p as=0.143p pd=1.07u ps=1.07u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 1 {name=l53 lab=SED}
 C {lab_pin.sym} -20 1040 0 0 {name=l54 lab=DL}
 C {lab_pin.sym} 20 1070 0 1 {name=l55 lab=SED}
 C {lab_pin.sym} 20 1040 0 1 {name=l56 lab=VSS}
-C {sym/rom_nmos.sym} 360 1040 0 0 {name=MD1b w=0.74u l=0.4u ng=1 ad=0.1924p as=0.1924p pd=1.26u ps=1.26u model=sg13_lv_nmos spiceprefix=X}
+C {sym/rom_nmos.sym} 360 1040 0 0 {name=MD1b w=0.55u l=0.4u ng=1 ad=0.143p as=0.143p pd=1.07u ps=1.07u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1010 0 1 {name=l57 lab=SED}
 C {lab_pin.sym} 340 1040 0 0 {name=l58 lab=DL}
 C {lab_pin.sym} 380 1070 0 1 {name=l59 lab=SED}
 C {lab_pin.sym} 380 1040 0 1 {name=l60 lab=VSS}
+C {sym/rom_nmos.sym} 720 1040 0 0 {name=MD1c w=0.55u l=0.4u ng=1 ad=0.143p as=0.143p pd=1.07u ps=1.07u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1010 0 1 {name=lmd1c_57 lab=SED}
+C {lab_pin.sym} 700 1040 0 0 {name=lmd1c_58 lab=DL}
+C {lab_pin.sym} 740 1070 0 1 {name=lmd1c_59 lab=SED}
+C {lab_pin.sym} 740 1040 0 1 {name=lmd1c_60 lab=VSS}
+C {sym/rom_nmos.sym} 1080 1040 0 0 {name=MD1d w=0.55u l=0.4u ng=1 ad=0.143p as=0.143p pd=1.07u ps=1.07u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 1010 0 1 {name=lmd1d_57 lab=SED}
+C {lab_pin.sym} 1060 1040 0 0 {name=lmd1d_58 lab=DL}
+C {lab_pin.sym} 1100 1070 0 1 {name=lmd1d_59 lab=SED}
+C {lab_pin.sym} 1100 1040 0 1 {name=lmd1d_60 lab=VSS}
 T {MD2, same on VREF} -40 1350 0 0 0.15 0.15 {}
-C {sym/rom_nmos.sym} 0 1300 0 0 {name=MD2a w=0.74u l=0.4u ng=1 ad=0.1924p as=0.1924p pd=1.26u ps=1.26u model=sg13_lv_nmos spiceprefix=X}
+C {sym/rom_nmos.sym} 0 1300 0 0 {name=MD2a w=0.55u l=0.4u ng=1 ad=0.143p as=0.143p pd=1.07u ps=1.07u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 1 {name=l61 lab=SED}
 C {lab_pin.sym} -20 1300 0 0 {name=l62 lab=VREF}
 C {lab_pin.sym} 20 1330 0 1 {name=l63 lab=SED}
 C {lab_pin.sym} 20 1300 0 1 {name=l64 lab=VSS}
-C {sym/rom_nmos.sym} 360 1300 0 0 {name=MD2b w=0.74u l=0.4u ng=1 ad=0.1924p as=0.1924p pd=1.26u ps=1.26u model=sg13_lv_nmos spiceprefix=X}
+C {sym/rom_nmos.sym} 360 1300 0 0 {name=MD2b w=0.55u l=0.4u ng=1 ad=0.143p as=0.143p pd=1.07u ps=1.07u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1270 0 1 {name=l65 lab=SED}
 C {lab_pin.sym} 340 1300 0 0 {name=l66 lab=VREF}
 C {lab_pin.sym} 380 1330 0 1 {name=l67 lab=SED}
 C {lab_pin.sym} 380 1300 0 1 {name=l68 lab=VSS}
+C {sym/rom_nmos.sym} 720 1300 0 0 {name=MD2c w=0.55u l=0.4u ng=1 ad=0.143p as=0.143p pd=1.07u ps=1.07u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1270 0 1 {name=lmd2c_65 lab=SED}
+C {lab_pin.sym} 700 1300 0 0 {name=lmd2c_66 lab=VREF}
+C {lab_pin.sym} 740 1330 0 1 {name=lmd2c_67 lab=SED}
+C {lab_pin.sym} 740 1300 0 1 {name=lmd2c_68 lab=VSS}
+C {sym/rom_nmos.sym} 1080 1300 0 0 {name=MD2d w=0.55u l=0.4u ng=1 ad=0.143p as=0.143p pd=1.07u ps=1.07u model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 1270 0 1 {name=lmd2d_65 lab=SED}
+C {lab_pin.sym} 1060 1300 0 0 {name=lmd2d_66 lab=VREF}
+C {lab_pin.sym} 1100 1330 0 1 {name=lmd2d_67 lab=SED}
+C {lab_pin.sym} 1100 1300 0 1 {name=lmd2d_68 lab=VSS}
 T {end dummies of MD1/MD2, all terminals on SED} -40 1610 0 0 0.15 0.15 {}
-C {sym/rom_nmos.sym} 0 1560 0 0 {name=MXS1 w=0.74u l=0.4u ng=1 ad=0.1924p as=0.1924p pd=1.26u ps=1.26u model=sg13_lv_nmos spiceprefix=X}
+C {sym/rom_nmos.sym} 0 1560 0 0 {name=MXS1 w=0.55u l=0.4u ng=1 ad=0.143p as=0.143p pd=1.07u ps=1.07u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 1 {name=l69 lab=SED}
 C {lab_pin.sym} -20 1560 0 0 {name=l70 lab=SED}
 C {lab_pin.sym} 20 1590 0 1 {name=l71 lab=SED}
 C {lab_pin.sym} 20 1560 0 1 {name=l72 lab=VSS}
-C {sym/rom_nmos.sym} 360 1560 0 0 {name=MXS2 w=0.74u l=0.4u ng=1 ad=0.1924p as=0.1924p pd=1.26u ps=1.26u model=sg13_lv_nmos spiceprefix=X}
+C {sym/rom_nmos.sym} 360 1560 0 0 {name=MXS2 w=0.55u l=0.4u ng=1 ad=0.143p as=0.143p pd=1.07u ps=1.07u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1530 0 1 {name=l73 lab=SED}
 C {lab_pin.sym} 340 1560 0 0 {name=l74 lab=SED}
 C {lab_pin.sym} 380 1590 0 1 {name=l75 lab=SED}
 C {lab_pin.sym} 380 1560 0 1 {name=l76 lab=VSS}
-T {latch N, 3/0.3 as four 0.75 fingers: at 1/0.13 its mismatch alone gave 18.9 mV sigma, at 3/0.3 about 5} -40 1870 0 0 0.15 0.15 {}
-C {sym/rom_nmos.sym} 0 1820 0 0 {name=M3a w=0.75u l=0.3u ng=1 ad=0.195p as=0.195p pd=1.27u ps=1.27u model=sg13_lv_nmos spiceprefix=X}
+T {latch N, 2/0.2 as four 0.5 fingers: at 1/0.13 its mismatch alone gave 18.9 mV sigma; 3/0.3 loaded XA/XB too much for code 0} -40 1870 0 0 0.15 0.15 {}
+C {sym/rom_nmos.sym} 0 1820 0 0 {name=M3a w=0.5u l=0.2u ng=1 ad=0.13p as=0.13p pd=1.02u ps=1.02u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1790 0 1 {name=l77 lab=XA}
 C {lab_pin.sym} -20 1820 0 0 {name=l78 lab=XB}
 C {lab_pin.sym} 20 1850 0 1 {name=l79 lab=DP}
 C {lab_pin.sym} 20 1820 0 1 {name=l80 lab=VSS}
-C {sym/rom_nmos.sym} 360 1820 0 0 {name=M3b w=0.75u l=0.3u ng=1 ad=0.195p as=0.195p pd=1.27u ps=1.27u model=sg13_lv_nmos spiceprefix=X}
+C {sym/rom_nmos.sym} 360 1820 0 0 {name=M3b w=0.5u l=0.2u ng=1 ad=0.13p as=0.13p pd=1.02u ps=1.02u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1790 0 1 {name=l81 lab=XA}
 C {lab_pin.sym} 340 1820 0 0 {name=l82 lab=XB}
 C {lab_pin.sym} 380 1850 0 1 {name=l83 lab=DP}
 C {lab_pin.sym} 380 1820 0 1 {name=l84 lab=VSS}
-C {sym/rom_nmos.sym} 720 1820 0 0 {name=M3c w=0.75u l=0.3u ng=1 ad=0.195p as=0.195p pd=1.27u ps=1.27u model=sg13_lv_nmos spiceprefix=X}
+C {sym/rom_nmos.sym} 720 1820 0 0 {name=M3c w=0.5u l=0.2u ng=1 ad=0.13p as=0.13p pd=1.02u ps=1.02u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1790 0 1 {name=l85 lab=XA}
 C {lab_pin.sym} 700 1820 0 0 {name=l86 lab=XB}
 C {lab_pin.sym} 740 1850 0 1 {name=l87 lab=DP}
 C {lab_pin.sym} 740 1820 0 1 {name=l88 lab=VSS}
-C {sym/rom_nmos.sym} 1080 1820 0 0 {name=M3d w=0.75u l=0.3u ng=1 ad=0.195p as=0.195p pd=1.27u ps=1.27u model=sg13_lv_nmos spiceprefix=X}
+C {sym/rom_nmos.sym} 1080 1820 0 0 {name=M3d w=0.5u l=0.2u ng=1 ad=0.13p as=0.13p pd=1.02u ps=1.02u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 1790 0 1 {name=l89 lab=XA}
 C {lab_pin.sym} 1060 1820 0 0 {name=l90 lab=XB}
 C {lab_pin.sym} 1100 1850 0 1 {name=l91 lab=DP}
 C {lab_pin.sym} 1100 1820 0 1 {name=l92 lab=VSS}
 T {latch N, matches M3} -40 2130 0 0 0.15 0.15 {}
-C {sym/rom_nmos.sym} 0 2080 0 0 {name=M4a w=0.75u l=0.3u ng=1 ad=0.195p as=0.195p pd=1.27u ps=1.27u model=sg13_lv_nmos spiceprefix=X}
+C {sym/rom_nmos.sym} 0 2080 0 0 {name=M4a w=0.5u l=0.2u ng=1 ad=0.13p as=0.13p pd=1.02u ps=1.02u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2050 0 1 {name=l93 lab=XB}
 C {lab_pin.sym} -20 2080 0 0 {name=l94 lab=XA}
 C {lab_pin.sym} 20 2110 0 1 {name=l95 lab=DN}
 C {lab_pin.sym} 20 2080 0 1 {name=l96 lab=VSS}
-C {sym/rom_nmos.sym} 360 2080 0 0 {name=M4b w=0.75u l=0.3u ng=1 ad=0.195p as=0.195p pd=1.27u ps=1.27u model=sg13_lv_nmos spiceprefix=X}
+C {sym/rom_nmos.sym} 360 2080 0 0 {name=M4b w=0.5u l=0.2u ng=1 ad=0.13p as=0.13p pd=1.02u ps=1.02u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 2050 0 1 {name=l97 lab=XB}
 C {lab_pin.sym} 340 2080 0 0 {name=l98 lab=XA}
 C {lab_pin.sym} 380 2110 0 1 {name=l99 lab=DN}
 C {lab_pin.sym} 380 2080 0 1 {name=l100 lab=VSS}
-C {sym/rom_nmos.sym} 720 2080 0 0 {name=M4c w=0.75u l=0.3u ng=1 ad=0.195p as=0.195p pd=1.27u ps=1.27u model=sg13_lv_nmos spiceprefix=X}
+C {sym/rom_nmos.sym} 720 2080 0 0 {name=M4c w=0.5u l=0.2u ng=1 ad=0.13p as=0.13p pd=1.02u ps=1.02u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 2050 0 1 {name=l101 lab=XB}
 C {lab_pin.sym} 700 2080 0 0 {name=l102 lab=XA}
 C {lab_pin.sym} 740 2110 0 1 {name=l103 lab=DN}
 C {lab_pin.sym} 740 2080 0 1 {name=l104 lab=VSS}
-C {sym/rom_nmos.sym} 1080 2080 0 0 {name=M4d w=0.75u l=0.3u ng=1 ad=0.195p as=0.195p pd=1.27u ps=1.27u model=sg13_lv_nmos spiceprefix=X}
+C {sym/rom_nmos.sym} 1080 2080 0 0 {name=M4d w=0.5u l=0.2u ng=1 ad=0.13p as=0.13p pd=1.02u ps=1.02u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1100 2050 0 1 {name=l105 lab=XB}
 C {lab_pin.sym} 1060 2080 0 0 {name=l106 lab=XA}
 C {lab_pin.sym} 1100 2110 0 1 {name=l107 lab=DN}
@@ -252,7 +312,7 @@ C {lab_pin.sym} 2180 3090 0 1 {name=l173 lab=SED}
 C {lab_pin.sym} 2140 3120 0 0 {name=l174 lab=SEN}
 C {lab_pin.sym} 2180 3150 0 1 {name=l175 lab=VSS}
 C {lab_pin.sym} 2180 3120 0 1 {name=l176 lab=VSS}
-T {X inverters, equal load on XA and XB; P 1.48 (from 1) to win back the drawn wiring's delay} -40 3430 0 0 0.15 0.15 {}
+T {X inverters, equal load on XA and XB; N 0.3 (from 0.5) so XBN rises as soon as XB falls below VDD - |Vtp|} -40 3430 0 0 0.15 0.15 {}
 C {sym/rom_pmos.sym} 0 3380 0 0 {name=M11a w=0.74u l=0.13u ng=1 ad=0.1924p as=0.1924p pd=1.26u ps=1.26u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3350 0 1 {name=l177 lab=VDD}
 C {lab_pin.sym} -20 3380 0 0 {name=l178 lab=XA}
@@ -263,7 +323,7 @@ C {lab_pin.sym} 380 3350 0 1 {name=l181 lab=VDD}
 C {lab_pin.sym} 340 3380 0 0 {name=l182 lab=XA}
 C {lab_pin.sym} 380 3410 0 1 {name=l183 lab=XAN}
 C {lab_pin.sym} 380 3380 0 1 {name=l184 lab=VDD}
-C {sym/rom_nmos.sym} 720 3380 0 0 {name=M12 w=0.5u l=0.13u ng=1 ad=0.13p as=0.13p pd=1.02u ps=1.02u model=sg13_lv_nmos spiceprefix=X}
+C {sym/rom_nmos.sym} 720 3380 0 0 {name=M12 w=0.3u l=0.13u ng=1 ad=0.078p as=0.078p pd=0.82u ps=0.82u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 3350 0 1 {name=l185 lab=XAN}
 C {lab_pin.sym} 700 3380 0 0 {name=l186 lab=XA}
 C {lab_pin.sym} 740 3410 0 1 {name=l187 lab=VSS}
@@ -278,23 +338,23 @@ C {lab_pin.sym} 1460 3350 0 1 {name=l193 lab=VDD}
 C {lab_pin.sym} 1420 3380 0 0 {name=l194 lab=XB}
 C {lab_pin.sym} 1460 3410 0 1 {name=l195 lab=XBN}
 C {lab_pin.sym} 1460 3380 0 1 {name=l196 lab=VDD}
-C {sym/rom_nmos.sym} 1800 3380 0 0 {name=M14 w=0.5u l=0.13u ng=1 ad=0.13p as=0.13p pd=1.02u ps=1.02u model=sg13_lv_nmos spiceprefix=X}
+C {sym/rom_nmos.sym} 1800 3380 0 0 {name=M14 w=0.3u l=0.13u ng=1 ad=0.078p as=0.078p pd=0.82u ps=0.82u model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 3350 0 1 {name=l197 lab=XBN}
 C {lab_pin.sym} 1780 3380 0 0 {name=l198 lab=XB}
 C {lab_pin.sym} 1820 3410 0 1 {name=l199 lab=VSS}
 C {lab_pin.sym} 1820 3380 0 1 {name=l200 lab=VSS}
-T {Q and QB drivers: P 3 as three fingers; Q and QB cross over to run beside XB and XA, which cancels the hysteresis of their gate-drain charge} -40 3690 0 0 0.15 0.15 {}
-C {sym/rom_pmos.sym} 0 3640 0 0 {name=M15a w=1u l=0.13u ng=1 ad=0.26p as=0.26p pd=1.52u ps=1.52u model=sg13_lv_pmos spiceprefix=X}
+T {Q and QB drivers: P 2 as three 0.68 fingers (3 loaded XA/XB); Q and QB cross over to run beside XB and XA, which cancels the hysteresis of their gate-drain charge} -40 3690 0 0 0.15 0.15 {}
+C {sym/rom_pmos.sym} 0 3640 0 0 {name=M15a w=0.68u l=0.13u ng=1 ad=0.1768p as=0.1768p pd=1.2u ps=1.2u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3610 0 1 {name=l201 lab=VDD}
 C {lab_pin.sym} -20 3640 0 0 {name=l202 lab=XA}
 C {lab_pin.sym} 20 3670 0 1 {name=l203 lab=Q}
 C {lab_pin.sym} 20 3640 0 1 {name=l204 lab=VDD}
-C {sym/rom_pmos.sym} 360 3640 0 0 {name=M15b w=1u l=0.13u ng=1 ad=0.26p as=0.26p pd=1.52u ps=1.52u model=sg13_lv_pmos spiceprefix=X}
+C {sym/rom_pmos.sym} 360 3640 0 0 {name=M15b w=0.68u l=0.13u ng=1 ad=0.1768p as=0.1768p pd=1.2u ps=1.2u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 3610 0 1 {name=l205 lab=VDD}
 C {lab_pin.sym} 340 3640 0 0 {name=l206 lab=XA}
 C {lab_pin.sym} 380 3670 0 1 {name=l207 lab=Q}
 C {lab_pin.sym} 380 3640 0 1 {name=l208 lab=VDD}
-C {sym/rom_pmos.sym} 720 3640 0 0 {name=M15c w=1u l=0.13u ng=1 ad=0.26p as=0.26p pd=1.52u ps=1.52u model=sg13_lv_pmos spiceprefix=X}
+C {sym/rom_pmos.sym} 720 3640 0 0 {name=M15c w=0.68u l=0.13u ng=1 ad=0.1768p as=0.1768p pd=1.2u ps=1.2u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 3610 0 1 {name=l209 lab=VDD}
 C {lab_pin.sym} 700 3640 0 0 {name=l210 lab=XA}
 C {lab_pin.sym} 740 3670 0 1 {name=l211 lab=Q}
@@ -309,17 +369,17 @@ C {lab_pin.sym} 1460 3610 0 1 {name=l217 lab=Q}
 C {lab_pin.sym} 1420 3640 0 0 {name=l218 lab=XBN}
 C {lab_pin.sym} 1460 3670 0 1 {name=l219 lab=VSS}
 C {lab_pin.sym} 1460 3640 0 1 {name=l220 lab=VSS}
-C {sym/rom_pmos.sym} 1800 3640 0 0 {name=M17a w=1u l=0.13u ng=1 ad=0.26p as=0.26p pd=1.52u ps=1.52u model=sg13_lv_pmos spiceprefix=X}
+C {sym/rom_pmos.sym} 1800 3640 0 0 {name=M17a w=0.68u l=0.13u ng=1 ad=0.1768p as=0.1768p pd=1.2u ps=1.2u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 3610 0 1 {name=l221 lab=VDD}
 C {lab_pin.sym} 1780 3640 0 0 {name=l222 lab=XB}
 C {lab_pin.sym} 1820 3670 0 1 {name=l223 lab=QB}
 C {lab_pin.sym} 1820 3640 0 1 {name=l224 lab=VDD}
-C {sym/rom_pmos.sym} 2160 3640 0 0 {name=M17b w=1u l=0.13u ng=1 ad=0.26p as=0.26p pd=1.52u ps=1.52u model=sg13_lv_pmos spiceprefix=X}
+C {sym/rom_pmos.sym} 2160 3640 0 0 {name=M17b w=0.68u l=0.13u ng=1 ad=0.1768p as=0.1768p pd=1.2u ps=1.2u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2180 3610 0 1 {name=l225 lab=VDD}
 C {lab_pin.sym} 2140 3640 0 0 {name=l226 lab=XB}
 C {lab_pin.sym} 2180 3670 0 1 {name=l227 lab=QB}
 C {lab_pin.sym} 2180 3640 0 1 {name=l228 lab=VDD}
-C {sym/rom_pmos.sym} 2520 3640 0 0 {name=M17c w=1u l=0.13u ng=1 ad=0.26p as=0.26p pd=1.52u ps=1.52u model=sg13_lv_pmos spiceprefix=X}
+C {sym/rom_pmos.sym} 2520 3640 0 0 {name=M17c w=0.68u l=0.13u ng=1 ad=0.1768p as=0.1768p pd=1.2u ps=1.2u model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2540 3610 0 1 {name=l229 lab=VDD}
 C {lab_pin.sym} 2500 3640 0 0 {name=l230 lab=XB}
 C {lab_pin.sym} 2540 3670 0 1 {name=l231 lab=QB}

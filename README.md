@@ -39,7 +39,7 @@ A, CEN and TEST are captured by rising-edge flip-flops with 0.5 ns setup and 0.3
 
 ## 3. Results
 
-The table lists each row with its worst figure from `make check` in a clean clone (`signoff run signoff/rom.toml`, every corner of the limits file). The read, model and wires benches simulate the drawn tile rom_tile16x8 extracted and the other blocks from their schematics (xschem leaves, the yosys netlist of rom_ctrl, the rom_gen array); the whole, power, vref, sense, trim and trim_full benches simulate schematics, the last two on a reduced macro read at its pins (rom_ctrl cut to the cone of the rows read). rom_sense is drawn and signed off on its own, but the macro's benches still simulate its schematic (see below). The whole bench reads a test-row setting read and three array words (rows 63, 21 and 42 at selects 3, 1 and 2), each after an all-1 and an all-0 test-row read, so it reads 3 of the 64 array word lines on transistors. Every address is decoded at gate level by the logic bench, and `make read-record` reads every word on transistors outside CI. The datasheet, doc/datasheet.rst, gives every corner. The table is from the clean-clone run before rom_sense was resized; the run after it ended SIGNOFF FAIL, and the datasheet (section 5) says on which items and what was repaired since.
+The table lists each row with its worst figure from `make check` in a clean clone (`signoff run signoff/rom.toml`, every corner of the limits file). Every macro bench simulates the drawn rom_sense extracted, and the read, model and wires benches the drawn tile rom_tile16x8. The other blocks come from their schematics (xschem leaves, the yosys netlist of rom_ctrl, the rom_gen array). The trim and trim_full benches read a reduced macro at its pins (rom_ctrl cut to the cone of the rows read). The whole bench reads a test-row setting read and three array words (rows 63, 21 and 42 at selects 3, 1 and 2), each after an all-1 and an all-0 test-row read, so it reads 3 of the 64 array word lines on transistors. Every address is decoded at gate level by the logic bench, and `make read-record` reads every word on transistors outside CI. The datasheet, doc/datasheet.rst, gives every corner. The table is from the clean-clone run before rom_sense was resized; the run after it ended SIGNOFF FAIL, and the datasheet (section 5) says on which items and what was repaired since.
 
 | Row | Limit | Worst figure | Where | Netlist |
 |-----|-------|--------------|-------|---------|
