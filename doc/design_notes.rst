@@ -185,7 +185,7 @@ Slower 0-read at trim code 0
    The larger input pair draws more channel charge from DL. The read bench's DL dip after SE rose from 33 to 77.6 mV at ss, -40 C, and the trip now sits above VREF by 2.8 to 22.5 mV at code 0 and 17.8 to 45.0 mV at code 7 over the five corners (sense bench, schematic). At code 7 the decision lands before SED rises, so MD1/MD2 hardly move it (27.5 to 35 mV at ss for 1.48 to 2.8 um, where code 0 moved from 22.5 to -2.5 mV). The shift lies on the 0 side's favour, where the trimmed margin is smaller. VREF's own kick fell to 9.2 to 16.8 mV (vref bench).
 
 Slower VREF wake-up with the drawn SA
-   With rom_sense extracted, the vref bench's wake-up after power-up rose from 1.3 to 77.5 ns at ss, and the worst over the corners from 48 to 91.7 ns at sf, against the 100 ns of vref_wakeup, which is still met (``signoff sim signoff/rom.toml vref`` at each corner). The step after a code change takes 5.5 ns up and 31 ns down at ss. The schematic SA of the same sizes gave 1.3 to 48 ns, so the slow part comes from the drawn SA's wiring on VREF and the nodes that couple to it. Its cause was not traced further.
+   With rom_sense extracted, the vref bench's wake-up after power-up rose from 1.3 to 77.5 ns at ss, and the worst over the corners from 48 to 91.7 ns at sf, against the 100 ns of vref_wakeup, which is still met (``signoff sim signoff/rom.toml vref`` at each corner). The step after a code change takes 5.5 ns up and 31 ns down at ss. The schematic SA of the same sizes gave 1.3 to 48 ns. The drawn SA's VREF wiring runs on Metal3 and Metal4 under the Metal5 plate of the DL MIM, which is on VSS, so each SA adds 5.3 fF from VREF to VSS, 1.9 fF to DL and about 1.3 fF to its inner nodes (extraction at ss), 85 fF to VSS over the row. rom_vref's capacitor copy was trimmed (CTRIMD, CTRIMS) for the schematic SA, and its schematic notes that 100 fF off leaves about 7 mV after power-up, which the string must then settle. Re-trimming the copy for the drawn row is open (signoff/pending, vref_copy_trim).
 
 Trip search stuck on one off time
    In the clean-clone run with the resized SA, the trim run of seed 30 at ss, 105 C failed: SA 5 read a clean 0 at 0.7506 V, an undecided read at 0.7621 V and a clean 1 at 0.7719 V, a band of 21.3 mV. The search then aimed at 0.7564 V six times, and the line through the held levels led back each time to a word-line-off time of 2.26 ns, which holds DL at 0.7500 V, because the held level is not monotonic in the off time within a few 10 ps grid steps. The hold map now moves one grid step at a time towards the aim past any time already read, and the failing case is a pytest.

@@ -274,6 +274,15 @@ def full_strap(y, net, width=300):
         supply_straps.append((y, net))
 
 
+def se_tap(gate_y, y):
+    """SE spine from a gate down to its contact at y, and on to an SE strap."""
+    spine('L', gate_y - 65, y)
+    spine_contact('L', y, 'SE')
+    island(2, P[0], y, 'SE', tall=500)
+    via(2, P[0], y)
+    full_strap(y, 'SE')
+
+
 # -----------------------------------------------------------------------------
 # Metal check by net (shorts and spacing between nets), for the script's own use
 # -----------------------------------------------------------------------------
@@ -684,11 +693,7 @@ island(2, P[3], ys[3], 'VSS')
 via(2, P[3], ys[3])
 full_strap(ys[3], 'VSS')
 y_se2 = ys[3] + 510
-spine('L', gys[0] - 65, y_se2)
-spine_contact('L', y_se2, 'SE')
-island(2, P[0], y_se2, 'SE', tall=500)
-via(2, P[0], y_se2)
-full_strap(y_se2, 'SE')
+se_tap(gys[0], y_se2)
 Y_MT = ys
 
 Y_TIE1 = y_se2 + 520
@@ -749,11 +754,7 @@ via(2, P[0], ys[1])
 full_strap(ys[1], 'VSS')
 reach(2, P[3], 'SEN', ys[2], ys[4], g_ms4['pad_xy'][1])
 y_se3 = ys[4] + 510
-spine('L', gys[1] - 65, y_se3)
-spine_contact('L', y_se3, 'SE')
-island(2, P[0], y_se3, 'SE', tall=500)
-via(2, P[0], y_se3)
-full_strap(y_se3, 'SE')
+se_tap(gys[1], y_se3)
 
 Y_TIE2 = Y_SN[4] + 1300
 tie(Y_TIE2, 'p', 'VSS', vias=(P[0],))
