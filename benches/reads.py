@@ -16,7 +16,7 @@ OLD_BEFORE_FALL = 0.1e-9       # Q still holds the previous word this long befor
 SAMPLE_NEW = 5.0e-9            # clock to valid data
 SAMPLE_LATE = 7.8e-9           # end of the cycle, for reads below the supply range
 Q_LOAD = '20f'
-NOMINAL_CODE = 3               # the trim procedure's code on the nominal die at tt (trim_full)
+NOMINAL_CODE = 4               # the trim procedure's code on the nominal die at tt (trim_full)
 WAVES = 'waves.txt'
 
 

@@ -179,16 +179,18 @@ XCQ15  Q15 VSS cparasitic c=20f
 XCQ16  Q16 VSS cparasitic c=20f
 
 * SA1 starts opposite to its first result, so the first decision must set it.
-.ic v(q1)=0 v(xsa1.qb)={vdd}
+* Only pins are probed: a fault copy's extraction has no LVS match, so the
+* SA's inner nets keep Magic's own names there.
+.ic v(q1)=0
 
 .control
 set num_threads=1
 save VDD CLK SE DL VREF Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16
-+ DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15 DL16 xsa2.xa xsa3.xb
++ DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15 DL16
 set steps = ( -20 -10 -5 0 5 10 15 20 25 30 40 50 60 )
 let kick_worst = 0
 let tcq_worst = 0
-let decision_worst = 0
+let tcq_found = 0
 let offset7 = 0
 let offset0 = 0
 let passed = 0
@@ -241,19 +243,11 @@ foreach code 7 0
   * levels below count the error.
   let q_rise = -1
   let q_fall = -1
-  let xa_fall = -1
-  let xb_fall = -1
   meas tran q_rise when v(q1)=$&half rise=1 td=$&clk1
   meas tran q_fall when v(q1)=$&half fall=1 td=$&clk2
   if q_rise gt 0 & q_fall gt 0
     let tcq_worst = max(tcq_worst, max(q_rise - clk1, q_fall - clk2))
-  end
-
-  * decision at 100 mV either side
-  meas tran xa_fall when v(xsa2.xa)=$&half fall=1 td=$&se1
-  meas tran xb_fall when v(xsa3.xb)=$&half fall=1 td=$&se1
-  if xa_fall gt 0 & xb_fall gt 0
-    let decision_worst = max(decision_worst, max(xa_fall - se1, xb_fall - se1))
+    let tcq_found = tcq_found + 1
   end
 
   * results held until the next SE
@@ -302,11 +296,13 @@ end
 
 let kick_mv     = 1000*kick_worst
 let clk_to_q_ns = 1e9*tcq_worst
-let decision_ps = 1e12*decision_worst
 let errors      = 12 - passed
 echo "kick_mv = $&kick_mv"
-echo "clk_to_q_ns = $&clk_to_q_ns"
-echo "decision_ps = $&decision_ps"
+if tcq_found eq 2
+  echo "clk_to_q_ns = $&clk_to_q_ns"
+else
+  echo "clk_to_q: an edge of Q was not found"
+end
 if bracketed
   echo "offset_code7_mv = $&offset7"
   echo "offset_code0_mv = $&offset0"

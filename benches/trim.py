@@ -249,10 +249,19 @@ class TripSearch:
         self.aim = None
         self.widening = False
         self.retry = False
+        self.settled = False
 
     def done(self):
-        return self.upper is not None and self.lower is not None and \
-            self.upper - self.lower <= self.resolution * (1 + 1e-6)
+        return self.settled or (self.upper is not None and self.lower is not None and
+                                self.upper - self.lower <= self.resolution * (1 + 1e-6))
+
+    def settle(self):
+        """Take the bracket as it stands where no held level can be placed
+        inside it. The margins use its far edges, so a wider band only
+        makes them smaller. Returns whether the search is now done."""
+        if self.bracketed() and abs(self.upper - self.lower) <= BAND_LIMIT:
+            self.settled = True
+        return self.settled
 
     def bracketed(self):
         return self.upper is not None and self.lower is not None
@@ -302,14 +311,13 @@ class TripSearch:
 
     def _beside_undecided(self):
         """Half the resolution above the highest undecided level or below the
-        lowest, on the side that still lacks its clean read, above first."""
+        lowest, on the side that still lacks its clean read. With neither
+        side read clean, the sides take turns, above first."""
         above = max(self.undecided) + self.resolution / 2
         below = min(self.undecided) - self.resolution / 2
-        if self.upper is None or self.upper > above + 1e-6:
-            if self.lower is None or self.lower < below - 1e-6:
-                return above if len(self.undecided) % 2 else below
-            return above
-        return below
+        if self.upper is None and self.lower is None:
+            return above if len(self.undecided) % 2 else below
+        return above if self.upper is None else below
 
     def add(self, level, reads_one):
         """One held level and its decision: True, False, or None where the
@@ -393,19 +401,22 @@ class HoldMap:
 
     def untried_time(self, level):
         """Grid time for level, moved one grid step at a time towards the
-        level past times already tried. The held level is not monotonic in
-        the off time within a few grid steps, so the line through two held
-        levels can lead back to a time already read, and every later step
-        would read it again."""
+        level past times already tried, or None where the walk comes back
+        to a tried time or leaves the range. The held level is not monotonic
+        in the off time within a few grid steps, so the line through two
+        held levels can lead back to a time already read, and every later
+        step would read it again."""
         tried = {round(time / HOLD_GRID): held for time, held in self.points}
         slot = round(on_grid(self.time_for(level)) / HOLD_GRID)
         seen = set()
-        while slot in tried and slot not in seen:
+        while slot in tried:
+            if slot in seen:
+                return None
             seen.add(slot)
             # an earlier word-line-off time holds DL higher
             moved = slot - 1 if tried[slot] < level else slot + 1
             if not self.earliest - 1e-15 <= moved * HOLD_GRID <= self.latest + 1e-15:
-                break
+                return None
             slot = moved
         return slot * HOLD_GRID
 
@@ -877,8 +888,20 @@ class MarginRun:
             # that VREF sees the kick of 16 deciding SAs in every step
             targets = [search.band()[0] if stop else search.target()
                        for search, stop in zip(searches, stopped)]
-            offsets = [hold.untried_time(target) if not stop else on_grid(hold.time_for(target))
+            offsets = [None if stop else hold.untried_time(target)
                        for hold, target, stop in zip(maps, targets, stopped)]
+
+            # no off time left between a bracket's two reads: the band stands
+            for bit, search in enumerate(searches):
+                if offsets[bit] is None and not stopped[bit] and search.settle():
+                    stopped[bit] = True
+                    targets[bit] = search.band()[0]
+                    print(f'trip band of SA {bit} taken {1e3 * (search.band()[1] - targets[bit]):.1f} mV '
+                          f'wide: the hold grid places no level inside it')
+            if all(stopped):
+                break
+            offsets = [on_grid(hold.time_for(target)) if offset is None else offset
+                       for hold, target, offset in zip(maps, targets, offsets)]
             cycle = self.stimulus.add(slices.HOLD_ROW, slices.HOLD_SELECT, high, hold_on, offsets)
             waves, levels, decisions = self.cycles([cycle], undecided_ok=True)
             for bit, search in enumerate(searches):
@@ -970,7 +993,7 @@ def main():
               f'least 0-margin on SA {zero_bit}')
         print('lowest 1-read DL, V:  ' + ' '.join(f'{level:.4f}' for level in ceilings))
         print('0-read DL, V:         ' + ' '.join(f'{level:.4f}' for level in floors))
-        print(f'SA offsets from VREF, mV, each within +-{RESOLUTION * 500:g}:  '
+        print(f'SA offsets from VREF, mV, each within half its band ({RESOLUTION * 1e3:g} mV, or as printed above):  '
               + ' '.join(f'{((low + high) / 2 - vref) * 1e3:+.1f}' for low, high in bands))
         search_cpu = process_cpu(session.process)
     finally:

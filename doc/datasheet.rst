@@ -442,9 +442,9 @@ VREF is a fraction of VDD set by TRIM, in steps of VDD / 40 (27 mV at 1.08 V and
 1. At vdd_min (1.08 V) and then at vdd_max (1.32 V), the two 1-reads (T0 at k = 0 and T1 at k = 1, 16 1-cells each, expected 0xFFFF) are made at code 7 and then at each lower code until both pass. That code is the top of the supply's window.
 2. The two 0-reads (T0 at k = 1 and T1 at k = 0, expected 0x0000) are made at code 0 and then at each higher code until both pass. That code is the bottom of the window. A supply at which no code passes fails the die.
 3. The wake-up time is waited after every code or supply change. VREF rises with the code, so a 1-read that passes at a code passes at every lower one and a 0-read at every higher one, and VREF still settling from the code before makes a read harder, never easier.
-4. The two windows are intersected. An empty overlap fails the die. The code is the centre of the overlap, the lower of the two middle codes for an even count.
+4. The two windows are intersected. An empty overlap fails the die. The code is the centre of the overlap, the upper of the two middle codes for an even count, because at slow, 1.08 V the 0-reads keep less margin than the 1-reads.
 
-The trim_full bench runs this edge sweep and then a full sweep (all four reads at every code) read by read on the same die at tt (``signoff sim signoff/rom.toml trim_full --corner tt``, schematic blocks and the yosys netlist of rom_ctrl, reads at the macro's pins): 8 and 64 reads, with the supply stepped between the two ends on a 20 ns ramp and each wait simulated. Every code passes at both supplies, so both sweeps return code 3 (row trim_full_code), which is the code at which the read, whole, power and model benches run (row nominal_code). The figure below shows the windows of the full sweep.
+The trim_full bench runs this edge sweep and then a full sweep (all four reads at every code) read by read on the same die at tt (``signoff sim signoff/rom.toml trim_full --corner tt``, schematic blocks and the yosys netlist of rom_ctrl, reads at the macro's pins): 8 and 64 reads, with the supply stepped between the two ends on a 20 ns ramp and each wait simulated. Every code passes at both supplies, so both sweeps return code 4 (row trim_full_code), which is the code at which the read, whole, power and model benches run (row nominal_code). The figure below shows the windows of the full sweep.
 
 .. image:: trim_window.png
 

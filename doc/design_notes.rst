@@ -190,6 +190,17 @@ Slower VREF wake-up with the drawn SA
 Trip search stuck on one off time
    In the clean-clone run with the resized SA, the trim run of seed 30 at ss, 105 C failed: SA 5 read a clean 0 at 0.7506 V, an undecided read at 0.7621 V and a clean 1 at 0.7719 V, a band of 21.3 mV. The search then aimed at 0.7564 V six times, and the line through the held levels led back each time to a word-line-off time of 2.26 ns, which holds DL at 0.7500 V, because the held level is not monotonic in the off time within a few 10 ps grid steps. The hold map now moves one grid step at a time towards the aim past any time already read, and the failing case is a pytest.
 
+Planted SA swap not drawn
+   The sense_swap fault of the macro's configuration was built with ``make netlist``, which draws no layout, so once rom_sense took its layout key the fault copy simulated the unswapped drawn SA, and its sense run read all 12 bits right. In the clean-clone run it gave no value at all, because the fault copy's extraction has no LVS match, so the SA's inner nets keep Magic's own names, and the sense bench's ``.ic`` on xsa1.qb stopped ngspice. The fault now builds ``make netlist layout``, and the sense bench probes pins only. Its decision time was dropped, since the block's own bench judges it (signoff/sense.toml, sense_decision), and clock to Q is printed only where both edges are found. Run on a patched copy (``signoff sim signoff/rom.toml sense --corner tt``), the sense bench reads 12 bits wrong, and on the unpatched extraction of the same run none.
+
+Trip search beside undecided reads
+   In the clean-clone run with the drawn SA, seed 30 at ss, 105 C failed again. SA 0 read undecided at 0.7517 and 0.7528 V and clean 0s up to 0.7376 V, and the search aimed below the undecided levels in eight of its ten steps, because the side it aimed at followed the count of undecided reads, which clean reads leave unchanged. The held level also jumped 14 mV between the word-line-off times of 2.59 and 2.60 ns, so no time on the 10 ps grid lies between those two reads. The search now aims at the side that lacks its clean read. A bracket that no untried off time can narrow is taken as it stands up to 40 mV (BAND_LIMIT), and the run prints its width. The margins use the far edges of the band, so a wider band only lowers them. Both cases are pytests. Trimmed to code 4 (below), the same die closed every band in five steps (trim bench run by hand on that run's header and netlist).
+
+Trimmed 0-margin with the drawn SA
+   In the clean-clone run with the drawn SA (rom_sense extracted, rom_sedrv at 80 um, every die trimmed to code 3), the least trimmed 0-margin over 79 runs fell to 27.3 mV (seed 16, SA 13, -40 C) and 38.5 mV (seed 7, -40 C), against 40 mV. The medians were 60.8 mV at -40 C and 68.6 mV at 105 C, where the schematic SA at its first resize gave 64.4 mV least and 105.0 mV median at -40 C. On seed 16 the 0-read of SA 13 sits at 0.717 V at SE against VREF at 0.755 V. The 1-margins stayed above 254 mV. Since that earlier run the input pair grew to 4/0.3 um a side and MD1 to 2.2 um, so DL carries more gate, and the drawing adds its wiring. That is a likely cause, but it was not traced.
+
+   1. The procedure takes the upper of the two middle codes of an even overlap instead of the lower (rom/trim.py), because the 0 side keeps less margin than the 1 side in every run at slow, 1.08 V. No die shows a window edge today, so every die is trimmed to code 4, 27 mV higher. Seed 16 at -40 C then keeps 65.9 mV on the 0 side and 235.2 mV on the 1 side, and seed 30 at 105 C 85.3 and 243.6 mV (trim bench run by hand on the clean-clone run's headers and netlists). The read, whole, power and model benches follow to code 4 (nominal_code). Section 4 gives the 80 runs.
+
 2. Attempts on the kickback
 ---------------------------
 

@@ -289,7 +289,27 @@ The sense, model, read, whole and power benches were read as landed, and the sen
      - signoff cannot scale an extraction to the corner, so the item is listed as a 'tool:' row (extraction_cap_corner). The command benches write every capacitor of an extracted subcircuit as its value times cap_cpara, the kit's own factor, so the read, model, whole, power, trim and trim_full benches see the extraction at its cap corner. The deck benches stay plain.
      - pytest test_extracted_capacitors_follow_cap_cpara_and_nothing_else_does; the read bench at ss.
 
-7. Deviations from the plan
+7. Review of the margin-read proposal
+-------------------------------------
+
+The plan's static margin-read mode was worked through by reading and arithmetic from the levels at ss, -40 C. Its four findings N1 to N4 (the capacitor copy that does not follow a mode change, no fixed shift that both shows the edges and keeps a code on every good die, tap switches that lose their drive below tap 25, and a dead margin path that passes silently) stand against a mode that is not built, so they are open in signoff/pending (trim_blind). The table gives the one lesser finding that this work meets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - L1
+     - The procedure took the lower of the two middle codes of an even overlap, which leans to the low-VREF side. That is the tight side at ss, -40 C, where the drawn SA left 27.3 mV on the 0 side of one die at code 3.
+     - Margin
+     - The procedure takes the upper of the two middle codes (rom/trim.py). A die that shows no edge is trimmed to code 4, and the read, whole, power and model benches run there.
+     - pytest test_even_count_takes_the_upper_code (test_trim.py, test_procedure.py); trimmed_margin_zero and nominal_code.
+
+8. Deviations from the plan
 ---------------------------
 
 The plan's column mux passes DL precharge through the selected bit line. In the design, rom_colmux4 holds its own DL precharge PMOS, so DL starts every read at VDD whichever line was selected before.

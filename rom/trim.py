@@ -31,15 +31,17 @@ def window(passes, label):
 
 
 def choose(at_vdd_min, at_vdd_max):
-    """Centre of the overlap of the two windows, the lower code of an even
-    count. Each argument holds pass (True) or fail (False) for codes 0 to 7."""
+    """Centre of the overlap of the two windows, the upper code of an even
+    count, because the 0-reads at slow, 1.08 V, -40 C keep less margin than
+    the 1-reads. Each argument holds pass (True) or fail (False) for codes
+    0 to 7."""
     low_min, high_min = window(at_vdd_min, 'vdd_min')
     low_max, high_max = window(at_vdd_max, 'vdd_max')
     first, last = max(low_min, low_max), min(high_min, high_max)
     if first > last:
         raise TrimError(f'windows do not overlap: codes {low_min}-{high_min} at vdd_min, '
                         f'{low_max}-{high_max} at vdd_max')
-    return first + (last - first) // 2
+    return first + (last - first + 1) // 2
 
 
 def describe(passes):

@@ -95,10 +95,10 @@ def test_centred_window():
     assert result.passes == {'vdd_min': window(1, 5), 'vdd_max': window(1, 5)}
 
 
-def test_even_count_takes_the_lower_code():
-    assert trim_die(codes(2, 5), codes(0, 7))[0].code == 3
-    assert trim_die(codes(0, 7), codes(0, 7))[0].code == 3
-    assert trim_die(codes(6, 7), codes(6, 7))[0].code == 6
+def test_even_count_takes_the_upper_code():
+    assert trim_die(codes(2, 5), codes(0, 7))[0].code == 4
+    assert trim_die(codes(0, 7), codes(0, 7))[0].code == 4
+    assert trim_die(codes(6, 7), codes(6, 7))[0].code == 7
 
 
 def test_edge_codes_are_read():
@@ -111,8 +111,8 @@ def test_edge_codes_are_read():
 @pytest.mark.parametrize('at_min, at_max, code', [
     (codes(0, 4), codes(2, 7), 3),
     (codes(2, 7), codes(0, 4), 3),
-    (codes(5, 7), codes(0, 6), 5),
-    (codes(0, 6), codes(5, 7), 5),
+    (codes(5, 7), codes(0, 6), 6),
+    (codes(0, 6), codes(5, 7), 6),
     (codes(0, 1), codes(1, 7), 1),
     (codes(1, 7), codes(0, 1), 1),
 ])
@@ -269,7 +269,7 @@ def test_edge_sweep_reads_ones_downward_then_zeros_upward():
 
 def test_an_open_window_takes_two_codes_a_supply():
     result, tester = trim_die(codes(0, 7), codes(0, 7), sweep='edges')
-    assert result.code == 3
+    assert result.code == 4
     assert len(tester.reads()) == 2 * 2 * 2
     assert [call[1] for call in tester.calls if call[0] == 'code'] == [7, 0, 7, 0]
 
@@ -322,7 +322,7 @@ def test_edges_seen_are_counted(sweep, at_min, at_max, seen):
 
 def test_a_blind_trim_says_so():
     result, _ = trim_die(codes(0, 7), codes(0, 7), sweep='edges')
-    assert result.code == 3
+    assert result.code == 4
     assert 'no window edge seen' in result.describe()
     result, _ = trim_die(codes(1, 7), codes(0, 7), sweep='edges')
     assert 'no window edge' not in result.describe()

@@ -24,16 +24,16 @@ def test_centred_window():
     assert trim.choose(passes(1, 5), passes(1, 5)) == 3
 
 
-def test_even_count_takes_the_lower_code():
-    assert trim.choose(passes(2, 5), passes(0, 7)) == 3
-    assert trim.choose(passes(0, 7), passes(0, 7)) == 3
+def test_even_count_takes_the_upper_code():
+    assert trim.choose(passes(2, 5), passes(0, 7)) == 4
+    assert trim.choose(passes(0, 7), passes(0, 7)) == 4
 
 
 def test_windows_that_differ_in_both_orders():
     assert trim.choose(passes(0, 4), passes(2, 7)) == 3
     assert trim.choose(passes(2, 7), passes(0, 4)) == 3
-    assert trim.choose(passes(5, 7), passes(0, 6)) == 5
-    assert trim.choose(passes(0, 6), passes(5, 7)) == 5
+    assert trim.choose(passes(5, 7), passes(0, 6)) == 6
+    assert trim.choose(passes(0, 6), passes(5, 7)) == 6
 
 
 def test_a_gap_fails():
@@ -502,3 +502,43 @@ def test_hold_map_leaves_an_untried_time_alone():
     hold.add(2.20e-9, 0.77)
     hold.add(2.30e-9, 0.75)
     assert hold.untried_time(0.76) == pytest.approx(2.25e-9, abs=1e-15)
+
+
+def test_undecided_reads_beside_a_clean_0_aim_above():
+    # SA 0 of seed 30 at ss, 105 C: undecided at 0.7517 and 0.7528 V and
+    # clean 0s below, where the search aimed below eight times
+    search = bench.TripSearch(0.75798, bench.STEP_FIRST)
+    search.add(0.75173, None)
+    search.add(0.75275, None)
+    search.add(0.67881, False)
+    search.add(0.73530, False)
+    assert search.target() == pytest.approx(0.75275 + bench.RESOLUTION / 2)
+    search = bench.TripSearch(0.75798, bench.STEP_FIRST)
+    search.add(0.75173, None)
+    search.add(0.79000, True)
+    assert search.target() == pytest.approx(0.75173 - bench.RESOLUTION / 2)
+
+
+def test_hold_map_reports_no_time_between_two_adjacent_reads():
+    hold = bench.HoldMap(np.array([0.0, 10e-9]), np.array([1.0, 0.0]), 0.0, 1.5e-9, 3.0e-9)
+    hold.add(2.59e-9, 0.75173)
+    hold.add(2.60e-9, 0.73757)
+    assert hold.untried_time(0.7447) is None
+    assert hold.untried_time(0.7700) < 2.59e-9 - 1e-15
+    edge = bench.HoldMap(np.array([0.0, 10e-9]), np.array([1.0, 0.0]), 0.0, 1.5e-9, 1.5e-9)
+    edge.add(1.5e-9, 0.70)
+    assert edge.untried_time(0.80) is None
+
+
+def test_a_bracket_settles_only_within_the_band_limit():
+    search = bench.TripSearch(0.75798, bench.STEP_FIRST)
+    search.add(0.73757, False)
+    assert not search.settle()
+    search.add(0.76520, True)
+    assert not search.done()
+    assert search.settle() and search.done()
+    assert search.band() == pytest.approx((0.73757, 0.76520))
+    wide = bench.TripSearch(0.75798, bench.STEP_FIRST)
+    wide.add(0.70, False)
+    wide.add(0.70 + bench.BAND_LIMIT + 1e-3, True)
+    assert not wide.settle() and not wide.done()
