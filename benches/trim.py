@@ -2,6 +2,9 @@
 # trim.py  Trim code and trimmed margins on the macro's own timing
 # =============================================================================
 
+import fcntl
+import hashlib
+import json
 import math
 import os
 import re
@@ -74,7 +77,7 @@ OPTIONS = '.options klu'
 
 RESOLUTION = 20e-3
 STEP_FIRST = 32e-3             # offsets seen reach +57 mV, sigma near 18 mV
-SEARCH_STEPS = 10
+SEARCH_STEPS = 12
 BAND_LIMIT = 40e-3             # widest overlap of 1 and 0 decisions taken as a trip band
 HOLD_LEAD = 0.05e-9            # hold driver input ahead of the array word line
 WL_OFF_FIRST = 0.06e-9         # earliest word-line-off time after it rises
@@ -85,6 +88,7 @@ SEARCH_SPAN = 0.15             # lowest level searched, below VREF
 SEARCH_TAIL = 2.4e-9           # fall to the next rise
 TIME_GRID = 0.1e-9             # search high times are whole multiples
 HOLD_GRID = 10e-12             # word-line-off times are whole multiples
+PAIR_SPREAD = 3e-3             # least spread of two held levels to extrapolate on
 HOLD_EDGE = 0.2e-9             # hold word-line driver input edges
 WL_FAR = 'v(xrom.wl{row}_8)'   # far end of a word line
 
@@ -352,7 +356,8 @@ class HoldMap:
     more, until it meets its bit line, so the seed read's DL alone misplaces
     the level. The map shifts the seed curve by the error of the nearest
     held level, and once two held levels are known it uses the line through
-    the two nearest, those on both sides of the level where there are any."""
+    the two nearest, those on both sides of the level where there are any.
+    Beyond two levels closer than PAIR_SPREAD it keeps to the seed curve."""
 
     def __init__(self, seed_time, seed_values, seed_rise, earliest, latest, correction=0.0):
         self.seed_time = seed_time
@@ -396,6 +401,9 @@ class HoldMap:
         (t1, h1), (t2, h2) = pair
         # held level falls as the word line stays on; anything else is noise
         if abs(h1 - h2) < 0.2e-3 or (t2 - t1) * (h2 - h1) >= 0:
+            return None
+        # two close levels give no slope to reach beyond them
+        if not (above and below) and abs(h1 - h2) < PAIR_SPREAD:
             return None
         return pair
 
@@ -911,6 +919,11 @@ class MarginRun:
                 maps[bit].add(offsets[bit], held)
                 search.add(held, decisions[0][bit])
                 self.bench.trace(self, bit, search.steps, targets[bit], offsets[bit], held, decisions[0][bit])
+        # a bracket left open by the step limit stands where it is narrow enough
+        for bit, search in enumerate(searches):
+            if not search.done() and search.settle():
+                low, high = search.band()
+                print(f'trip band of SA {bit} taken {1e3 * (high - low):.1f} mV wide after {SEARCH_STEPS} steps')
         open_bits = [bit for bit, search in enumerate(searches) if not search.done()]
         if open_bits:
             raise TrimBenchError(f'trip search of SA {", ".join(map(str, open_bits))} did not reach '
@@ -952,6 +965,79 @@ class TrimBench:
             raise TrimBenchError(f'analysis ran at {seen:g} C, expected {temp:g} C')
 
 
+# -----------------------------------------------------------------------------
+# One trim per die
+# -----------------------------------------------------------------------------
+# Both temperature runs of a seed simulate one die, which production trims
+# once at 27 C. The first run of a die writes its trim under DIES, keyed by
+# everything that sets the die and the procedure, and the other run takes
+# it from there. A run that finds no record, or one of another key, trims.
+
+DIES = 'build/trim_dies'
+DIE_SOURCES = ('rom/procedure.py', 'rom/trim.py', 'rom/slices.py', 'rom/cone.py', 'benches/trim.py', CODE)
+
+
+def die_key(setting, sources=DIE_SOURCES):
+    """Digest of the die and its trim: the header without its temperature
+    lines, the netlist, the supplies, and the procedure's sources."""
+    digest = hashlib.sha256()
+    with open(setting.header) as handle:
+        for line in handle:
+            if not line.lower().startswith(('*', '.temp')):
+                digest.update(line.encode())
+    for path in [setting.netlist, *sources]:
+        with open(path, 'rb') as handle:
+            digest.update(handle.read())
+    digest.update(f'{setting.corner} {setting.seed} {setting.vdd_min:.6g} {setting.vdd_max:.6g} {TRIM_TEMP}'.encode())
+    return digest.hexdigest()[:24]
+
+
+def trim_record(result, reads, worst_vref, cpu, folder):
+    return {'code': result.code, 'passes': result.passes, 'failures': [list(item) for item in result.failures],
+            'reads': reads, 'worst_vref': worst_vref, 'cpu_s': cpu, 'folder': folder}
+
+
+def record_result(record):
+    """Result and figures of a stored trim; a record that lacks a field fails."""
+    try:
+        result = procedure.Result(int(record['code']), {label: [bool(value) for value in values]
+                                                         for label, values in record['passes'].items()},
+                                  [tuple(item) for item in record['failures']])
+        return result, int(record['reads']), float(record['worst_vref']), float(record['cpu_s']), record['folder']
+    except (KeyError, TypeError, ValueError) as error:
+        raise TrimBenchError(f'stored trim of this die is garbled: {error!r}') from None
+
+
+class DieTrim:
+    """The stored trim of one die, under a lock held while it is made."""
+
+    def __init__(self, setting, root=DIES):
+        os.makedirs(root, exist_ok=True)
+        self.path = os.path.join(root, die_key(setting) + '.json')
+        self.handle = None
+
+    def __enter__(self):
+        self.handle = open(self.path + '.lock', 'w')
+        fcntl.flock(self.handle, fcntl.LOCK_EX)
+        return self
+
+    def __exit__(self, *exc):
+        fcntl.flock(self.handle, fcntl.LOCK_UN)
+        self.handle.close()
+
+    def read(self):
+        if not os.path.exists(self.path):
+            return None
+        with open(self.path) as handle:
+            return record_result(json.load(handle))
+
+    def write(self, record):
+        partial = self.path + '.partial'
+        with open(partial, 'w') as handle:
+            json.dump(record, handle)
+        os.replace(partial, self.path)
+
+
 def main():
     setting = spice.Setting()
     setting.follow_cap_corner()
@@ -962,12 +1048,22 @@ def main():
     try:
         bench = TrimBench(setting, session, cells)
 
-        # production trim at one temperature
-        tester = MacroTester(bench, setting.vdd_min)
-        result = procedure.run(tester, setting.vdd_min, setting.vdd_max)
+        # production trim at one temperature, once per die
+        with DieTrim(setting) as die:
+            stored = die.read()
+            if stored is None:
+                tester = MacroTester(bench, setting.vdd_min)
+                result = procedure.run(tester, setting.vdd_min, setting.vdd_max)
+                reads_made, worst_vref = tester.count, tester.worst_vref
+                trimmed_by = 'this run'
+                die.write(trim_record(result, reads_made, worst_vref, process_cpu(session.process), setting.folder))
+            else:
+                result, reads_made, worst_vref, stored_cpu, trimmed_by = stored
+                trimmed_by = f'{trimmed_by}, {stored_cpu:.1f} CPU-s there'
         code = result.code
         print(f'trim at {TRIM_TEMP} C: windows {result.describe()} (code 0 first), code {code}, '
-              f'{tester.count} reads, VREF within {tester.worst_vref * 1e3:.2f} mV of its tap after each wait')
+              f'{reads_made} reads, VREF within {worst_vref * 1e3:.2f} mV of its tap after each wait '
+              f'(die trimmed by {trimmed_by})')
 
         procedure_cpu = process_cpu(session.process)
         print(f'trim at {TRIM_TEMP} C: {result.edges_seen()} of 4 window edges seen')

@@ -10,7 +10,7 @@ CODE = 'tests/cases/crc16.hex'
 RAMP = 10e-9
 WAKE = 100e-9                  # datasheet wake-up time (65 ns at worst)
 TRIM_CODE = reads.NOMINAL_CODE
-STEP_MAX = 1e-9
+STEP_MAX = 0.4e-9             # at 1 ns rom_ctrl stopped on a time step too small at fs
 
 # Every array word is read once after an all-1 and once after an all-0
 # test-row read, so each of its bits is seen to change in one of the two.

@@ -448,7 +448,7 @@ The trim_full bench runs this edge sweep and then a full sweep (all four reads a
 
 .. image:: trim_window.png
 
-The remaining margin at the trimmed code, including each sense amplifier's offset and kick, is judged in CI by the trim bench (benches/trim.py) on 40 fixed seeds of sense-amplifier and bit-cell mismatch at ss, 1.08 V, at -40 C and at 105 C (the clean-clone run of .ci/run, ``signoff run signoff/rom.toml``, schematic blocks and the yosys netlist of rom_ctrl). Each die is trimmed at 27 C by the edge sweep above on reads simulated at the macro's pins, and its code is held at the run's temperature. The bench reads a code of its own in which every bit carries the same lines, so every SA reads the worst reads of the load cases. There T0 at k = 0 (a victim line of 64 0-cells among discharging lines) and T1 at k = 1 (a victim of one 0-cell) give the 1-reads and row 6 at k = 3 (66 0-cells, with 1-cells on every other line of the row) the 0-read, with the macro's own timing at the shortest CLK high time. The trip level of every SA is found on the hold row between a clean 0 and a clean 1 within 20 mV, taking the far edge of each band. The table gives the figures of that run in mV.
+The remaining margin at the trimmed code, including each sense amplifier's offset and kick, is judged in CI by the trim bench (benches/trim.py) on 40 fixed seeds of sense-amplifier and bit-cell mismatch at ss, 1.08 V, at -40 C and at 105 C (the clean-clone run of .ci/run, ``signoff run signoff/rom.toml``, schematic blocks and the yosys netlist of rom_ctrl). Each die is trimmed once at 27 C by the edge sweep above on reads simulated at the macro's pins, in whichever of its two runs comes first, and its code is held at the run's temperature. The bench reads a code of its own in which every bit carries the same lines, so every SA reads the worst reads of the load cases. There T0 at k = 0 (a victim line of 64 0-cells among discharging lines) and T1 at k = 1 (a victim of one 0-cell) give the 1-reads and row 6 at k = 3 (66 0-cells, with 1-cells on every other line of the row) the 0-read, with the macro's own timing at the shortest CLK high time. The trip level of every SA is found on the hold row between a clean 0 and a clean 1 within 20 mV, or within up to 40 mV where the search can narrow it no further, taking the far edge of each band. The table gives the figures of that run in mV.
 
 .. list-table::
    :header-rows: 1
@@ -460,21 +460,21 @@ The remaining margin at the trimmed code, including each sense amplifier's offse
      - Median 0-margin
      - Codes chosen
    * - -40 C
-     - 257.4 (seed 9)
-     - 267.1
-     - 64.4 (seed 16)
-     - 105.0
-     - 3
+     - 224.6 (seed 5)
+     - 240.3
+     - 65.5 (seed 15)
+     - 89.2
+     - 4
    * - 105 C
-     - 252.3 (seed 38)
-     - 260.9
-     - 85.5 (seed 16)
-     - 116.2
-     - 3
+     - 225.0 (seed 5)
+     - 240.8
+     - 72.8 (seed 16)
+     - 96.8
+     - 4
 
-These figures are from the clean-clone run with rom_sense at its first resize (latch NMOS 3/0.3 um, schematic), not the present drawn SA. Before the resize the least margins were 224.5 mV (1 side) and 46.0 mV (0 side). At 105 C, 39 of the 40 runs gave figures. The trip search of seed 30 read one word-line-off time six times and failed the run, and after the repair of the hold map (design notes, section 1) the same die, run by hand from that run's header and netlist, gave 264.2 and 126.6 mV in 7 search steps.
+These figures are from the clean-clone run with the drawn SA extracted in every run and every die trimmed to code 4 (the run before the trim was shared between the two runs of a die, which leaves the figures as they are). At 105 C, 39 of the 40 runs gave figures. The trip search of seed 35 ran out of steps on one SA and failed the run, and after the repair of the search (design notes, section 1, Trip search beside undecided reads) the same die, run by hand from that run's header and netlist, gave 244.2 and 100.1 mV in 6 search steps. With the same SAs trimmed to code 3, the run before it left 27.3 mV on the 0 side of seed 16 at -40 C (design notes, section 1, Trimmed 0-margin with the drawn SA).
 
-The procedure reports how many window edges its reads showed. Today it sees none on any die, because every code passes at both supplies at 27 C, so every die takes code 3, the middle of the range, and not the centre of its own window. A margin-read test mode that shows the edges is not built yet. Every trip band was narrowed to 20 mV between a clean 0 and a clean 1, and no margin read was wrong (trim_read_errors). Before the resize the 1,280 SA offsets from VREF spread from -48.2 to +64.4 mV with a standard deviation of 16.5 mV, each known to within 10 mV, and the bench took a median of 195.4 CPU-s a sample against a goal of 90 s that stays open in signoff/pending.
+The procedure reports how many window edges its reads showed. Today it sees none on any die, because every code passes at both supplies at 27 C, so every die takes code 4, the upper middle of the range, and not the centre of its own window. A margin-read test mode that shows the edges is designed but not built (Margin-read test mode, the design document). No margin read was wrong (trim_read_errors). The bench took a median of 279.1 CPU-s a sample (238.8 to 340.9 s) against a goal of 90 s that stays open in signoff/pending.
 
 8. Supply power
 ---------------

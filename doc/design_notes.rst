@@ -98,6 +98,9 @@ Input setup against select races
 Time step too small in the read bench
    The read bench stopped at ss, 1.2 V, -40 C (inside the operating range, though not a corner of CI) with a time step too small on an internal node of a rom_ctrl cell at 6.1 ns, after the tile's shield loads were added. A rerun of the same deck with an iteration limit of 50 per time point failed in the same way, and one with a largest step of 0.4 ns instead of 0.5 ns passed. The read bench now steps at 0.4 ns at most.
 
+Time step too small in the whole bench at fs
+   With every die at code 4, the whole bench stopped at fs in the clean-clone run at 4.45 ns, during the supply ramp, with a time step too small on rom_ctrl's internal node read, as the read bench had at 0.5 ns steps. The same deck, rerun by hand, stopped at the same time point. The whole bench now steps at 0.4 ns at most, as the read bench does.
+
 Word-line edge at the default truncation tolerance
    On the trim bench's reduced macro at ss, -40 C, the far end of row 6's word line reached 50% at rise + 1.158 ns with reltol 1e-3 and ngspice's default trtol of 7, against 1.104 ns with reltol 1e-4 and trtol 1. The step control took about 95 points in an 8 ns read and smeared the edge through rom_ctrl, rom_wldrv and the poly. The heaviest 0-read then sat 28 mV high at SE. With gear, trtol 2 still left DL at SE 5.1 mV high on average and 7.9 mV at most against the tight run (an earlier version of this note said 4 mV, which the paired records do not bear out). The margin transient now integrates trapezoidally (section 4). The read, whole, power and model benches keep the default, so their word lines are late by about as much and their 0-side margins lean low.
 
@@ -196,6 +199,8 @@ Planted SA swap not drawn
 Trip search beside undecided reads
    In the clean-clone run with the drawn SA, seed 30 at ss, 105 C failed again. SA 0 read undecided at 0.7517 and 0.7528 V and clean 0s up to 0.7376 V, and the search aimed below the undecided levels in eight of its ten steps, because the side it aimed at followed the count of undecided reads, which clean reads leave unchanged. The held level also jumped 14 mV between the word-line-off times of 2.59 and 2.60 ns, so no time on the 10 ps grid lies between those two reads. The search now aims at the side that lacks its clean read. A bracket that no untried off time can narrow is taken as it stands up to 40 mV (BAND_LIMIT), and the run prints its width. The margins use the far edges of the band, so a wider band only lowers them. Both cases are pytests. Trimmed to code 4 (below), the same die closed every band in five steps (trim bench run by hand on that run's header and netlist).
 
+   The next clean-clone run (every die at code 4) stopped seed 35 at ss, 105 C the same way. SA 9 read undecided at 0.7835 and 0.7841 V, held at off times 50 ps apart, and the line through those two levels, 0.6 mV apart, sent the next two aims to the ends of the off-time range, where they held DL at 0.663 and 0.978 V. Bisecting that bracket around the undecided levels took the other six steps and left 53 mV. The hold map now extrapolates on a line only through levels at least 3 mV apart and otherwise keeps to the seed curve, the search may take twelve steps, and a bracket that the step limit leaves open is taken as it stands up to 40 mV. The case is a pytest.
+
 Trimmed 0-margin with the drawn SA
    In the clean-clone run with the drawn SA (rom_sense extracted, rom_sedrv at 80 um, every die trimmed to code 3), the least trimmed 0-margin over 79 runs fell to 27.3 mV (seed 16, SA 13, -40 C) and 38.5 mV (seed 7, -40 C), against 40 mV. The medians were 60.8 mV at -40 C and 68.6 mV at 105 C, where the schematic SA at its first resize gave 64.4 mV least and 105.0 mV median at -40 C. On seed 16 the 0-read of SA 13 sits at 0.717 V at SE against VREF at 0.755 V. The 1-margins stayed above 254 mV. Since that earlier run the input pair grew to 4/0.3 um a side and MD1 to 2.2 um, so DL carries more gate, and the drawing adds its wiring. That is a likely cause, but it was not traced.
 
@@ -274,7 +279,7 @@ Worst reads
    The trim bench reads its own code, tests/cases/trimcases.hex (tests/cases/make_cases.py), in which every bit carries the same four lines: k = 0 with 64 0-cells, k = 1 with one (T0's), k = 2 with 65 and k = 3 with 66. The read bench's levels at SE on the load-case code (``signoff sim signoff/rom.toml read --corner ss --at temp=-40,105``, schematic blocks with the extracted tile, nominal die) show which lines are worst. The 0-reads of the 63 case sit at 0.59 to 0.62 V against 0.45 V (32 case) and 0.29 V (one 0-cell) at -40 C, and the reads at k = 3 sit 1 to 8 mV above those at k = 2 at both temperatures, because a k = 3 line carries the most ground below the array. The 1-reads of the 63 case are the lowest (1.064 to 1.077 V against 1.074 V for one 0-cell at 105 C), and lowest of all where a victim line's clamped neighbour carries 1-cells, which pass the next-but-one coupling of a discharging line on to it (1.064 to 1.065 V at the group boundaries of the load-case code). The trim code therefore reads its 0-read on the heaviest line at k = 3, with 1-cells on every other line of its row (T2 of the review), and its 1-read at T0 on a 64-cell line beside the one-cell line at k = 1. On the dies of the tight runs below, T0 at k = 0 gives 1.050 to 1.059 V and T1 at k = 1 (a one-cell victim) 1.076 to 1.082 V, so T0 sets every SA's lowest 1-read. The 0-read of one die spreads over 0.46 to 0.67 V between SAs (section 1, Worst 0-read moves with the read cell).
 
 Trip search
-   Every SA is narrowed to 20 mV between a clean 0 and a clean 1. An undecided read bounds nothing, and the next aims step half the resolution to each side of it, or inside a bracket split the widest gap. An SA that is not bracketed so in ten steps fails the run, and SAs already done hold their DL at the low edge of their band, so VREF sees the kick of 16 deciding SAs in every step. The hold map interpolates between held levels and beyond them shifts the seed curve by the errors of the two nearest held levels, extrapolated to the aim. A straight line through two held levels had overshot by 15 to 28 mV in the third step and cost a step.
+   Every SA is narrowed to 20 mV between a clean 0 and a clean 1. An undecided read bounds nothing, and the next aims step half the resolution to each side of it, or inside a bracket split the widest gap. Where no untried off time lies inside a bracket, or twelve steps leave it open, a bracket of up to 40 mV is taken as it stands and the run prints its width. An SA left with a wider bracket, or none, fails the run. SAs already done hold their DL at the low edge of their band, so VREF sees the kick of 16 deciding SAs in every step. The hold map interpolates between held levels. Beyond them it follows the line through the two nearest where they lie at least 3 mV apart, and otherwise the seed curve shifted by the error of the nearest held level. A straight line through two held levels had overshot by 15 to 28 mV in the third step and cost a step.
 
 Tolerances
    The margin transient integrates trapezoidally and the procedure's transient with gear (section 1, Time step too small with trapezoidal integration). The pairs below are seeds 1 and 2 at ss, -40 C against a tight run of the same dies (gear, reltol 1e-4, trtol 1 in both transients), ``signoff sim signoff/rom.toml trim --corner ss --samples 2 --at temp=-40`` with the bench's tolerances set in a copy. The procedure's words, SE times (within 1 ps) and the chosen code are the same in every setting, trapezoidal or gear. The margin transient's figures are the margin reads' DL at SE (32 values a die, each SA's lowest 1-read and its 0-read).
@@ -308,13 +313,15 @@ Tolerances
         - yes
 
 Cost
-   The goal is 90 CPU-seconds a sample, the median of the 80 runs. Three attempts were recorded before the review (first cut 160 s, the heaviest 0-read as seed 118 s with a 28 mV error, trtol 2 and an early stop 132 to 146 s, and 170 s median in CI). The review's repairs make every SA narrow its band, read a heavier 0-line and count undecided reads as neither, which costs steps, and the tolerance rule costs points. Three attempts were recorded after it, on seeds 1 and 2 at ss, -40 C (``signoff sim`` as above, four to seven ngspice runs sharing the machine):
+   The goal is 90 CPU-seconds a sample, the median of the 80 runs. Three attempts were recorded before the review (first cut 160 s, the heaviest 0-read as seed 118 s with a 28 mV error, trtol 2 and an early stop 132 to 146 s, and 170 s median in CI). The review's repairs make every SA narrow its band, read a heavier 0-line and count undecided reads as neither, which costs steps, and the tolerance rule costs points. Three attempts were recorded after it, on seeds 1 and 2 at ss, -40 C, and a fourth with the drawn SA (``signoff sim`` as above, four to seven ngspice runs sharing the machine):
 
    1. Trapezoidal integration in both transients (trtol 2 in the margin transient), the trim code, no early stop: 172.5 s on seed 1, of which the procedure took 74.0 s, the three margin reads 30.8 s and five search steps 67.4 s. The 0-read missed the tight run by up to 2.9 mV, so trtol 2 was not kept.
    2. The die powered with TRIM at the edge sweep's first code, so its first wake-up wait starts with VREF on its tap: the procedure fell from 74.0 to 61 to 63 s. With trtol 7 in the margin transient, the margin reads fell to 23 s, but the 0-read sat 9.8 mV high and the search took 6 to 8 steps (178 and 192 s), so trtol 7 was not kept.
    3. trtol 1 in the margin transient, which meets the tolerance rule: 195.5 s on seed 1 and 204.5 s on seed 2 (procedure 61 to 63 s, margin reads 41 s, search 91 to 103 s in five to six steps). A hold map that extrapolates along the seed curve beyond its held levels was tried on the same dies at both temperature ends and moved the third step's mean landing error only from 7.7 to 7.0 mV, with six to seven steps, so it was not kept.
 
-   The 90 s goal is missed. A sample is about 6 s of netlist expansion and two operating points of 4 s, 55 s of procedure reads at 27 C, 40 s of margin reads and 60 to 100 s of search steps at the run's temperature. The procedure cannot share the margin transient, since it runs at 27 C, and benches share no results. The cost stays in signoff/pending (trim_cost, ci_load).
+   4. With the drawn SA a sample took a median of 266.8 CPU-s over 79 runs of the clean-clone run (226.6 to 318.2 s), about 100 s of it the procedure at 27 C. Both temperature runs of a seed simulate one die, which production trims once, so the first run of a die now stores its trim under build/trim_dies, keyed by the header without its temperature lines, the netlist, the supplies and the procedure's sources, and the other run takes it under a file lock. Seed 16 at ss, run by hand at both temperatures at once: the 105 C run trimmed the die in 111.0 CPU-s, and the -40 C run took its code 4 and gave the same margins as a run that trimmed by itself (235.181 and 65.869 mV) in 151.4 CPU-s instead of 231.0 s.
+
+   The 90 s goal is missed. A sample is about 6 s of netlist expansion and two operating points of 4 s, about 100 s of procedure reads at 27 C on half the runs, 45 s of margin reads and 100 to 140 s of search steps at the run's temperature. The procedure cannot share the margin transient, since it runs at 27 C. The cost stays in signoff/pending (trim_cost, ci_load).
 
 CI figures
    The clean-clone run of .ci/run (``HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run`` on commit 53f4076, otherwise idle machine) judged all 80 runs on the trim code: every die trimmed to code 3 with no window edge seen, 0 wrong margin reads, the least margins 224.5 mV (1-cell, seed 22 at 105 C) and 46.0 mV (0-cell, seed 25 at -40 C) against 40 mV, medians 255.7 and 79.8 mV at -40 C and 256.6 and 84.6 mV at 105 C, and 5 to 8 search steps. Seven dies of 80 keep less than 60 mV on the 0 side. A sample took a median of 195.4 CPU-s (164 to 234 s, 261 core-minutes in all, eight runs sharing the machine): 77.5 s of procedure, 33.4 s of margin reads and 83.3 s of search. Section 7 of the datasheet gives the table.

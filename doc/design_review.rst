@@ -216,7 +216,7 @@ The trim bench, its code and the decks, logs and search records of the 80 trim r
    * - T3
      - An undecided SA counted as a 0. 52 SAs had no clean 0 and were called bracketed, and where a clean 0 existed a die's least 0-margin fell by up to 34 mV.
      - Margin
-     - An undecided read bounds nothing. The next aims step half the resolution to each side of it, or split the widest gap inside the bracket, until a clean 0 and a clean 1 lie within 20 mV. An SA that is not bracketed so within ten steps fails the run.
+     - An undecided read bounds nothing. The next aims step half the resolution to each side of it, or split the widest gap inside the bracket, until a clean 0 and a clean 1 lie within 20 mV. Where no untried off time lies inside a bracket, or twelve steps leave it open, a bracket of up to 40 mV stands as it is, and its far edges make the margins smaller. An SA left with a wider bracket, or none, fails the run.
      - pytest undecided cases of test_trim.py, one of them the failing case of a die that stopped the first cut of this repair (design notes, section 1).
    * - T4
      - The load-case code put its 63-cell lines on bits 11 to 15 only, so 11 of 16 SAs never read a heavy 0-line and their searches stopped on light-line floors with bands up to 56 mV.
@@ -309,7 +309,52 @@ The plan's static margin-read mode was worked through by reading and arithmetic 
      - The procedure takes the upper of the two middle codes (rom/trim.py). A die that shows no edge is trimmed to code 4, and the read, whole, power and model benches run there.
      - pytest test_even_count_takes_the_upper_code (test_trim.py, test_procedure.py); trimmed_margin_zero and nominal_code.
 
-8. Deviations from the plan
+8. Review of the margin-read design
+-----------------------------------
+
+The second form of the mode (the design document, Margin-read test mode) was reviewed before any of it was built, by a reviewer who had no part in it, by reading and arithmetic on the hand runs of the trim bench that the document names and on the read bench of a clean-clone run. The reviewer found N1 and N3 answered and N2 met only with little slack. The table gives each finding and the change that it made to the design. None is built, so no test covers them yet, and they stand under trim_blind in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - R1
+     - The check read at TRIM = 7 leaves the copy alone at 39 units (1.053 V at 1.08 V), while T0 at k = 0 sits 17 to 28 mV below VDD, so a dead check path could read 0x0000 as a working one does. On seed 16 only two SAs would read 1, by 6.4 and 3.8 mV.
+     - Blocks N4
+     - The check read runs at vdd_min and TRIM = 0, where the copy stops at 32 units and the switch alone lifts VREF by eight, and the die fails where 8 or more bits read 1.
+     - The procedure's tests and trim_full, once built.
+   * - R2
+     - The 0 edge is found on the test-row 0-reads, which can be 28 to 351 mV easier than the code's heaviest 0-read, so M holds on the test rows only. On seed 16 row 6 would read 1 at code 0, where the test rows pass.
+     - Margin
+     - The design says so, and the 0-side shift must add the per-code difference that rom_gen computes from the line loads, or the trim rests on the 1 edge alone. That rule is not designed yet.
+     - Not covered.
+   * - R3
+     - The regrouped copy allows one unit (252 fF) to VSS, while VREF already carries about 303 fF to VSS with the drawn SA row, so the copy would sit up to 4.7 mV (1.08 V) or 5.8 mV (1.32 V) off its tap in every mode.
+     - Margin
+     - The unit grows to at least 303 fF or the SA row's VREF wiring loses 51 fF to VSS, and the vref bench gets a residue row in every mode.
+     - The vref bench's residue rows, once built.
+   * - R4
+     - The document's 70% more simulated time is about 170%. The ss die needs 27 to 29 reads and 12 to 13 waits, 515 to 540 CPU-s a sample, and a one-code die 45 reads, about 750 CPU-s, so 80 CI runs add 310 to 340 CPU-minutes.
+     - Cost
+     - The counts are stated, and the trim at 27 C is to run once per seed for both temperature runs (about 250 CPU-minutes saved). The mode does not go into CI before the trim bench is cheaper.
+     - trim_cost and ci_load in signoff/pending.
+   * - R5
+     - The normal read at the chosen code uses a switch that no sweep reads, and no read can find an open switch, because the copy holds VREF within about 5 mV of its tap. The edge sweep never reads inside the window, so a gap is not found.
+     - Test gap
+     - The document says that an open switch and a gap are not screened in production and that the vref bench's rows cover the switches.
+     - The vref bench's tap rows, once built.
+   * - R6
+     - M = 4 rests on one die, and the trip rising 2 to 3 mV a unit faster than VREF leaves 0 to 0.4 taps of the slack that N2 asks for. There is no tt, ff, sf or fs die and no 105 C run of seed 16.
+     - Margin
+     - M is fixed only after the criterion is shown on the 40 seeds of CI at 27 C and on one die of every corner, with the trip measured at two codes.
+     - Not covered.
+
+9. Deviations from the plan
 ---------------------------
 
 The plan's column mux passes DL precharge through the selected bit line. In the design, rom_colmux4 holds its own DL precharge PMOS, so DL starts every read at VDD whichever line was selected before.
@@ -317,3 +362,5 @@ The plan's column mux passes DL precharge through the selected bit line. In the 
 The plan names a transmission-gate tap mux for rom_vref. The taps sit between 0.625 and 0.8 of VDD, where an NMOS has under 0.45 V of gate drive, so rom_vref uses one level of eight PMOS switches.
 
 The plan gates SE with a custom gate and driver behind the clock pin. rom_sedrv is a single NOR stage whose 80 um PMOS pair sits on CLK, so CLK fall to SE is about 60 ps at ss, -40 C with the drawn SAs. The CLK pin therefore carries about 160 fF more than a kit flip-flop's clock pin.
+
+The plan's trim procedure returns the lower code of an even overlap. The procedure returns the upper one, because the 0-reads keep less margin than the 1-reads at slow, 1.08 V (section 7, L1).

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from rom import gen, slices, trim
+from rom import gen, procedure, slices, trim
 from benches import trim as bench
 from benches import spice, wave
 
@@ -542,3 +542,61 @@ def test_a_bracket_settles_only_within_the_band_limit():
     wide.add(0.70, False)
     wide.add(0.70 + bench.BAND_LIMIT + 1e-3, True)
     assert not wide.settle() and not wide.done()
+
+
+# -----------------------------------------------------------------------------
+# One trim per die
+# -----------------------------------------------------------------------------
+
+def die_setting(tmp_path, temp, seed=16, vdd_min=1.08):
+    header = tmp_path / f'header_{temp}_{seed}_{vdd_min}.spice'
+    header.write_text(f'* ss temp={temp} sample {seed}\n.lib models mos_ss_mismatch\n'
+                      f'.option seed={seed}\n.temp {temp}\n.param vdd=1.08\n')
+    netlist = tmp_path / 'cells.spice'
+    if not netlist.exists():
+        netlist.write_text('.subckt rom_sense DL VREF SE Q VDD VSS\n.ends\n')
+    environ = {'SIGNOFF_HEADER': str(header), 'SIGNOFF_NETLIST': str(netlist), 'SIGNOFF_DIR': str(tmp_path),
+               'SIGNOFF_CORNER': 'ss', 'SIGNOFF_VDD': '1.08', 'SIGNOFF_TEMP': str(temp),
+               'SIGNOFF_SEED': str(seed), 'SIGNOFF_VDD_MIN': str(vdd_min), 'SIGNOFF_VDD_MAX': '1.32'}
+    return spice.Setting(environ)
+
+
+def test_both_temperatures_of_a_seed_share_one_die_key(tmp_path):
+    cold, hot = die_setting(tmp_path, -40), die_setting(tmp_path, 105)
+    assert bench.die_key(cold) == bench.die_key(hot)
+    assert bench.die_key(die_setting(tmp_path, -40, seed=17)) != bench.die_key(cold)
+    assert bench.die_key(die_setting(tmp_path, -40, vdd_min=1.1)) != bench.die_key(cold)
+
+
+def test_a_stored_trim_reads_back_and_a_garbled_one_fails(tmp_path):
+    setting = die_setting(tmp_path, -40)
+    result = procedure.Result(4, {'vdd_min': [True] * 8, 'vdd_max': [False] + [True] * 7},
+                              [('vdd_max', 0, 1, 0, 0x0010)])
+    with bench.DieTrim(setting, root=str(tmp_path / 'dies')) as die:
+        assert die.read() is None
+        die.write(bench.trim_record(result, 9, 0.2e-3, 98.5, 'run_a'))
+    with bench.DieTrim(die_setting(tmp_path, 105), root=str(tmp_path / 'dies')) as die:
+        stored, reads_made, worst_vref, cpu, folder = die.read()
+    assert stored.code == 4 and stored.passes == result.passes and stored.failures == result.failures
+    assert stored.edges_seen() == 1
+    assert (reads_made, worst_vref, cpu, folder) == (9, 0.2e-3, 98.5, 'run_a')
+    with open(die.path, 'w') as handle:
+        handle.write('{"code": 4}')
+    with bench.DieTrim(setting, root=str(tmp_path / 'dies')) as die:
+        with pytest.raises(bench.TrimBenchError, match='garbled'):
+            die.read()
+
+
+def test_hold_map_keeps_to_the_seed_curve_beyond_two_close_levels():
+    # SA 9 of seed 35 at ss, 105 C: two undecided reads 0.6 mV apart sent
+    # the next two aims to the ends of the off-time range, 110 and 184 mV off
+    hold = hold_map()
+    level = plant(1.16e-9)
+    hold.add(1.16e-9, level)
+    hold.add(1.15e-9, level + 0.0006)           # 9.4 mV below the plant
+    for aim in (level - 0.010, level + 0.010):
+        offset = hold.time_for(aim)
+        assert abs(plant(offset) - aim) < 12e-3
+    # between the two levels the line still serves
+    assert hold._pair(level + 0.0003) is not None
+    assert hold._pair(level - 0.010) is None

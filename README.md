@@ -39,38 +39,38 @@ A, CEN and TEST are captured by rising-edge flip-flops with 0.5 ns setup and 0.3
 
 ## 3. Results
 
-The table lists each row with its worst figure from `make check` in a clean clone (`signoff run signoff/rom.toml`, every corner of the limits file). Every macro bench simulates the drawn rom_sense extracted, and the read, model and wires benches the drawn tile rom_tile16x8. The other blocks come from their schematics (xschem leaves, the yosys netlist of rom_ctrl, the rom_gen array). The trim and trim_full benches read a reduced macro at its pins (rom_ctrl cut to the cone of the rows read). The whole bench reads a test-row setting read and three array words (rows 63, 21 and 42 at selects 3, 1 and 2), each after an all-1 and an all-0 test-row read, so it reads 3 of the 64 array word lines on transistors. Every address is decoded at gate level by the logic bench, and `make read-record` reads every word on transistors outside CI. The datasheet, doc/datasheet.rst, gives every corner. The table is from the clean-clone run before rom_sense was resized; the run after it ended SIGNOFF FAIL, and the datasheet (section 5) says on which items and what was repaired since.
+The table lists each row with its worst figure from `make check` in a clean clone (`signoff run signoff/rom.toml`, every corner of the limits file). Every macro bench simulates the drawn rom_sense extracted, and the read, model and wires benches the drawn tile rom_tile16x8. The other blocks come from their schematics (xschem leaves, the yosys netlist of rom_ctrl, the rom_gen array), which signoff's own column calls schematic. The trim and trim_full benches read a reduced macro at its pins (rom_ctrl cut to the cone of the rows read). The whole bench reads a test-row setting read and three array words (rows 63, 21 and 42 at selects 3, 1 and 2), each after an all-1 and an all-0 test-row read, so it reads 3 of the 64 array word lines on transistors. Every address is decoded at gate level by the logic bench, and `make read-record` reads every word on transistors outside CI. The datasheet, doc/datasheet.rst, gives every corner. The table is from the clean-clone run with every die trimmed to code 4. It ended SIGNOFF FAIL because two runs gave no value: the whole bench at fs stopped on a time step too small during the supply ramp, and one trim run (seed 35, 105 C) ran out of search steps. Both were repaired and rerun by hand (design notes, section 1), the whole bench at fs with 0 errors of 400 checks and the trim run with 244.2 and 100.1 mV.
 
 | Row | Limit | Worst figure | Where | Netlist |
 |-----|-------|--------------|-------|---------|
 | function_typical | 0 bits | 0 bits of 400 checks | tt | schematic |
-| function | 0 bits | 0 bits | every corner | schematic |
-| access_time | 5.0 ns or less | 4.87 ns | ss, 105 C (4.87 ns at -40 C) | schematic, extracted tile |
+| function | 0 bits | 0 bits at tt, ss, ff and sf; fs rerun by hand, 0 bits | every corner | schematic, extracted SA |
+| access_time | 5.0 ns or less | 4.84 ns | ss, -40 C (4.83 ns at 105 C) | schematic, extracted tile and SA |
 | load_cases | 0 bits | 0 bits of 304 checks | every corner | schematic, extracted tile |
 | load_cases_slow_hot | 0 bits | 0 bits | ss, 105 C | schematic, extracted tile |
-| sense_margin | 200 mV or more | 452 mV | ss, 105 C (456 mV at -40 C) | schematic, extracted tile |
+| sense_margin | 200 mV or more | 421 mV | ss, -40 C (422 mV at 105 C) | schematic, extracted tile and SA |
 | low_supply_read (stretch) | 0 bits | 0 bits | ss, 1.0 V, -40 C | schematic, extracted tile |
 | trim_step_min | 25 mV or more | 27.0 mV | sf | schematic |
 | trim_step_max | 35 mV or less | 33.0 mV | fs | schematic |
-| supply_power | 4.0 mW or less | 2.64 mW | tt | schematic |
-| model_droop | 15 mV or less | 9.35 mV | ss | model against schematic, extracted tile |
+| supply_power | 4.0 mW or less | 2.75 mW | tt | schematic, extracted SA |
+| model_droop | 15 mV or less | 8.35 mV | ss | model against schematic, extracted tile and SA |
 | logic_verilator, logic_icarus | 0 checks | 0 failures (5,840 and 1,616 checks) | RTL with the model | RTL |
 | logic_reset | 0 bits | 0 unknown bits of 94 | Icarus | RTL |
 | flow_route | 0 violations | 0 | slow and fast | routed rom_ctrl |
 | flow_setup, flow_hold | 0 ns or more | 0.053 ns, 0.069 ns | fast, slow | routed rom_ctrl |
 | clamp_hold (project row) | 60 mV or less | 52.2 mV | fs | schematic |
-| trim_full_code, nominal_code (project rows) | 0 codes | 0 (code 3, edge and full sweeps) | tt | schematic |
-| vref_wakeup (project row) | 100 ns or less | 65 ns | ff | schematic |
+| trim_full_code, nominal_code (project rows) | 0 codes | 0 (code 4, edge and full sweeps) | tt | schematic, extracted SA |
+| vref_wakeup (project row) | 100 ns or less | 91.7 ns | sf | schematic, extracted SA |
 | sense_reads (project row) | 0 bits | 0 bits | every corner | schematic |
-| trimmed_margin_one | 40 mV or more | 224.5 mV (seed 22, 105 C) | ss, 40 seeds at -40 C and 105 C | schematic |
-| trimmed_margin_zero | 40 mV or more | 46.0 mV (seed 25, -40 C) | ss, 40 seeds at -40 C and 105 C | schematic |
-| trim_read_errors (project row) | 0 bits | 0 bits | ss, 40 seeds at -40 C and 105 C | schematic |
+| trimmed_margin_one | 40 mV or more | 224.6 mV (seed 5, -40 C) | ss, 40 seeds at -40 C and 105 C (79 runs) | schematic, extracted SA |
+| trimmed_margin_zero | 40 mV or more | 65.5 mV (seed 15, -40 C) | ss, 40 seeds at -40 C and 105 C (79 runs) | schematic, extracted SA |
+| trim_read_errors (project row) | 0 bits | 0 bits | ss, 40 seeds at -40 C and 105 C (79 runs) | schematic, extracted SA |
 | victim_reads (project row) | 0 bits | 0 bits of 48 checks | every corner | schematic, extracted tile |
 | wire_loads (project row) | 5% or less | 4.06% at tt, 5.32% at ff (open, signoff/pending) | every corner | extracted tile |
 
 The drawn tile has its own configuration, signoff/tile.toml, which ends in SIGNOFF PASS: DRC clean, LVS matched (162 devices), and a victim 1-cell line droops 37 to 55 mV in 3 ns beside discharging neighbours with the clamps on, against 542 to 687 mV with the clamps held off (tile bench, extracted, every corner). The read margin of the tile alone, from the victim 1-cell line to a 0-cell line of the same parity after 3 ns, is 1069 mV or more with the clamps and 581 mV at worst (ss) without them. The tile is 6.12 um by 31.18 um (190.8 um2) with a 0.51 um by 0.895 um cell.
 
-The drawn sense amplifier has its own configuration, signoff/sense.toml, which ends in SIGNOFF PASS: DRC clean, LVS matched, SE to Q at most 640 ps at ss with 20 mV of input (665 ps allowed), and an input-referred offset with a standard deviation of 7.75 mV over 40 seeds at tt, against 9.95 mV for its schematic in the same runs and 17.4 mV before the latch NMOS were lengthened. It is 2.04 um by 63.46 um, one column of four bit-line pitches. With its extraction in the macro, clock to data at ss becomes 5.02 ns against the 5.0 ns limit, so the macro's benches keep its schematic for now (signoff/pending, sense_extracted).
+The drawn sense amplifier has its own configuration, signoff/sense.toml, which ends in SIGNOFF PASS (run by hand on the present sizes): DRC clean, LVS matched, SE to Q at most 497 ps at ss with 20 mV of input (665 ps allowed), and an input-referred offset with a standard deviation of 9.26 mV over 40 seeds at tt, against 9.40 mV for its schematic in the same runs. It is 2.04 um by 68.08 um (163.4 um2), one column of four bit-line pitches. Every macro bench simulates its extraction, and with it clock to data at ss is 4.853 ns on the access reads and 4.917 ns on the slowest trim code (read bench at ss, -40 C, run by hand).
 
 ## 4. Use
 
