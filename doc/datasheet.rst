@@ -469,12 +469,12 @@ The remaining margin at the trimmed code, including each sense amplifier's offse
      - 225.0 (seed 5)
      - 240.8
      - 72.8 (seed 16)
-     - 96.8
+     - 98.0
      - 4
 
-These figures are from the clean-clone run with the drawn SA extracted in every run and every die trimmed to code 4 (the run before the trim was shared between the two runs of a die, which leaves the figures as they are). At 105 C, 39 of the 40 runs gave figures. The trip search of seed 35 ran out of steps on one SA and failed the run, and after the repair of the search (design notes, section 1, Trip search beside undecided reads) the same die, run by hand from that run's header and netlist, gave 244.2 and 100.1 mV in 6 search steps. With the same SAs trimmed to code 3, the run before it left 27.3 mV on the 0 side of seed 16 at -40 C (design notes, section 1, Trimmed 0-margin with the drawn SA).
+These figures are from the clean-clone run with the drawn SA extracted in every run, every die trimmed to code 4, and each die trimmed once for its two runs. All 80 runs gave figures. One SA of seed 35 at 105 C took a trip band of 24.1 mV, because no word-line-off time on the grid lies inside it. With the same SAs trimmed to code 3, the run before the procedure's rounding changed left 27.3 mV on the 0 side of seed 16 at -40 C (design notes, section 1, Trimmed 0-margin with the drawn SA).
 
-The procedure reports how many window edges its reads showed. Today it sees none on any die, because every code passes at both supplies at 27 C, so every die takes code 4, the upper middle of the range, and not the centre of its own window. A margin-read test mode that shows the edges is designed but not built (Margin-read test mode, the design document). No margin read was wrong (trim_read_errors). The bench took a median of 279.1 CPU-s a sample (238.8 to 340.9 s) against a goal of 90 s that stays open in signoff/pending.
+The procedure reports how many window edges its reads showed. Today it sees none on any die, because every code passes at both supplies at 27 C, so every die takes code 4, the upper middle of the range, and not the centre of its own window. A margin-read test mode that shows the edges is designed but not built (Margin-read test mode, the design document). No margin read was wrong (trim_read_errors). The bench took a median of 219.4 CPU-s a sample (139.8 to 328.1 s, 276.7 s in the run that trims the die and 164.3 s in the one that takes its code) against a goal of 90 s that stays open in signoff/pending.
 
 8. Supply power
 ---------------

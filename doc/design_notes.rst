@@ -204,7 +204,7 @@ Trip search beside undecided reads
 Trimmed 0-margin with the drawn SA
    In the clean-clone run with the drawn SA (rom_sense extracted, rom_sedrv at 80 um, every die trimmed to code 3), the least trimmed 0-margin over 79 runs fell to 27.3 mV (seed 16, SA 13, -40 C) and 38.5 mV (seed 7, -40 C), against 40 mV. The medians were 60.8 mV at -40 C and 68.6 mV at 105 C, where the schematic SA at its first resize gave 64.4 mV least and 105.0 mV median at -40 C. On seed 16 the 0-read of SA 13 sits at 0.717 V at SE against VREF at 0.755 V. The 1-margins stayed above 254 mV. Since that earlier run the input pair grew to 4/0.3 um a side and MD1 to 2.2 um, so DL carries more gate, and the drawing adds its wiring. That is a likely cause, but it was not traced.
 
-   1. The procedure takes the upper of the two middle codes of an even overlap instead of the lower (rom/trim.py), because the 0 side keeps less margin than the 1 side in every run at slow, 1.08 V. No die shows a window edge today, so every die is trimmed to code 4, 27 mV higher. Seed 16 at -40 C then keeps 65.9 mV on the 0 side and 235.2 mV on the 1 side, and seed 30 at 105 C 85.3 and 243.6 mV (trim bench run by hand on the clean-clone run's headers and netlists). The read, whole, power and model benches follow to code 4 (nominal_code). Section 4 gives the 80 runs.
+   1. The procedure takes the upper of the two middle codes of an even overlap instead of the lower (rom/trim.py), because the 0 side keeps less margin than the 1 side in every run at slow, 1.08 V. No die shows a window edge today, so every die is trimmed to code 4, 27 mV higher. Seed 16 at -40 C then keeps 65.9 mV on the 0 side and 235.2 mV on the 1 side, and seed 30 at 105 C 85.3 and 243.6 mV (trim bench run by hand on the clean-clone run's headers and netlists). The read, whole, power and model benches follow to code 4 (nominal_code). In the next clean-clone run all 80 runs kept at least 65.5 mV on the 0 side (seed 15, -40 C) and 224.6 mV on the 1 side (seed 5, -40 C), medians 89.2 and 240.3 mV at -40 C and 98.0 and 240.8 mV at 105 C, with no margin read wrong.
 
 2. Attempts on the kickback
 ---------------------------
