@@ -54,14 +54,14 @@ class Setting:
 
     def follow_cap_corner(self):
         """Point netlist at a copy whose extracted capacitors follow the
-        kit's cap corner. signoff hands extractions in as plain C, which
-        stays at its typical value at bcs and wcs while rom_gen's cparasitic
-        loads scale by 0.9 and 1.1."""
+        kit's cap corner and whose extracted fingers are merged. signoff
+        hands extractions in as plain C, which stays at its typical value at
+        bcs and wcs while rom_gen's cparasitic loads scale by 0.9 and 1.1."""
         with open(self.netlist) as handle:
             text = handle.read()
         path = os.path.join(self.folder, 'cells_cap_corner.spice')
         with open(path, 'w') as handle:
-            handle.write(scaled_extractions(text))
+            handle.write(merged_fingers(scaled_extractions(text)))
         self.netlist = path
 
 
@@ -73,26 +73,136 @@ EXTRACTED = re.compile(r'^\*\s*(\S+), extracted by')
 CAPACITOR = re.compile(r'^(C\S*\s+\S+\s+\S+\s+)([-+0-9.eE]+)\s*$')
 
 
-def scaled_extractions(text):
-    """Netlist text with every plain capacitor of an extracted subcircuit
-    written as value * cap_cpara, the kit's wire-load factor."""
-    out, inside, named = [], False, None
+def extraction_lines(text):
+    """Each line of a netlist with the name of the extracted subcircuit
+    that holds it (None outside one, and on its .subckt and .ends lines)."""
+    inside, named = None, None
     for line in text.splitlines():
         marked = EXTRACTED.match(line)
         if marked:
             named = marked.group(1)
-        elif line.lower().startswith('.subckt'):
-            inside = named is not None and line.split()[1] == named
+            yield line, None
+            continue
+        lower = line.lower()
+        if lower.startswith('.subckt'):
+            inside = named if named is not None and line.split()[1] == named else None
             named = None
-        elif line.lower().startswith('.ends'):
-            inside = False
-        elif inside:
+            yield line, None
+        elif lower.startswith('.ends'):
+            inside = None
+            yield line, None
+        else:
+            yield line, inside
+
+
+def scaled_extractions(text):
+    """Netlist text with every plain capacitor of an extracted subcircuit
+    written as value * cap_cpara, the kit's wire-load factor."""
+    out = []
+    for line, inside in extraction_lines(text):
+        if inside:
             capacitor = CAPACITOR.match(line)
             if capacitor:
                 line = f'{capacitor.group(1)}{{{capacitor.group(2)}*cap_cpara}}'
             elif line[:1].upper() == 'C':
                 raise BenchError(f'unparsed capacitor in an extraction: {line}')
         out.append(line)
+    return '\n'.join(out) + '\n'
+
+
+# -----------------------------------------------------------------------------
+# Extracted fingers merged
+# -----------------------------------------------------------------------------
+# Magic writes every finger of a drawn device as an instance of its own: the
+# drawn SA's 8 + 8 input fingers, its dummies and the 3-finger latch devices
+# make 76 instances where 34 devices differ, and 16 SAs were half of the
+# trim bench's transistors. Fingers of one extracted subcircuit with the same
+# model, gate, bulk, pair of channel nets and every other parameter are
+# simulated as one instance with m = N and the mean of their junction areas
+# and perimeters, so the summed junctions stay as drawn. PSP multiplies every
+# current and charge by m, so a die without mismatch reads the same (design
+# notes, section 4). The kit scales delvto and factuo mismatch by 1/sqrt(m),
+# as N fingers average, but draws dw and dl once an instance, so a merged
+# device mismatches slightly more than its fingers, never less.
+# A finger whose as or ad is 0 has its junctions computed by the kit, and
+# is merged only with others like it.
+
+MOSFET_MODELS = ('sg13_lv_nmos', 'sg13_lv_pmos', 'sg13_hv_nmos', 'sg13_hv_pmos')
+JUNCTIONS = ('ad', 'pd', 'as', 'ps')
+SUFFIXES = {'f': 1e-15, 'p': 1e-12, 'n': 1e-9, 'u': 1e-6, 'm': 1e-3, 'k': 1e3}
+
+
+def spice_number(text):
+    """Value of a plain SPICE number with at most one scale letter."""
+    match = re.fullmatch(r'([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)([fpnumk]?)', text.strip())
+    if not match:
+        raise BenchError(f'unparsed number in an extraction: {text}')
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def finger(line):
+    """(name, drain, gate, source, bulk, model, parameters) of a MOSFET
+    instance of the kit, or None for any other line."""
+    fields = line.split()
+    if len(fields) < 6 or fields[0][:1].upper() != 'X' or fields[5] not in MOSFET_MODELS:
+        return None
+    parameters = []
+    for field in fields[6:]:
+        key, sep, value = field.partition('=')
+        if not sep:
+            raise BenchError(f'unparsed device in an extraction: {line}')
+        parameters.append((key.lower(), value))
+    return fields[0], fields[1], fields[2], fields[3], fields[4], fields[5], parameters
+
+
+def merged_device(members):
+    """One instance line for fingers that share model, nets and size."""
+    name, first, gate, second, bulk, model, parameters = members[0]
+    counts = [spice_number(dict(found[6]).get('m', '1')) for found in members]
+    total = sum(counts)
+    means = {}
+    for key in JUNCTIONS:
+        means[key] = sum(count * spice_number(dict(found[6]).get(key, '0'))
+                         for count, found in zip(counts, members)) / total
+    kept = [(key, value) for key, value in parameters if key not in JUNCTIONS and key != 'm']
+    fields = [name, first, gate, second, bulk, model]
+    fields += [f'{key}={means[key]:.6g}' for key in JUNCTIONS]
+    fields += [f'{key}={value}' for key, value in kept]
+    fields.append(f'm={total:g}')
+    return ' '.join(fields)
+
+
+def merged_fingers(text):
+    """Netlist text in which the parallel fingers of each extracted
+    subcircuit are one instance each."""
+    out, groups = [], None
+    for line, inside in extraction_lines(text):
+        if not inside:
+            if groups:
+                out.extend(merged_device(members) for members in groups.values())
+            groups = {} if line.lower().startswith('.subckt') else None
+            out.append(line)
+            continue
+        if line.startswith('+'):
+            raise BenchError(f'continued line in an extraction: {line}')
+        found = finger(line)
+        if found is None:
+            out.append(line)
+            continue
+        name, drain, gate, source, bulk, model, parameters = found
+        values = dict(parameters)
+        if drain > source:
+            drain, source = source, drain
+            for one, other in (('ad', 'as'), ('pd', 'ps')):
+                values[one], values[other] = values.get(other, '0'), values.get(one, '0')
+        computed = any(spice_number(values.get(key, '0')) <= 1e-50 for key in ('ad', 'as'))
+        others = tuple((key, value) for key, value in parameters if key not in JUNCTIONS and key != 'm')
+        key = (model, gate, bulk, drain, source, others, computed)
+        parameters = [(key_, values.get(key_, value)) for key_, value in parameters]
+        for junction in JUNCTIONS:
+            if junction not in dict(parameters):
+                parameters.append((junction, values.get(junction, '0')))
+        groups.setdefault(key, []).append((name, drain, gate, source, bulk, model, parameters))
     return '\n'.join(out) + '\n'
 
 

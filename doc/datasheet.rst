@@ -157,7 +157,7 @@ The corners are tt (1.20 V, 27 C), ss (1.08 V, -40 C, with its 105 C end where a
 
 The table below gives the worst figure of every row of the specification and of the project's own rows at each corner, from ``make check`` in a clean clone (``signoff run signoff/rom.toml``). Where a row names both temperature ends or a second supply, its column holds the worse. Every macro bench simulates the drawn rom_sense extracted (section 10), and the read and model benches also the drawn tile. The other blocks are simulated from their schematics (xschem leaves, the yosys netlist of rom_ctrl, the array from rom_gen). The logic bench simulates the RTL with the real-number model and the synthesised rom_ctrl with the kit's cell models, and the flow bench routes the synthesised netlist of rom_ctrl at the kit's slow and fast Liberty corners. The table is made by ``python3 -m benches.results_table spec/values.csv``. It is the clean-clone run before rom_sense was resized and drawn and before the bench repairs of the design review (section 6), and it has not been made again since. Section 10 and the design notes give the figures of the present SA from runs by hand. The clean-clone run after them (rom_sense resized, schematic) ended SIGNOFF FAIL. Three causes were repaired afterwards and have not been run again in a clean clone: the vref bench's operating point at ss, now converged with rshunt (rows trim_step_min and vref_wakeup), the model bench's regeneration run at ff, now at 100 and 30 mV (model_droop, clamp_hold, victim_reads and the fault clamp_parity), and one trim run whose trip search read one off time six times (trimmed_margin_one, trimmed_margin_zero and trim_read_errors, section 7). The 0-read at trim code 0 takes 5.01 ns at ss, -40 C with the resized SA, against 5.0 ns (rows trim_end_access and trim_end_reads, open in signoff/pending).
 
-The kit scales its wire loads (cparasitic) by 0.9 at cap_bcs and 1.1 at cap_wcs, while signoff hands an extraction in as plain capacitors at every corner. The command benches (read, model, whole, power, trim, trim_full) therefore write every capacitor of an extracted block as its value times the kit's cap_cpara, so the drawn tile follows the cap corner as rom_gen's loads around it do. The deck benches (tile, vref, sense, and those of signoff/sense.toml) and signoff's own pex figures keep the plain values, about 10% light at ss and sf and 10% heavy at ff and fs. This stands open in signoff/pending as extraction_cap_corner.
+The kit scales its wire loads (cparasitic) by 0.9 at cap_bcs and 1.1 at cap_wcs, while signoff hands an extraction in as plain capacitors at every corner. The command benches (read, model, whole, power, trim, trim_full) therefore write every capacitor of an extracted block as its value times the kit's cap_cpara, so the drawn tile follows the cap corner as rom_gen's loads around it do. The deck benches (tile, vref, sense, and those of signoff/sense.toml) and signoff's own pex figures keep the plain values, about 10% light at ss and sf and 10% heavy at ff and fs. This stands open in signoff/pending as extraction_cap_corner. The same benches also simulate the parallel fingers of an extraction (same model, nets and size) as one device with m = N and the mean of their junctions, which takes the drawn SA from 76 instances to 34. A die without mismatch reads the same within 0.4 mV, and the read bench at ss, -40 C gives the same figures within 1.7 mV and 2.4 ps (design notes, section 4, Cost). The kit scales threshold and mobility mismatch by 1/sqrt(m), as N fingers average, but draws its width and length offsets once an instance, so a merged device mismatches slightly more than its fingers.
 
 The whole bench (rows function and function_typical) reads the CRC-16 code on the whole transistor macro: a test-row setting read, then three array words, 0xFF (row 63, select 3), 0x55 (row 21, select 1) and 0xAA (row 42, select 2), each once after an all-1 and once after an all-0 test-row read, 13 reads in all. It therefore reads 3 of the 64 array word lines and 3 of the 4 column selects on transistors. The logic bench decodes every address on the synthesised rom_ctrl (row logic_gates): all 256 addresses, both test rows at every select and CEN high, with every WLB, Y, YB and clamp select checked at a level in both halves of the cycle, 3,996 checks in all. The record ``make read-record`` reads every array address and both test rows at every select on the whole transistor macro at tt, 1.2 V, 27 C with the CRC-16 code, in eight runs of 33 reads plus a setting read each. Its one run so far (``python3 -m benches.read_record --jobs 4``, schematic blocks with rom_sense at its drawn sizes) judged 272 reads with no bit error, and clock to data ranged from 4.685 ns (address 0x3E) to 4.732 ns (0x94). It took 156.6 CPU-minutes.
 

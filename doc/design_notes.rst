@@ -321,7 +321,27 @@ Cost
 
    4. With the drawn SA a sample took a median of 266.8 CPU-s over 79 runs of the clean-clone run (226.6 to 318.2 s), about 100 s of it the procedure at 27 C. Both temperature runs of a seed simulate one die, which production trims once, so the first run of a die now stores its trim under build/trim_dies, keyed by the header without its temperature lines, the netlist, the supplies and the procedure's sources, and the other run takes it under a file lock. Seed 16 at ss, run by hand at both temperatures at once: the 105 C run trimmed the die in 111.0 CPU-s, and the -40 C run took its code 4 and gave the same margins as a run that trimmed by itself (235.181 and 65.869 mV) in 151.4 CPU-s instead of 231.0 s.
 
-   The 90 s goal is missed. A sample is about 6 s of netlist expansion and two operating points of 4 s, about 100 s of procedure reads at 27 C on half the runs, 45 s of margin reads and 100 to 140 s of search steps at the run's temperature. The procedure cannot share the margin transient, since it runs at 27 C. The cost stays in signoff/pending (trim_cost, ci_load).
+   5. The extracted fingers merged. Magic writes every finger as its own instance, so the drawn SA was 76 instances and 16 SAs held 1,216 of the trim bench's 2,478 transistors. The command benches now simulate the fingers of an extraction that share model, gate, bulk, channel nets and size as one instance with m = N and the mean of their junction areas (benches/spice.py, merged_fingers): 34 instances an SA, and 162 of the tile's 194. Pairs on the same inputs, run by hand one at a time:
+
+      .. list-table::
+         :header-rows: 1
+
+         * - Run
+           - Fingers apart
+           - Fingers merged
+         * - trim bench, seed 1 at ss, -40 C (header of a ``signoff sim`` run)
+           - 215.9 CPU-s (procedure 91.8, margin reads 40.5, search 83.3 in 5 steps), 246.1 and 84.4 mV
+           - 163.8 CPU-s (procedure 59.8, margin reads 30.1, search 73.7 in 6 steps), 237.4 and 86.8 mV
+         * - trim bench, the same die without mismatch (mos_ss, res_wcs, cap_wcs)
+           - 169.6 CPU-s, 249.54 and 133.93 mV
+           - 125.5 CPU-s, 249.92 and 133.78 mV; every 1-read DL within 0.1 mV, every 0-read DL 0.4 mV lower
+         * - read bench, ``signoff sim signoff/rom.toml read --corner ss --at temp=-40``
+           - 514 s of ngspice analysis; clock to data 4.8408 ns, 4.9167 ns at code 0, 4.8238 ns at code 7; margin 420.78 mV; kick 57.93 mV
+           - 427 s; 4.8407, 4.9167 and 4.8214 ns; 420.80 mV; 59.61 mV
+
+      With mismatch the figures differ because the kit draws one set of offsets an instance, so a die of seed 1 is another die once merged. All 80 runs of the trimmed-margin rows with the fingers merged (``signoff sim signoff/rom.toml trim --corner ss --samples 40 --at temp=-40,105 -j 7``, seven runs sharing the machine) gave figures, every die at code 4 with 0 margin reads wrong: least margins 227.7 mV (1-cell, seed 17, -40 C) and 67.5 mV (0-cell, seed 25, -40 C), medians 240.1 and 90.9 mV at -40 C and 239.6 and 101.5 mV at 105 C, 4 to 7 search steps, and one band of 24.4 mV (seed 2, 105 C). A sample took a median of 142.6 CPU-s (89.4 to 209.5 s; 183.0 s where the run trims its die, 101.3 s where it takes the code), 192 CPU-minutes for the 80, against 219.4 s and about 293 CPU-minutes before. The kit scales delvto and factuo by 1/sqrt(m), as N fingers average, and draws dw and dl once an instance, so a merged device mismatches slightly more than its fingers, never less.
+
+   The 90 s goal is missed. With the fingers merged a sample is about 6 s of netlist expansion and two operating points, about 75 s of procedure reads at 27 C on half the runs, 35 s of margin reads and 50 to 85 s of search steps at the run's temperature (seven runs sharing the machine). The procedure cannot share the margin transient, since it runs at 27 C. The cost stays in signoff/pending (trim_cost, ci_load).
 
 CI figures
    The clean-clone run of .ci/run (``HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run`` on commit 53f4076, otherwise idle machine) judged all 80 runs on the trim code: every die trimmed to code 3 with no window edge seen, 0 wrong margin reads, the least margins 224.5 mV (1-cell, seed 22 at 105 C) and 46.0 mV (0-cell, seed 25 at -40 C) against 40 mV, medians 255.7 and 79.8 mV at -40 C and 256.6 and 84.6 mV at 105 C, and 5 to 8 search steps. Seven dies of 80 keep less than 60 mV on the 0 side. A sample took a median of 195.4 CPU-s (164 to 234 s, 261 core-minutes in all, eight runs sharing the machine): 77.5 s of procedure, 33.4 s of margin reads and 83.3 s of search. Section 7 of the datasheet gives the table.

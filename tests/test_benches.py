@@ -260,6 +260,54 @@ def test_extracted_capacitors_follow_cap_cpara_and_nothing_else_does():
     assert lines[7] == 'C1 BL VSS 1e-15'
 
 
+FINGERS = '''* rom_sense, extracted by Magic
+.subckt rom_sense DL VREF VSS
+X1 dp DL tail VSS sg13_lv_nmos ad=95f pd=0.88u as=0.17p ps=1.68u w=0.5u l=0.3u pre_layout=0
+X2 tail DL dp VSS sg13_lv_nmos ad=95f pd=0.88u as=95f ps=0.88u w=0.5u l=0.3u pre_layout=0
+X3 dn VREF tail VSS sg13_lv_nmos ad=95f pd=0.88u as=95f ps=0.88u w=0.5u l=0.3u pre_layout=0
+X4 dn VREF tail VSS sg13_lv_nmos ad=95f pd=0.88u as=95f ps=0.88u w=0.6u l=0.3u pre_layout=0
+X5 sed DL sed VSS sg13_lv_nmos ad=0.1p pd=0.9u as=0 ps=0 w=0.55u l=0.4u pre_layout=0
+X6 sed DL sed VSS sg13_lv_nmos ad=0.1p pd=0.9u as=0.3p ps=2u w=0.55u l=0.4u pre_layout=0
+X7 DL VSS cap_cmim l=16.49u w=1.2u
+.ends
+* rom_cell0
+.subckt rom_cell0 BL WL VSS
+X1 BL WL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+X2 BL WL VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+.ends
+'''
+
+
+def test_parallel_fingers_of_an_extraction_merge_with_their_junctions_summed():
+    lines = spice.merged_fingers(FINGERS).splitlines()
+    devices = [line for line in lines[2:10] if line.startswith('X')]
+    # X1 and X2 are one device drawn in two orientations: dp takes the mean
+    # of X1's drain (95f) and X2's source (95f), tail of 0.17p and 95f
+    assert 'X1 dp DL tail VSS sg13_lv_nmos ad=9.5e-14 pd=8.8e-07 as=1.325e-13 ps=1.28e-06 w=0.5u l=0.3u ' \
+           'pre_layout=0 m=2' in devices
+    # another width, and a kit-computed junction, stay apart
+    assert sum(line.startswith(('X3 ', 'X4 ')) for line in devices) == 2
+    assert sum(line.startswith(('X5 ', 'X6 ')) for line in devices) == 2
+    assert 'X7 DL VSS cap_cmim l=16.49u w=1.2u' in devices
+    # a subcircuit that is not an extraction is left as it is
+    assert lines[-3:] == ['X1 BL WL VSS VSS sg13_lv_nmos w=0.3u l=0.13u',
+                            'X2 BL WL VSS VSS sg13_lv_nmos w=0.3u l=0.13u', '.ends']
+
+
+def test_fingers_that_carry_their_own_m_add_up():
+    drawn = FINGERS.replace('pre_layout=0\n', 'pre_layout=0 m=3\n', 1)
+    lines = spice.merged_fingers(drawn).splitlines()
+    assert any(line.startswith('X1 ') and line.endswith('m=4') for line in lines)
+
+
+def test_an_unparsed_device_in_an_extraction_fails():
+    with pytest.raises(spice.BenchError):
+        spice.merged_fingers(FINGERS.replace('w=0.6u', 'w=0.6u 2'))
+    with pytest.raises(spice.BenchError):
+        spice.merged_fingers(FINGERS.replace('ad=95f pd=0.88u as=95f ps=0.88u w=0.6u',
+                                             'ad=95q pd=0.88u as=95f ps=0.88u w=0.6u'))
+
+
 def test_an_unparsed_capacitor_in_an_extraction_fails():
     broken = EXTRACTION.replace('Cw1 BL0 VSS 2e-16', 'Cw1 BL0 VSS 2e-16 m=2')
     with pytest.raises(spice.BenchError):
