@@ -115,7 +115,7 @@ def scaled_extractions(text):
 # -----------------------------------------------------------------------------
 # Magic writes every finger of a drawn device as an instance of its own: the
 # drawn SA's 8 + 8 input fingers, its dummies and the 3-finger latch devices
-# make 76 instances where 34 devices differ, and 16 SAs were half of the
+# make 76 transistor instances where 33 differ, and 16 SAs were half of the
 # trim bench's transistors. Fingers of one extracted subcircuit with the same
 # model, gate, bulk, pair of channel nets and every other parameter are
 # simulated as one instance with m = N and the mean of their junction areas

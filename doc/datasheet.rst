@@ -155,9 +155,9 @@ The corners are tt (1.20 V, 27 C), ss (1.08 V, -40 C, with its 105 C end where a
 5. Results
 ----------
 
-The table below gives the worst figure of every row of the specification and of the project's own rows at each corner, from ``make check`` in a clean clone (``signoff run signoff/rom.toml``). Where a row names both temperature ends or a second supply, its column holds the worse. Every macro bench simulates the drawn rom_sense extracted (section 10), and the read and model benches also the drawn tile. The other blocks are simulated from their schematics (xschem leaves, the yosys netlist of rom_ctrl, the array from rom_gen). The logic bench simulates the RTL with the real-number model and the synthesised rom_ctrl with the kit's cell models, and the flow bench routes the synthesised netlist of rom_ctrl at the kit's slow and fast Liberty corners. The table is made by ``python3 -m benches.results_table spec/values.csv``. It is the clean-clone run before rom_sense was resized and drawn and before the bench repairs of the design review (section 6), and it has not been made again since. Section 10 and the design notes give the figures of the present SA from runs by hand. The clean-clone run after them (rom_sense resized, schematic) ended SIGNOFF FAIL. Three causes were repaired afterwards and have not been run again in a clean clone: the vref bench's operating point at ss, now converged with rshunt (rows trim_step_min and vref_wakeup), the model bench's regeneration run at ff, now at 100 and 30 mV (model_droop, clamp_hold, victim_reads and the fault clamp_parity), and one trim run whose trip search read one off time six times (trimmed_margin_one, trimmed_margin_zero and trim_read_errors, section 7). The 0-read at trim code 0 takes 5.01 ns at ss, -40 C with the resized SA, against 5.0 ns (rows trim_end_access and trim_end_reads, open in signoff/pending).
+The table below gives the worst figure of every row of the specification and of the project's own rows at each corner, from ``make check`` in a clean clone (``signoff run signoff/rom.toml``). Where a row names both temperature ends or a second supply, its column holds the worse. Every macro bench simulates the drawn rom_sense extracted (section 10), and the read and model benches also the drawn tile. The other blocks are simulated from their schematics (xschem leaves, the yosys netlist of rom_ctrl, the array from rom_gen). The logic bench simulates the RTL with the real-number model and the synthesised rom_ctrl with the kit's cell models, and the flow bench routes the synthesised netlist of rom_ctrl at the kit's slow and fast Liberty corners. The table is made by ``python3 -m benches.results_table spec/values.csv``. It is the clean-clone run of .ci/run with the drawn SA extracted and its fingers merged, every die trimmed to code 4 (``HOME=$(mktemp -d) CI=true bash .ci/run``), in which rom.toml ended SIGNOFF OPEN with wire_loads the one row missed (signoff/pending), and sense.toml and tile.toml SIGNOFF PASS.
 
-The kit scales its wire loads (cparasitic) by 0.9 at cap_bcs and 1.1 at cap_wcs, while signoff hands an extraction in as plain capacitors at every corner. The command benches (read, model, whole, power, trim, trim_full) therefore write every capacitor of an extracted block as its value times the kit's cap_cpara, so the drawn tile follows the cap corner as rom_gen's loads around it do. The deck benches (tile, vref, sense, and those of signoff/sense.toml) and signoff's own pex figures keep the plain values, about 10% light at ss and sf and 10% heavy at ff and fs. This stands open in signoff/pending as extraction_cap_corner. The same benches also simulate the parallel fingers of an extraction (same model, nets and size) as one device with m = N and the mean of their junctions, which takes the drawn SA from 76 instances to 34. A die without mismatch reads the same within 0.4 mV, and the read bench at ss, -40 C gives the same figures within 1.7 mV and 2.4 ps (design notes, section 4, Cost). The kit scales threshold and mobility mismatch by 1/sqrt(m), as N fingers average, but draws its width and length offsets once an instance, so a merged device mismatches slightly more than its fingers.
+The kit scales its wire loads (cparasitic) by 0.9 at cap_bcs and 1.1 at cap_wcs, while signoff hands an extraction in as plain capacitors at every corner. The command benches (read, model, whole, power, trim, trim_full) therefore write every capacitor of an extracted block as its value times the kit's cap_cpara, so the drawn tile follows the cap corner as rom_gen's loads around it do. The deck benches (tile, vref, sense, and those of signoff/sense.toml) and signoff's own pex figures keep the plain values, about 10% light at ss and sf and 10% heavy at ff and fs. This stands open in signoff/pending as extraction_cap_corner. The same benches also simulate the parallel fingers of an extraction (same model, nets and size) as one device with m = N and the mean of their junctions, which takes the drawn SA from 76 transistor instances to 33. A die without mismatch reads the same within 0.4 mV, and the read bench at ss, -40 C gives the same figures within 1.7 mV and 2.4 ps (design notes, section 4, Cost). The kit scales threshold and mobility mismatch by 1/sqrt(m), as N fingers average, but draws its width and length offsets once an instance, so a merged device mismatches slightly more than its fingers.
 
 The whole bench (rows function and function_typical) reads the CRC-16 code on the whole transistor macro: a test-row setting read, then three array words, 0xFF (row 63, select 3), 0x55 (row 21, select 1) and 0xAA (row 42, select 2), each once after an all-1 and once after an all-0 test-row read, 13 reads in all. It therefore reads 3 of the 64 array word lines and 3 of the 4 column selects on transistors. The logic bench decodes every address on the synthesised rom_ctrl (row logic_gates): all 256 addresses, both test rows at every select and CEN high, with every WLB, Y, YB and clamp select checked at a level in both halves of the cycle, 3,996 checks in all. The record ``make read-record`` reads every array address and both test rows at every select on the whole transistor macro at tt, 1.2 V, 27 C with the CRC-16 code, in eight runs of 33 reads plus a setting read each. Its one run so far (``python3 -m benches.read_record --jobs 4``, schematic blocks with rom_sense at its drawn sizes) judged 272 reads with no bit error, and clock to data ranged from 4.685 ns (address 0x3E) to 4.732 ns (0x94). It took 156.6 CPU-minutes.
 
@@ -191,7 +191,7 @@ The whole bench (rows function and function_typical) reads the CRC-16 code on th
    * - access_time
      - <= 5 ns
      -
-     - 4.874
+     - 4.841
      -
      -
      -
@@ -215,7 +215,7 @@ The whole bench (rows function and function_typical) reads the CRC-16 code on th
    * - sense_margin
      - >= 200 mV
      -
-     - 452
+     - 421
      -
      -
      -
@@ -231,7 +231,7 @@ The whole bench (rows function and function_typical) reads the CRC-16 code on th
    * - trimmed_margin_one
      - >= 40 mV
      -
-     - 224
+     - 228
      -
      -
      -
@@ -239,7 +239,7 @@ The whole bench (rows function and function_typical) reads the CRC-16 code on th
    * - trimmed_margin_zero
      - >= 40 mV
      -
-     - 46
+     - 67.5
      -
      -
      -
@@ -262,7 +262,7 @@ The whole bench (rows function and function_typical) reads the CRC-16 code on th
      - vref
    * - supply_power
      - <= 4 mW
-     - 2.64
+     - 2.749
      -
      -
      -
@@ -270,11 +270,11 @@ The whole bench (rows function and function_typical) reads the CRC-16 code on th
      - power
    * - model_droop
      - <= 15 mV
-     - 7.76
-     - 9.345
-     - 6.607
-     - 9.048
-     - 6.051
+     - 6.956
+     - 8.35
+     - 5.552
+     - 7.95
+     - 5.782
      - model
    * - logic_verilator
      - <= 0 checks
@@ -326,11 +326,11 @@ The whole bench (rows function and function_typical) reads the CRC-16 code on th
      - flow
    * - vref_wakeup
      - <= 100 ns
-     - 44.1
-     - 3.909
-     - 64.7
-     - 50.6
-     - 46.5
+     - 83.1
+     - 77.5
+     - 83.6
+     - 91.7
+     - 77.5
      - vref
    * - clamp_hold
      - <= 60 mV
@@ -380,6 +380,30 @@ The whole bench (rows function and function_typical) reads the CRC-16 code on th
      -
      -
      - trim
+   * - logic_gates
+     - <= 0 checks
+     - 0
+     -
+     -
+     -
+     -
+     - logic
+   * - trim_end_reads
+     - <= 0 bits
+     -
+     - 0
+     -
+     -
+     -
+     - read
+   * - trim_end_access
+     - <= 5 ns
+     -
+     - 4.917
+     -
+     -
+     -
+     - read
    * - sense_reads
      - <= 0 bits
      - 0
@@ -460,21 +484,21 @@ The remaining margin at the trimmed code, including each sense amplifier's offse
      - Median 0-margin
      - Codes chosen
    * - -40 C
-     - 224.6 (seed 5)
-     - 240.3
-     - 65.5 (seed 15)
-     - 89.2
+     - 227.7 (seed 17)
+     - 240.1
+     - 67.5 (seed 25)
+     - 90.9
      - 4
    * - 105 C
-     - 225.0 (seed 5)
-     - 240.8
-     - 72.8 (seed 16)
-     - 98.0
+     - 230.6 (seed 16)
+     - 239.6
+     - 84.0 (seed 7)
+     - 101.5
      - 4
 
-These figures are from the clean-clone run with the drawn SA extracted in every run, every die trimmed to code 4, and each die trimmed once for its two runs. All 80 runs gave figures. One SA of seed 35 at 105 C took a trip band of 24.1 mV, because no word-line-off time on the grid lies inside it. With the same SAs trimmed to code 3, the run before the procedure's rounding changed left 27.3 mV on the 0 side of seed 16 at -40 C (design notes, section 1, Trimmed 0-margin with the drawn SA).
+These figures are from the clean-clone run with the drawn SA extracted in every run and its parallel fingers merged (section 5), every die trimmed to code 4, and each die trimmed once for its two runs. All 80 runs gave figures. One SA of seed 2 at 105 C took a trip band of 24.4 mV, because no word-line-off time on the grid lies inside it. Merging the fingers changes each seed's draw, since the kit draws one set of offsets an instance, so these seeds are other dies than those of the run before (least margins 224.6 and 65.5 mV there). With the same SAs trimmed to code 3, the run before the procedure's rounding changed left 27.3 mV on the 0 side of seed 16 at -40 C (design notes, section 1, Trimmed 0-margin with the drawn SA).
 
-The procedure reports how many window edges its reads showed. Today it sees none on any die, because every code passes at both supplies at 27 C, so every die takes code 4, the upper middle of the range, and not the centre of its own window. A margin-read test mode that shows the edges is designed but not built (Margin-read test mode, the design document). No margin read was wrong (trim_read_errors). The bench took a median of 219.4 CPU-s a sample (139.8 to 328.1 s, 276.7 s in the run that trims the die and 164.3 s in the one that takes its code) against a goal of 90 s that stays open in signoff/pending.
+The procedure reports how many window edges its reads showed. Today it sees none on any die, because every code passes at both supplies at 27 C, so every die takes code 4, the upper middle of the range, and not the centre of its own window. A margin-read test mode that shows the edges is designed but not built (Margin-read test mode, the design document). No margin read was wrong (trim_read_errors). The bench took a median of 142.4 CPU-s a sample (89.0 to 218.7 s; 181.3 s median at -40 C, where each die was trimmed, and 109.0 s at 105 C, which took the code) against a goal of 90 s that stays open in signoff/pending.
 
 8. Supply power
 ---------------

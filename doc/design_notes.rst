@@ -271,7 +271,7 @@ No block stopped working and no row was missed at a crossing, so no crossing was
 
 The trimmed-margin rows run in CI, 40 fixed seeds at ss, 1.08 V, at -40 C and at 105 C, on the trim bench (benches/trim.py, schematic blocks and the yosys netlist of rom_ctrl). Each run is one die. It is trimmed at 27 C by the procedure's edge sweep (rom/procedure.py) on simulated reads at the macro's pins, at 1.08 V and 1.32 V, and the code found there is held at the run's temperature. There the die reads T0 at k = 0 and T1 at k = 1 (1-reads) and row 6 at k = 3 (the 0-read), and the trip level of every SA is found on the hold row. The margins are the least distances of the 1-read DL levels above, and of the 0-read levels below, the far edge of each SA's trip band. The bench also prints how many window edges the procedure saw (edges_seen), each SA's lowest 1-read and 0-read DL, and each SA's offset from VREF.
 
-The netlist is the reduced macro of rom/slices.py: rom_ctrl cut to the cone of WLB6, WLB64, WLB65 and the column, clamp, precharge and sense-enable outputs (53 of its 157 cells, 620 transistors, with the gate load of the other 104 cells lumped on the kept nets), rom_wldrv and the word-line RC on the three read rows, all 64 lines with their clamps, muxes and lumped 0-cells, rom_vref, rom_sedrv and 16 SAs, 1,722 transistors in all.
+The netlist is the reduced macro of rom/slices.py: rom_ctrl cut to the cone of WLB6, WLB64, WLB65 and the column, clamp, precharge and sense-enable outputs (53 of its 157 cells, 620 transistors, with the gate load of the other 104 cells lumped on the kept nets), rom_wldrv and the word-line RC on the three read rows, all 64 lines with their clamps, muxes and lumped 0-cells, rom_vref, rom_sedrv and 16 SAs, 1,722 transistors in all with the schematic SA, 2,478 with the drawn SA extracted, and 1,790 transistor instances with the extracted fingers merged (Cost, attempt 5).
 
 The hold row is a measuring fixture. Its cells at k = 3 get a word line of their own in each bit, driven by a rom_wldrv from the bench, because no pin of the macro holds a DL level. A search read addresses row 7 at k = 3, so rom_ctrl makes every edge of the read but no array word line, and each bit's hold word line rises with the array's and falls at its own time before SE. The held level is measured at SE, so the search never relies on where it aimed.
 
@@ -321,7 +321,7 @@ Cost
 
    4. With the drawn SA a sample took a median of 266.8 CPU-s over 79 runs of the clean-clone run (226.6 to 318.2 s), about 100 s of it the procedure at 27 C. Both temperature runs of a seed simulate one die, which production trims once, so the first run of a die now stores its trim under build/trim_dies, keyed by the header without its temperature lines, the netlist, the supplies and the procedure's sources, and the other run takes it under a file lock. Seed 16 at ss, run by hand at both temperatures at once: the 105 C run trimmed the die in 111.0 CPU-s, and the -40 C run took its code 4 and gave the same margins as a run that trimmed by itself (235.181 and 65.869 mV) in 151.4 CPU-s instead of 231.0 s.
 
-   5. The extracted fingers merged. Magic writes every finger as its own instance, so the drawn SA was 76 instances and 16 SAs held 1,216 of the trim bench's 2,478 transistors. The command benches now simulate the fingers of an extraction that share model, gate, bulk, channel nets and size as one instance with m = N and the mean of their junction areas (benches/spice.py, merged_fingers): 34 instances an SA, and 162 of the tile's 194. Pairs on the same inputs, run by hand one at a time:
+   5. The extracted fingers merged. Magic writes every finger as its own instance, so the drawn SA was 76 transistor instances and 16 SAs held 1,216 of the trim bench's 2,478 transistors. The command benches now simulate the fingers of an extraction that share model, gate, bulk, channel nets and size as one instance with m = N and the mean of their junction areas (benches/spice.py, merged_fingers): 33 an SA, and 162 of the drawn tile's 194. Pairs on the same inputs, run by hand one at a time:
 
       .. list-table::
          :header-rows: 1
@@ -345,6 +345,8 @@ Cost
 
 CI figures
    The clean-clone run of .ci/run (``HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run`` on commit 53f4076, otherwise idle machine) judged all 80 runs on the trim code: every die trimmed to code 3 with no window edge seen, 0 wrong margin reads, the least margins 224.5 mV (1-cell, seed 22 at 105 C) and 46.0 mV (0-cell, seed 25 at -40 C) against 40 mV, medians 255.7 and 79.8 mV at -40 C and 256.6 and 84.6 mV at 105 C, and 5 to 8 search steps. Seven dies of 80 keep less than 60 mV on the 0 side. A sample took a median of 195.4 CPU-s (164 to 234 s, 261 core-minutes in all, eight runs sharing the machine): 77.5 s of procedure, 33.4 s of margin reads and 83.3 s of search. Section 7 of the datasheet gives the table.
+
+   The clean-clone run with the extracted fingers merged (``HOME=$(mktemp -d) CI=true /usr/bin/time bash .ci/run``, otherwise idle machine) took 58.5 minutes and 344 CPU-minutes (user 20,442 s, system 188 s) against 92.4 minutes and 554 CPU-minutes for the run before it with the fingers apart. Its spec check took 2,902 s and its fault runs 522 s. The trim bench's 80 runs gave the same margins as the runs by hand of attempt 5 (227.7 and 67.5 mV least) and took 195 CPU-minutes, a median of 142.4 CPU-s a sample. The rest of CI took about 149 CPU-minutes, so CI stays above its 200 CPU-minutes even with the trim bench at its goal of 90 s a sample.
 
 Tolerances of the other benches
    The read, whole, power and model benches were each paired at one corner with a tight run of the same deck (gear, reltol 1e-4, trtol 1), ``signoff sim signoff/rom.toml BENCH --corner C`` with the options line set in the deck. The present setting (gear, reltol 1e-3, ngspice's default trtol of 7) holds Q at the pins: the whole bench's clock to data within 2 ps of the tight run at tt (480 against 1,901 CPU-s, 0 errors in both), and supply power within 0.09% (414 against 1,476 CPU-s). It misses where a bench reads levels at SE or control edges. At ss, -40 C the read bench's DL kick came out 9.4 mV small, dv0_min 3.6 mV small and the margin 4.4 mV small, because the step control takes about 20 ps steps through a dip 40 ps wide. The model bench's control edges came out 20 to 76 ps late and v_kick 9.2 mV small. Trapezoidal integration at reltol 1e-3 missed on all four (clock to data +6 ps, power +0.9%, kick -15 mV). The read bench's main run therefore takes trtol 0.5 (541 CPU-s with its two edge-code runs, which judge Q alone and keep the present setting; every figure within 1.4 mV and 1.1 ps, the kick 1.42 mV small), and the model bench's pattern run trtol 0.25 (edges within 4 ps, v_kick 0.56 mV small, droop within 0.02 mV). Every other run keeps the present setting. The other corners of the read and model benches were not paired.
