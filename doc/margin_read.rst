@@ -132,6 +132,8 @@ On the slow die above, with the taps moved up by three units and M = 4, the 1.08
 
 Today the procedure makes 8 reads and 4 waits, about 125 of 284 CPU-s of a sample at 11.5 CPU-s a read and 3 CPU-s a wait. With the sweeps above, the ss die needs 27 to 29 reads and 12 to 13 waits, about 370 CPU-s for the procedure and 515 to 540 CPU-s a sample, and a die with a one-code window at both supplies 45 reads, about 750 CPU-s (R4). Eighty runs in CI would add 310 to 340 CPU-minutes to the 523 of the last run, against a budget of 200. The trim at 27 C is the same for both temperature runs of one seed, so running it once per seed and passing its code to both saves about 250 CPU-minutes. The trim bench already misses its cost goal and CI its time budget (signoff/pending, trim_cost and ci_load), so the mode cannot go into the trim bench of CI before the bench is made cheaper.
 
+Since then each die is trimmed once for its two temperature runs, and the benches simulate the extracted fingers merged (design notes, section 4, Cost). In the clean-clone run after both, the procedure took about 75 CPU-s a die of 181 CPU-s at -40 C, where the dies were trimmed, with seven runs sharing the machine. Scaled by the same ratio, the sweeps above would take about 220 CPU-s a die on the ss die, once per seed, about 100 CPU-minutes more over 40 seeds, on top of the 344 CPU-minutes of that run.
+
 9. What is built, and in which order
 ------------------------------------
 
