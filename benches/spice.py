@@ -124,8 +124,9 @@ def scaled_extractions(text):
 # notes, section 4). The kit scales delvto and factuo mismatch by 1/sqrt(m),
 # as N fingers average, but draws dw and dl once an instance, so a merged
 # device mismatches slightly more than its fingers, never less.
-# A finger whose as or ad is 0 has its junctions computed by the kit, and
-# is merged only with others like it.
+# A finger whose as is 0 has both junctions computed by the kit from its
+# geometry, whatever its ad, so it is merged only with others like it and
+# written with no junctions given.
 
 MOSFET_MODELS = ('sg13_lv_nmos', 'sg13_lv_pmos', 'sg13_hv_nmos', 'sg13_hv_pmos')
 JUNCTIONS = ('ad', 'pd', 'as', 'ps')
@@ -155,15 +156,16 @@ def finger(line):
     return fields[0], fields[1], fields[2], fields[3], fields[4], fields[5], parameters
 
 
-def merged_device(members):
-    """One instance line for fingers that share model, nets and size."""
+def merged_device(members, computed=False):
+    """One instance line for fingers that share model, nets and size.
+    computed: the kit computes their junctions, so none are given."""
     name, first, gate, second, bulk, model, parameters = members[0]
     counts = [spice_number(dict(found[6]).get('m', '1')) for found in members]
     total = sum(counts)
     means = {}
     for key in JUNCTIONS:
-        means[key] = sum(count * spice_number(dict(found[6]).get(key, '0'))
-                         for count, found in zip(counts, members)) / total
+        means[key] = 0.0 if computed else sum(count * spice_number(dict(found[6]).get(key, '0'))
+                                              for count, found in zip(counts, members)) / total
     kept = [(key, value) for key, value in parameters if key not in JUNCTIONS and key != 'm']
     fields = [name, first, gate, second, bulk, model]
     fields += [f'{key}={means[key]:.6g}' for key in JUNCTIONS]
@@ -179,7 +181,7 @@ def merged_fingers(text):
     for line, inside in extraction_lines(text):
         if not inside:
             if groups:
-                out.extend(merged_device(members) for members in groups.values())
+                out.extend(merged_device(members, key[-1]) for key, members in groups.items())
             groups = {} if line.lower().startswith('.subckt') else None
             out.append(line)
             continue
@@ -191,11 +193,11 @@ def merged_fingers(text):
             continue
         name, drain, gate, source, bulk, model, parameters = found
         values = dict(parameters)
+        computed = spice_number(values.get('as', '0')) <= 1e-50
         if drain > source:
             drain, source = source, drain
             for one, other in (('ad', 'as'), ('pd', 'ps')):
                 values[one], values[other] = values.get(other, '0'), values.get(one, '0')
-        computed = any(spice_number(values.get(key, '0')) <= 1e-50 for key in ('ad', 'as'))
         others = tuple((key, value) for key, value in parameters if key not in JUNCTIONS and key != 'm')
         key = (model, gate, bulk, drain, source, others, computed)
         parameters = [(key_, values.get(key_, value)) for key_, value in parameters]

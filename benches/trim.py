@@ -3,6 +3,7 @@
 # =============================================================================
 
 import fcntl
+import glob
 import hashlib
 import json
 import math
@@ -974,18 +975,22 @@ class TrimBench:
 # it from there. A run that finds no record, or one of another key, trims.
 
 DIES = 'build/trim_dies'
-DIE_SOURCES = ('rom/procedure.py', 'rom/trim.py', 'rom/slices.py', 'rom/cone.py', 'benches/trim.py', CODE)
+DIE_SOURCES = ('rom/*.py', 'benches/*.py', CODE)   # the macro, its timing and the procedure
 
 
 def die_key(setting, sources=DIE_SOURCES):
     """Digest of the die and its trim: the header without its temperature
-    lines, the netlist, the supplies, and the procedure's sources."""
+    lines, the netlist, the supplies, and every source that writes the
+    reduced macro, times its reads or runs the procedure."""
+    paths = sorted({path for pattern in sources for path in glob.glob(pattern)})
+    if not all(glob.glob(pattern) for pattern in sources):
+        raise TrimBenchError(f'a source of the die key is missing: {", ".join(sources)}')
     digest = hashlib.sha256()
     with open(setting.header) as handle:
         for line in handle:
             if not line.lower().startswith(('*', '.temp')):
                 digest.update(line.encode())
-    for path in [setting.netlist, *sources]:
+    for path in [setting.netlist, *paths]:
         with open(path, 'rb') as handle:
             digest.update(handle.read())
     digest.update(f'{setting.corner} {setting.seed} {setting.vdd_min:.6g} {setting.vdd_max:.6g} {TRIM_TEMP}'.encode())

@@ -319,7 +319,7 @@ Cost
    2. The die powered with TRIM at the edge sweep's first code, so its first wake-up wait starts with VREF on its tap: the procedure fell from 74.0 to 61 to 63 s. With trtol 7 in the margin transient, the margin reads fell to 23 s, but the 0-read sat 9.8 mV high and the search took 6 to 8 steps (178 and 192 s), so trtol 7 was not kept.
    3. trtol 1 in the margin transient, which meets the tolerance rule: 195.5 s on seed 1 and 204.5 s on seed 2 (procedure 61 to 63 s, margin reads 41 s, search 91 to 103 s in five to six steps). A hold map that extrapolates along the seed curve beyond its held levels was tried on the same dies at both temperature ends and moved the third step's mean landing error only from 7.7 to 7.0 mV, with six to seven steps, so it was not kept.
 
-   4. With the drawn SA a sample took a median of 266.8 CPU-s over 79 runs of the clean-clone run (226.6 to 318.2 s), about 100 s of it the procedure at 27 C. Both temperature runs of a seed simulate one die, which production trims once, so the first run of a die now stores its trim under build/trim_dies, keyed by the header without its temperature lines, the netlist, the supplies and the procedure's sources, and the other run takes it under a file lock. Seed 16 at ss, run by hand at both temperatures at once: the 105 C run trimmed the die in 111.0 CPU-s, and the -40 C run took its code 4 and gave the same margins as a run that trimmed by itself (235.181 and 65.869 mV) in 151.4 CPU-s instead of 231.0 s.
+   4. With the drawn SA a sample took a median of 266.8 CPU-s over 79 runs of the clean-clone run (226.6 to 318.2 s), about 100 s of it the procedure at 27 C. Both temperature runs of a seed simulate one die, which production trims once, so the first run of a die now stores its trim under build/trim_dies, keyed by the header without its temperature lines, the netlist, the supplies, the trim code and every Python source of rom/ and benches/ (at first only the procedure's own sources, which would have kept a stale trim after a change to the read timing in a work tree; CI starts from a clean build), and the other run takes it under a file lock. Seed 16 at ss, run by hand at both temperatures at once: the 105 C run trimmed the die in 111.0 CPU-s, and the -40 C run took its code 4 and gave the same margins as a run that trimmed by itself (235.181 and 65.869 mV) in 151.4 CPU-s instead of 231.0 s.
 
    5. The extracted fingers merged. Magic writes every finger as its own instance, so the drawn SA was 76 transistor instances and 16 SAs held 1,216 of the trim bench's 2,478 transistors. The command benches now simulate the fingers of an extraction that share model, gate, bulk, channel nets and size as one instance with m = N and the mean of their junction areas (benches/spice.py, merged_fingers): 33 an SA, and 162 of the drawn tile's 194. Pairs on the same inputs, run by hand one at a time:
 

@@ -294,6 +294,15 @@ def test_parallel_fingers_of_an_extraction_merge_with_their_junctions_summed():
                             'X2 BL WL VSS VSS sg13_lv_nmos w=0.3u l=0.13u', '.ends']
 
 
+def test_fingers_whose_junctions_the_kit_computes_keep_them_computed_in_either_orientation():
+    # as = 0 makes the kit compute both junctions whatever ad says; X9 is
+    # X8 drawn the other way round, which must not turn its ad into a given as
+    drawn = FINGERS.replace('.ends\n', 'X8 ga DL gb VSS sg13_lv_nmos ad=0.2p pd=1u as=0 ps=0 w=0.5u l=0.3u\n'
+                            'X9 gb DL ga VSS sg13_lv_nmos ad=0.2p pd=1u as=0 ps=0 w=0.5u l=0.3u\n.ends\n', 1)
+    lines = spice.merged_fingers(drawn).splitlines()
+    assert 'X8 ga DL gb VSS sg13_lv_nmos ad=0 pd=0 as=0 ps=0 w=0.5u l=0.3u m=2' in lines
+
+
 def test_fingers_that_carry_their_own_m_add_up():
     drawn = FINGERS.replace('pre_layout=0\n', 'pre_layout=0 m=3\n', 1)
     lines = spice.merged_fingers(drawn).splitlines()

@@ -568,6 +568,17 @@ def test_both_temperatures_of_a_seed_share_one_die_key(tmp_path):
     assert bench.die_key(die_setting(tmp_path, -40, vdd_min=1.1)) != bench.die_key(cold)
 
 
+def test_the_die_key_follows_every_source_and_fails_without_one(tmp_path):
+    setting = die_setting(tmp_path, -40)
+    source = tmp_path / 'timing.py'
+    source.write_text('PERIOD = 8e-9\n')
+    first = bench.die_key(setting, sources=(str(tmp_path / '*.py'),))
+    source.write_text('PERIOD = 7e-9\n')
+    assert bench.die_key(setting, sources=(str(tmp_path / '*.py'),)) != first
+    with pytest.raises(bench.TrimBenchError, match='missing'):
+        bench.die_key(setting, sources=(str(tmp_path / 'absent' / '*.py'),))
+
+
 def test_a_stored_trim_reads_back_and_a_garbled_one_fails(tmp_path):
     setting = die_setting(tmp_path, -40)
     result = procedure.Result(4, {'vdd_min': [True] * 8, 'vdd_max': [False] + [True] * 7},
