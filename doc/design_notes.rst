@@ -206,6 +206,9 @@ Trimmed 0-margin with the drawn SA
 
    1. The procedure takes the upper of the two middle codes of an even overlap instead of the lower (rom/trim.py), because the 0 side keeps less margin than the 1 side in every run at slow, 1.08 V. No die shows a window edge today, so every die is trimmed to code 4, 27 mV higher. Seed 16 at -40 C then keeps 65.9 mV on the 0 side and 235.2 mV on the 1 side, and seed 30 at 105 C 85.3 and 243.6 mV (trim bench run by hand on the clean-clone run's headers and netlists). The read, whole, power and model benches follow to code 4 (nominal_code). In the next clean-clone run all 80 runs kept at least 65.5 mV on the 0 side (seed 15, -40 C) and 224.6 mV on the 1 side (seed 5, -40 C), medians 89.2 and 240.3 mV at -40 C and 98.0 and 240.8 mV at 105 C, with no margin read wrong.
 
+Stored trim and merged junctions, found by reading
+   Two faults were found by reading the bench code after the clean-clone run, before any run showed them. The stored trim of a die (benches/trim.py, DieTrim) was keyed on the procedure's own sources only, so in a work tree that keeps build/ a change to the read timing (benches/reads.py) or to rom_gen would have reused a trim made with the old timing. CI starts from a clean build, so its runs were not affected. The key now takes every Python source of rom/ and benches/ and fails where one of its patterns finds no file. Second, merged_fingers put the drain and source of a finger in name order, and a finger drawn with as = 0, whose junctions the kit computes from its geometry, would then have had its ad written as a given as. No extracted finger with as = 0 has two different channel nets today (the SA's zero-junction dummies have drain and source on one net), so no run changed. Such fingers are now written with no junctions given. pytest covers both (test_the_die_key_follows_every_source_and_fails_without_one, test_fingers_whose_junctions_the_kit_computes_keep_them_computed_in_either_orientation).
+
 2. Attempts on the kickback
 ---------------------------
 
