@@ -613,7 +613,7 @@ The table below gives the decision of the drawn SA alone after its own rom_sedrv
      - 271
      - 60.3
 
-The SA is drawn in one column of four bit-line pitches, 2.04 um by 68.08 um. signoff reads 163.4 um2 because the Metal5 plate under the MIM reaches 0.18 um past each side and merges with the neighbour's. It passes the kit's DRC and matches its schematic in LVS (``signoff run signoff/sense.toml`` ends SIGNOFF PASS). XA and XB run on the poly spines at the column's edges, through the inverters, the Q/QB drivers, the latch PMOS and the latch NMOS, so their extracted wiring is 5.5 fF each (7.7 fF in the first drawing), and DP and DN carry 4.2 fF each (7.3 fF). TopMetal1 needs 1.64 um of width and space, so the MIM patches of neighbours cannot sit at the same height in a 2.04 um row. ``layout/sense.py`` therefore draws a second variant (``-rd variant=b``) with the MIM, its patch and the DL landing 4.8 um higher, and a row alternates the two. signoff judges variant a. Variant b and a row of a, b, a were checked with the kit's DRC decks outside signoff. VDD, VSS and SE come in several labelled Metal3 straps across the cell, which the row and the macro's grid join.
+The SA is drawn in one column of four bit-line pitches, 2.04 um by 68.44 um. signoff reads 164.3 um2 because the Metal5 plate under the MIM reaches 0.18 um past each side and merges with the neighbour's. It passes the kit's DRC and matches its schematic in LVS (``signoff run signoff/sense.toml`` ends SIGNOFF PASS). XA and XB run on the poly spines at the column's edges, through the inverters, the Q/QB drivers, the latch PMOS and the latch NMOS, so their extracted wiring is 5.6 fF each (7.7 fF in the first drawing), and DP and DN carry 4.4 and 4.3 fF (7.3 fF). Substrate ties cross the column at the bottom edge, just above the NWell of the output and latch PMOS, above the tail and below the SED driver's NWell, so every part of N+ Activ lies within the 20 um of the kit's rule LU.b, which the drawing script checks part by part (layout/latchup.py) because the kit's deck judges whole shapes. TopMetal1 needs 1.64 um of width and space, so the MIM patches of neighbours cannot sit at the same height in a 2.04 um row. ``layout/sense.py`` therefore draws a second variant (``-rd variant=b``) with the MIM, its patch and the DL landing 4.8 um higher, and a row alternates the two. signoff judges variant a. Variant b and a row of a, b, a were checked with the kit's DRC decks outside signoff. VDD, VSS and SE come in several labelled Metal3 straps across the cell, which the row and the macro's grid join.
 
 Every bench of the macro simulates the extraction of rom_sense (rom.toml gives it a layout key). With it, the read bench gives clock to data of 4.853 ns on the access reads and 4.917 ns on the 0-read at trim code 0, which is the slowest read, at ss, -40 C, with no bit wrong at codes 0 and 7 (``signoff sim signoff/rom.toml read --corner ss``, extracted tile and SA). The first drawing of the SA at the earlier sizes gave 5.02 and 5.15 ns there. The layout of variant a is shown below, with the output stage at the bottom and the input pair and its dummies under the MIM near the top.
 

@@ -28,6 +28,9 @@
 # has its MIM strip, patch and DL island 4.8 um higher than variant a (the
 # default, which signoff judges); a row alternates a and b. LVS is the same.
 
+import os
+import sys
+
 import klayout.db as db
 
 VARIANT = globals().get('variant', 'a')
@@ -597,6 +600,15 @@ box(NWELL, 0, Y_NW_BOT, CELL_W, Y_NW_TOP)
 # of the spines and need 0.30 of pSD around their gates
 box(PSD, 0, Y_NP_BOT - 400, CELL_W, Y_LP[2] + 330)
 
+# Substrate tie just above the well (NW.f 0.24). Without it the lower 2 um of
+# the latch NMOS lie more than 20 um from the ties at the bottom and above the
+# tail (LU.b). Like the N tap, it stays clear of the spines.
+Y_PTAP = Y_NW_TOP + 240 + 150
+tie(Y_PTAP, 'p', 'VSS', x1=400, x2=CELL_W - 400, vias=(P[2],))
+island(2, P[2], Y_PTAP, 'VSS', tall=500)
+via(2, P[2], Y_PTAP)
+full_strap(Y_PTAP, 'VSS')
+
 # -----------------------------------------------------------------------------
 # Latch NMOS M4 (DN side, XA gates) and M3 (DP side, XB gates)
 # -----------------------------------------------------------------------------
@@ -606,7 +618,7 @@ box(PSD, 0, Y_NP_BOT - 400, CELL_W, Y_LP[2] + 330)
 # which keeps the Metal1 of DP and XA rows (DN and XB) from running side by
 # side.
 
-ys, gys = stack(Y_NTAP + 1000,
+ys, gys = stack(Y_PTAP + 510,
                 [dict(net='DN', via=[P[0]]), dict(net='XB', tap='R'),
                  dict(net='DN', via=[P[0]]), dict(net='XB', tap='R'),
                  dict(net='DN', via=[P[0]])],
@@ -852,6 +864,14 @@ problems = check_nets()
 if problems:
     raise RuntimeError('rom_sense metal check: ' + '; '.join(problems))
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from latchup import far_parts  # noqa: E402
+
+far = far_parts(layout, top)
+if far:
+    raise RuntimeError('rom_sense N+ Activ beyond LU.b of a substrate tie: '
+                       + '; '.join(str(b) for b in far))
+
 layout.write(gds_path)                     # noqa: F821 (set by klayout -rd)
 
 # -----------------------------------------------------------------------------
@@ -859,10 +879,6 @@ layout.write(gds_path)                     # noqa: F821 (set by klayout -rd)
 # -----------------------------------------------------------------------------
 
 if 'png_path' in globals():
-    import os
-    import sys
-
-    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
     from picture import save_png
 
     save_png(layout, top, png_path, 25)  # noqa: F821

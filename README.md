@@ -70,7 +70,7 @@ The table lists each row with its worst figure from `make check` in a clean clon
 
 The drawn tile has its own configuration, signoff/tile.toml, which ends in SIGNOFF PASS: DRC clean, LVS matched (162 devices), and a victim 1-cell line droops 37 to 55 mV in 3 ns beside discharging neighbours with the clamps on, against 542 to 687 mV with the clamps held off (tile bench, extracted, every corner). The read margin of the tile alone, from the victim 1-cell line to a 0-cell line of the same parity after 3 ns, is 1069 mV or more with the clamps and 581 mV at worst (ss) without them. The tile is 6.12 um by 31.18 um (190.8 um2) with a 0.51 um by 0.895 um cell.
 
-The drawn sense amplifier has its own configuration, signoff/sense.toml, which ends in SIGNOFF PASS (run by hand on the present sizes): DRC clean, LVS matched, SE to Q at most 497 ps at ss with 20 mV of input (665 ps allowed), and an input-referred offset with a standard deviation of 9.26 mV over 40 seeds at tt, against 9.40 mV for its schematic in the same runs. It is 2.04 um by 68.08 um (163.4 um2), one column of four bit-line pitches. Every macro bench simulates its extraction, and with it clock to data at ss is 4.853 ns on the access reads and 4.917 ns on the slowest trim code (read bench at ss, -40 C, run by hand).
+The drawn sense amplifier has its own configuration, signoff/sense.toml, which ends in SIGNOFF PASS (run by hand on the present sizes): DRC clean, LVS matched, SE to Q at most 497 ps at ss with 20 mV of input (665 ps allowed), and an input-referred offset with a standard deviation of 9.26 mV over 40 seeds at tt, against 9.40 mV for its schematic in the same runs. It is 2.04 um by 68.44 um (164.3 um2), one column of four bit-line pitches. Every macro bench simulates its extraction, and with it clock to data at ss is 4.853 ns on the access reads and 4.917 ns on the slowest trim code (read bench at ss, -40 C, run by hand).
 
 ## 4. Use
 
