@@ -155,7 +155,7 @@ The corners are tt (1.20 V, 27 C), ss (1.08 V, -40 C, with its 105 C end where a
 5. Results
 ----------
 
-The table below gives the worst figure of every row of the specification and of the project's own rows at each corner, from ``make check`` in a clean clone (``signoff run signoff/rom.toml``). Where a row names both temperature ends or a second supply, its column holds the worse. Every macro bench simulates the drawn rom_sense extracted (section 10), and the read and model benches also the drawn tile. The other blocks are simulated from their schematics (xschem leaves, the yosys netlist of rom_ctrl, the array from rom_gen). The logic bench simulates the RTL with the real-number model and the synthesised rom_ctrl with the kit's cell models, and the flow bench routes the synthesised netlist of rom_ctrl at the kit's slow and fast Liberty corners. The table is made by ``python3 -m benches.results_table spec/values.csv``. It is the clean-clone run of .ci/run with the drawn SA extracted and its fingers merged, every die trimmed to code 4 (``HOME=$(mktemp -d) CI=true bash .ci/run``), in which rom.toml ended SIGNOFF OPEN with wire_loads the one row missed (signoff/pending), and sense.toml and tile.toml SIGNOFF PASS.
+The table below gives the worst figure of every row of the specification and of the project's own rows at each corner, from ``make check`` in a clean clone (``signoff run signoff/rom.toml``). Where a row names both temperature ends or a second supply, its column holds the worse. Every macro bench simulates the drawn rom_sense extracted (section 10), and the read and model benches also the drawn tile. The other blocks are simulated from their schematics (xschem leaves, the yosys netlist of rom_ctrl, the array from rom_gen). The logic bench simulates the RTL with the real-number model and the synthesised rom_ctrl with the kit's cell models, and the flow bench routes the synthesised netlist of rom_ctrl at the kit's slow and fast Liberty corners. The table is made by ``python3 -m benches.results_table spec/values.csv``. It is the clean-clone run of .ci/run with the drawn SA extracted and its fingers merged, every die trimmed to code 4 (``HOME=$(mktemp -d) CI=true bash .ci/run``), in which rom.toml ended SIGNOFF OPEN with wire_loads the one row missed, sense.toml SIGNOFF OPEN with sense_offset the one row missed (both in signoff/pending), and tile.toml SIGNOFF PASS.
 
 The kit scales its wire loads (cparasitic) by 0.9 at cap_bcs and 1.1 at cap_wcs, while signoff hands an extraction in as plain capacitors at every corner. The command benches (read, model, whole, power, trim, trim_full) therefore write every capacitor of an extracted block as its value times the kit's cap_cpara, so the drawn tile follows the cap corner as rom_gen's loads around it do. The deck benches (tile, vref, sense, and those of signoff/sense.toml) and signoff's own pex figures keep the plain values, about 10% light at ss and sf and 10% heavy at ff and fs. This stands open in signoff/pending as extraction_cap_corner. The same benches also simulate the parallel fingers of an extraction (same model, nets and size) as one device with m = N and the mean of their junctions, which takes the drawn SA from 76 transistor instances to 33. A die without mismatch reads the same within 0.4 mV, and the read bench at ss, -40 C gives the same figures within 1.7 mV and 2.4 ps (design notes, section 4, Cost). The kit scales threshold and mobility mismatch by 1/sqrt(m), as N fingers average, but draws its width and length offsets once an instance, so a merged device mismatches slightly more than its fingers.
 
@@ -191,7 +191,7 @@ The whole bench (rows function and function_typical) reads the CRC-16 code on th
    * - access_time
      - <= 5 ns
      -
-     - 4.841
+     - 4.842
      -
      -
      -
@@ -231,7 +231,7 @@ The whole bench (rows function and function_typical) reads the CRC-16 code on th
    * - trimmed_margin_one
      - >= 40 mV
      -
-     - 228
+     - 213
      -
      -
      -
@@ -239,7 +239,7 @@ The whole bench (rows function and function_typical) reads the CRC-16 code on th
    * - trimmed_margin_zero
      - >= 40 mV
      -
-     - 67.5
+     - 52.9
      -
      -
      -
@@ -262,7 +262,7 @@ The whole bench (rows function and function_typical) reads the CRC-16 code on th
      - vref
    * - supply_power
      - <= 4 mW
-     - 2.749
+     - 2.751
      -
      -
      -
@@ -270,11 +270,11 @@ The whole bench (rows function and function_typical) reads the CRC-16 code on th
      - power
    * - model_droop
      - <= 15 mV
-     - 6.956
-     - 8.35
-     - 5.552
-     - 7.95
-     - 5.782
+     - 6.96
+     - 8.352
+     - 5.541
+     - 7.953
+     - 5.778
      - model
    * - logic_verilator
      - <= 0 checks
@@ -326,11 +326,11 @@ The whole bench (rows function and function_typical) reads the CRC-16 code on th
      - flow
    * - vref_wakeup
      - <= 100 ns
-     - 83.1
-     - 77.5
+     - 83.2
+     - 77.6
      - 83.6
-     - 91.7
-     - 77.5
+     - 91.8
+     - 77.6
      - vref
    * - clamp_hold
      - <= 60 mV
@@ -484,21 +484,21 @@ The remaining margin at the trimmed code, including each sense amplifier's offse
      - Median 0-margin
      - Codes chosen
    * - -40 C
-     - 227.7 (seed 17)
-     - 240.1
-     - 67.5 (seed 25)
-     - 90.9
+     - 219.0 (seed 19)
+     - 241.5
+     - 52.9 (seed 16)
+     - 92.3
      - 4
    * - 105 C
-     - 230.6 (seed 16)
-     - 239.6
-     - 84.0 (seed 7)
-     - 101.5
+     - 212.9 (seed 19)
+     - 242.9
+     - 70.3 (seed 16)
+     - 99.6
      - 4
 
-These figures are from the clean-clone run with the drawn SA extracted in every run and its parallel fingers merged (section 5), every die trimmed to code 4, and each die trimmed once for its two runs. All 80 runs gave figures. One SA of seed 2 at 105 C took a trip band of 24.4 mV, because no word-line-off time on the grid lies inside it. Merging the fingers changes each seed's draw, since the kit draws one set of offsets an instance, so these seeds are other dies than those of the run before (least margins 224.6 and 65.5 mV there). With the same SAs trimmed to code 3, the run before the procedure's rounding changed left 27.3 mV on the 0 side of seed 16 at -40 C (design notes, section 1, Trimmed 0-margin with the drawn SA).
+These figures are from the clean-clone run with the drawn SA extracted in every run and its parallel fingers merged (section 5), every die trimmed to code 4, and each die trimmed once for its two runs. All 80 runs gave figures. SA 7 of seed 39 at 105 C took a trip band of 23.1 mV, because no word-line-off time on the grid lies inside it. The draws follow the order in which the extraction lists its devices, which changed with the substrate tie above the latch PMOS well (section 10), so these seeds are other dies than those of the run before (least margins 227.7 and 67.5 mV there). With the same SAs trimmed to code 3, the run before the procedure's rounding changed left 27.3 mV on the 0 side of seed 16 at -40 C (design notes, section 1, Trimmed 0-margin with the drawn SA).
 
-The procedure reports how many window edges its reads showed. Today it sees none on any die, because every code passes at both supplies at 27 C, so every die takes code 4, the upper middle of the range, and not the centre of its own window. A margin-read test mode that shows the edges is designed but not built (Margin-read test mode, the design document). No margin read was wrong (trim_read_errors). The bench took a median of 142.4 CPU-s a sample (89.0 to 218.7 s; 181.3 s median at -40 C, where each die was trimmed, and 109.0 s at 105 C, which took the code) against a goal of 90 s that stays open in signoff/pending.
+The procedure reports how many window edges its reads showed. Today it sees none on any die, because every code passes at both supplies at 27 C, so every die takes code 4, the upper middle of the range, and not the centre of its own window. A margin-read test mode that shows the edges is designed but not built (Margin-read test mode, the design document). No margin read was wrong (trim_read_errors). The bench took a median of 166.7 CPU-s a sample (103.3 to 252.2 s; 215.4 s median at -40 C, where each die was trimmed, and 121.7 s at 105 C, which took the code) against a goal of 90 s that stays open in signoff/pending.
 
 8. Supply power
 ---------------
@@ -557,7 +557,7 @@ rom_sense is a StrongARM latch: the input pair M1/M2 (4/0.3 um as eight 0.5 um f
 
 The sizes are set by two figures. With the latch NMOS at 1/0.13 um the trip level spread with a standard deviation of 17.4 mV over 40 seeds at tt, and mismatch on M3/M4 alone gave 18.9 mV against 6.4 mV for the input pair alone. Latch NMOS of 3/0.3 um brought it to 9.95 mV, but then the slowest read of the macro, a 0-read at trim code 0 at ss, -40 C, came 150 ps late with the drawn SA. Its fall of XB is carried by M2 alone, whose gate sits at VREF (0.675 V at code 0), so the input pair was made wider and shorter, and the latch NMOS lighter (design notes, Slower 0-read at trim code 0). The wider pair draws more charge from DL when the tail turns on, so the trip sits above VREF, by more at higher codes.
 
-The table below gives the input-referred offset over 40 fixed seeds at tt, 1.2 V, 27 C (``signoff run signoff/sense.toml``, sense_offset bench, row sense_offset, limit 10 mV). Each seed's trip level is the mean of a nine-step search after Q = 0 and one after Q = 1. The extracted and the schematic SA are simulated side by side in the same runs.
+The table below gives the input-referred offset over 40 fixed seeds at tt, 1.2 V, 27 C (``signoff run signoff/sense.toml``, sense_offset bench, row sense_offset, limit 10 mV). Each seed's trip level is the mean of a nine-step search after Q = 0 and one after Q = 1. The extracted and the schematic SA are simulated side by side in the same runs. The drawn SA misses the row at 11.57 mV (signoff/pending). The draws follow the order in which the extraction lists its devices, which changed when the substrate tie above the latch PMOS well was drawn, so the same 40 seeds fall on other devices. Two further draws of 40 (``signoff sim signoff/sense.toml sense_offset --seed 2``, and ``--seed 3``) give 8.88 and 9.68 mV for this drawing and 9.87 and 9.91 mV for the drawing before the tie, and 11.9 and 11.8 mV for the schematic in the same runs, so the SA sits at its 10 mV row and the fixed-seed figure falls on either side of it.
 
 .. list-table::
    :header-rows: 1
@@ -567,13 +567,13 @@ The table below gives the input-referred offset over 40 fixed seeds at tt, 1.2 V
      - Mean (mV)
      - Range (mV)
    * - Extracted (drawn SA)
-     - 9.26
-     - +2.5
-     - -22.6 to +22.1
+     - 11.57
+     - -1.3
+     - -22.1 to +28.5
    * - Schematic, as sized
-     - 9.40
+     - 9.54
      - +26.1
-     - +9.4 to +51.0
+     - +9.4 to +51.3
    * - Schematic, latch NMOS 3/0.3 um (the first drawn SA)
      - 9.95
      - -0.5
@@ -593,28 +593,28 @@ The table below gives the decision of the drawn SA alone after its own rom_sedrv
      - CLK to Q (ps)
      - DL dip within 150 ps of SE (mV)
    * - tt
-     - 277
-     - 319
-     - 48.2
+     - 276
+     - 318
+     - 47.9
    * - ss
-     - 497
-     - 555
-     - 42.3
+     - 494
+     - 553
+     - 42.2
    * - ff
-     - 212
-     - 243
-     - 49.2
+     - 211
+     - 242
+     - 48.6
    * - sf
-     - 345
+     - 344
      - 387
-     - 36.3
+     - 36.0
    * - fs
-     - 232
-     - 271
-     - 60.3
+     - 230
+     - 269
+     - 59.6
 
-The SA is drawn in one column of four bit-line pitches, 2.04 um by 68.44 um. signoff reads 164.3 um2 because the Metal5 plate under the MIM reaches 0.18 um past each side and merges with the neighbour's. It passes the kit's DRC and matches its schematic in LVS (``signoff run signoff/sense.toml`` ends SIGNOFF PASS). XA and XB run on the poly spines at the column's edges, through the inverters, the Q/QB drivers, the latch PMOS and the latch NMOS, so their extracted wiring is 5.6 fF each (7.7 fF in the first drawing), and DP and DN carry 4.4 and 4.3 fF (7.3 fF). Substrate ties cross the column at the bottom edge, just above the NWell of the output and latch PMOS, above the tail and below the SED driver's NWell, so every part of N+ Activ lies within the 20 um of the kit's rule LU.b, which the drawing script checks part by part (layout/latchup.py) because the kit's deck judges whole shapes. TopMetal1 needs 1.64 um of width and space, so the MIM patches of neighbours cannot sit at the same height in a 2.04 um row. ``layout/sense.py`` therefore draws a second variant (``-rd variant=b``) with the MIM, its patch and the DL landing 4.8 um higher, and a row alternates the two. signoff judges variant a. Variant b and a row of a, b, a were checked with the kit's DRC decks outside signoff. VDD, VSS and SE come in several labelled Metal3 straps across the cell, which the row and the macro's grid join.
+The SA is drawn in one column of four bit-line pitches, 2.04 um by 68.44 um. signoff reads 164.3 um2 because the Metal5 plate under the MIM reaches 0.18 um past each side and merges with the neighbour's. It passes the kit's DRC and matches its schematic in LVS (``signoff run signoff/sense.toml``, which ends SIGNOFF OPEN with sense_offset the one row missed). XA and XB run on the poly spines at the column's edges, through the inverters, the Q/QB drivers, the latch PMOS and the latch NMOS, so their extracted wiring is 5.6 fF each (7.7 fF in the first drawing), and DP and DN carry 4.4 and 4.3 fF (7.3 fF). Substrate ties cross the column at the bottom edge, just above the NWell of the output and latch PMOS, above the tail and below the SED driver's NWell, so every part of N+ Activ lies within the 20 um of the kit's rule LU.b, which the drawing script checks part by part (layout/latchup.py) because the kit's deck judges whole shapes. TopMetal1 needs 1.64 um of width and space, so the MIM patches of neighbours cannot sit at the same height in a 2.04 um row. ``layout/sense.py`` therefore draws a second variant (``-rd variant=b``) with the MIM, its patch and the DL landing 4.8 um higher, and a row alternates the two. signoff judges variant a. Variant b and a row of a, b, a were checked with the kit's DRC decks outside signoff. VDD, VSS and SE come in several labelled Metal3 straps across the cell, which the row and the macro's grid join.
 
-Every bench of the macro simulates the extraction of rom_sense (rom.toml gives it a layout key). With it, the read bench gives clock to data of 4.853 ns on the access reads and 4.917 ns on the 0-read at trim code 0, which is the slowest read, at ss, -40 C, with no bit wrong at codes 0 and 7 (``signoff sim signoff/rom.toml read --corner ss``, extracted tile and SA). The first drawing of the SA at the earlier sizes gave 5.02 and 5.15 ns there. The layout of variant a is shown below, with the output stage at the bottom and the input pair and its dummies under the MIM near the top.
+Every bench of the macro simulates the extraction of rom_sense (rom.toml gives it a layout key). With it, the read bench gives clock to data of 4.842 ns on the access reads and 4.917 ns on the 0-read at trim code 0, which is the slowest read, at ss, -40 C, with no bit wrong at codes 0 and 7 (rows access_time and trim_end_access of the clean-clone run in section 5, extracted tile and SA, fingers merged). The first drawing of the SA at the earlier sizes gave 5.02 and 5.15 ns there. The layout of variant a is shown below, with the output stage at the bottom and the input pair and its dummies under the MIM near the top.
 
 .. image:: rom_sense.png

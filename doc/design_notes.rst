@@ -211,6 +211,7 @@ Stored trim and merged junctions, found by reading
 
 Latch NMOS beyond LU.b
    The lower 2 um of the latch NMOS M4 lay up to 22.0 um from the nearest substrate tie (the ties at the bottom edge and above the tail), against the 20 um of the kit's rule LU.b. The kit's deck, which signoff runs, passes a whole Activ shape once any part of it lies within reach, so signoff's DRC did not flag it. A substrate tie with its own VSS strap now sits 0.24 um above the NWell of the latch PMOS (NW.f), which makes the cell 0.36 um taller, and the drawing script checks every part of N+ Activ against the ties (layout/latchup.py). XA and XB gain 0.05 fF of wiring and DP and DN 0.14 fF, and SE to Q of the sense_block bench at ss, -40 C went from 496.8 to 494.0 ps (``signoff sim signoff/sense.toml sense_block --corner ss``, extracted, before and after).
+   The extraction now lists the SA's devices in another order, and the mismatch draws follow that order, so the 40 fixed seeds of sense_offset fall on other devices. The row went from 9.26 to 11.57 mV against 10 mV (clean-clone run), while two further draws of 40 (``signoff sim signoff/sense.toml sense_offset --seed 2``, and ``--seed 3``) gave 9.87 and 9.91 mV before the tie and 8.88 and 9.68 mV after it. The SA therefore sits at its 10 mV row, and the row stands missed in signoff/pending. No resize has been tried.
 
 2. Attempts on the kickback
 ---------------------------

@@ -39,7 +39,7 @@ A, CEN and TEST are captured by rising-edge flip-flops with 0.5 ns setup and 0.3
 
 ## 3. Results
 
-The table lists each row with its worst figure from `make check` in a clean clone (`signoff run signoff/rom.toml`, every corner of the limits file). Every macro bench simulates the drawn rom_sense extracted, and the read, model and wires benches the drawn tile rom_tile16x8. The other blocks come from their schematics (xschem leaves, the yosys netlist of rom_ctrl, the rom_gen array), which signoff's own column calls schematic. The trim and trim_full benches read a reduced macro at its pins (rom_ctrl cut to the cone of the rows read). The whole bench reads a test-row setting read and three array words (rows 63, 21 and 42 at selects 3, 1 and 2), each after an all-1 and an all-0 test-row read, so it reads 3 of the 64 array word lines on transistors. Every address is decoded at gate level by the logic bench, and `make read-record` reads every word on transistors outside CI. The datasheet, doc/datasheet.rst, gives every corner. The table is from the clean-clone run of .ci/run with every die trimmed to code 4, each die's trim shared by its two temperature runs, and the parallel fingers of each extraction simulated as one device (datasheet, section 5), in which rom.toml ended SIGNOFF OPEN with wire_loads the one row missed (signoff/pending), its five planted faults each caught, and sense.toml and tile.toml ended SIGNOFF PASS. It took 58.5 minutes and 344 CPU-minutes on 8 cores (58.2 minutes and 344 CPU-minutes, with the same figures, in the run after the two fixes of design notes, section 1, Stored trim and merged junctions), against the 40 minutes and 200 CPU-minutes that CI is to keep (ci_load in signoff/pending).
+The table lists each row with its worst figure from `make check` in a clean clone (`signoff run signoff/rom.toml`, every corner of the limits file). Every macro bench simulates the drawn rom_sense extracted, and the read, model and wires benches the drawn tile rom_tile16x8. The other blocks come from their schematics (xschem leaves, the yosys netlist of rom_ctrl, the rom_gen array), which signoff's own column calls schematic. The trim and trim_full benches read a reduced macro at its pins (rom_ctrl cut to the cone of the rows read). The whole bench reads a test-row setting read and three array words (rows 63, 21 and 42 at selects 3, 1 and 2), each after an all-1 and an all-0 test-row read, so it reads 3 of the 64 array word lines on transistors. Every address is decoded at gate level by the logic bench, and `make read-record` reads every word on transistors outside CI. The datasheet, doc/datasheet.rst, gives every corner. The table is from the clean-clone run of .ci/run with every die trimmed to code 4, each die's trim shared by its two temperature runs, and the parallel fingers of each extraction simulated as one device (datasheet, section 5), in which rom.toml ended SIGNOFF OPEN with wire_loads the one row missed, its five planted faults each caught, sense.toml ended SIGNOFF OPEN with sense_offset the one row missed (both in signoff/pending), and tile.toml ended SIGNOFF PASS. It took CI_WALL minutes and CI_CPU CPU-minutes on 8 cores, against the 40 minutes and 200 CPU-minutes that CI is to keep (ci_load in signoff/pending).
 
 | Row | Limit | Worst figure | Where | Netlist |
 |-----|-------|--------------|-------|---------|
@@ -60,17 +60,17 @@ The table lists each row with its worst figure from `make check` in a clean clon
 | flow_setup, flow_hold | 0 ns or more | 0.053 ns, 0.069 ns | fast, slow | routed rom_ctrl |
 | clamp_hold (project row) | 60 mV or less | 52.2 mV | fs | schematic |
 | trim_full_code, nominal_code (project rows) | 0 codes | 0 (code 4, edge and full sweeps) | tt | schematic, extracted SA |
-| vref_wakeup (project row) | 100 ns or less | 91.7 ns | sf | schematic, extracted SA |
+| vref_wakeup (project row) | 100 ns or less | 91.8 ns | sf | schematic, extracted SA |
 | sense_reads (project row) | 0 bits | 0 bits | every corner | schematic |
-| trimmed_margin_one | 40 mV or more | 227.7 mV (seed 17, -40 C) | ss, 40 seeds at -40 C and 105 C | schematic, extracted SA |
-| trimmed_margin_zero | 40 mV or more | 67.5 mV (seed 25, -40 C) | ss, 40 seeds at -40 C and 105 C | schematic, extracted SA |
+| trimmed_margin_one | 40 mV or more | 212.9 mV (seed 19, 105 C) | ss, 40 seeds at -40 C and 105 C | schematic, extracted SA |
+| trimmed_margin_zero | 40 mV or more | 52.9 mV (seed 16, -40 C) | ss, 40 seeds at -40 C and 105 C | schematic, extracted SA |
 | trim_read_errors (project row) | 0 bits | 0 bits | ss, 40 seeds at -40 C and 105 C | schematic, extracted SA |
 | victim_reads (project row) | 0 bits | 0 bits of 48 checks | every corner | schematic, extracted tile |
 | wire_loads (project row) | 5% or less | 4.06% at tt, 5.32% at ff (open, signoff/pending) | every corner | extracted tile |
 
 The drawn tile has its own configuration, signoff/tile.toml, which ends in SIGNOFF PASS: DRC clean, LVS matched (162 devices), and a victim 1-cell line droops 37 to 55 mV in 3 ns beside discharging neighbours with the clamps on, against 542 to 687 mV with the clamps held off (tile bench, extracted, every corner). The read margin of the tile alone, from the victim 1-cell line to a 0-cell line of the same parity after 3 ns, is 1069 mV or more with the clamps and 581 mV at worst (ss) without them. The tile is 6.12 um by 31.18 um (190.8 um2) with a 0.51 um by 0.895 um cell.
 
-The drawn sense amplifier has its own configuration, signoff/sense.toml, which ends in SIGNOFF PASS (run by hand on the present sizes): DRC clean, LVS matched, SE to Q at most 497 ps at ss with 20 mV of input (665 ps allowed), and an input-referred offset with a standard deviation of 9.26 mV over 40 seeds at tt, against 9.40 mV for its schematic in the same runs. It is 2.04 um by 68.44 um (164.3 um2), one column of four bit-line pitches. Every macro bench simulates its extraction, and with it clock to data at ss is 4.853 ns on the access reads and 4.917 ns on the slowest trim code (read bench at ss, -40 C, run by hand).
+The drawn sense amplifier has its own configuration, signoff/sense.toml, which ends in SIGNOFF OPEN in the same run: DRC clean, LVS matched, SE to Q at most 494 ps at ss with 20 mV of input (665 ps allowed), and an input-referred offset with a standard deviation of 11.57 mV over 40 seeds at tt, against 10 mV allowed and 9.54 mV for its schematic in the same runs. That row is missed and listed in signoff/pending; two further draws of 40 seeds give 8.88 and 9.68 mV (datasheet, section 10). It is 2.04 um by 68.44 um (164.3 um2), one column of four bit-line pitches, with substrate ties close enough that every part of N+ Activ lies within the 20 um of LU.b. Every macro bench simulates its extraction, and with it clock to data at ss, -40 C is 4.842 ns on the access reads and 4.917 ns on the slowest trim code.
 
 ## 4. Use
 
