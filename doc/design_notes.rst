@@ -210,7 +210,7 @@ Stored trim and merged junctions, found by reading
    Two faults were found by reading the bench code after the clean-clone run, before any run showed them. The stored trim of a die (benches/trim.py, DieTrim) was keyed on the procedure's own sources only, so in a work tree that keeps build/ a change to the read timing (benches/reads.py) or to rom_gen would have reused a trim made with the old timing. CI starts from a clean build, so its runs were not affected. The key now takes every Python source of rom/ and benches/ and fails where one of its patterns finds no file. Second, merged_fingers put the drain and source of a finger in name order, and a finger drawn with as = 0, whose junctions the kit computes from its geometry, would then have had its ad written as a given as. No extracted finger with as = 0 has two different channel nets today (the SA's zero-junction dummies have drain and source on one net), so no run changed. Such fingers are now written with no junctions given. pytest covers both (test_the_die_key_follows_every_source_and_fails_without_one, test_fingers_whose_junctions_the_kit_computes_keep_them_computed_in_either_orientation).
 
 Latch NMOS beyond LU.b
-   The lower 2 um of the latch NMOS M4 lay up to 22.0 um from the nearest substrate tie (the ties at the bottom edge and above the tail), against the 20 um of the kit's rule LU.b. The kit's deck, which signoff runs, passes a whole Activ shape once any part of it lies within reach, so signoff's DRC did not flag it. A substrate tie with its own VSS strap now sits 0.24 um above the NWell of the latch PMOS (NW.f), which makes the cell 0.36 um taller, and the drawing script checks every part of N+ Activ against the ties (layout/latchup.py). XA and XB gain 0.05 fF of wiring and DP and DN 0.14 fF, and SE to Q of the sense_block bench at ss, -40 C went from 496.8 to 494.0 ps (``signoff sim signoff/sense.toml sense_block --corner ss``, extracted, before and after).
+   The lower 2 um of the latch NMOS M4 lay up to 22.0 um from the nearest substrate tie (the ties at the bottom edge and above the tail), against the 20 um of the kit's rule LU.b. The kit's deck, which signoff runs, passes a whole Activ shape once any part of it lies within reach, so signoff's DRC did not flag it. A substrate tie with its own VSS strap now sits 0.24 um above the NWell of the latch PMOS (NW.f), which makes the cell 0.36 um taller, and the drawing script checks every part of N+ Activ against the ties (layout/latchup.py). That check grows the ties with KLayout's sizing mode 1, which cuts their corners, because the default mode keeps square corners and would pass a part up to 28 um away on the diagonal (test_distance_is_judged_on_the_diagonal_too). XA and XB gain 0.05 fF of wiring and DP and DN 0.14 fF, and SE to Q of the sense_block bench at ss, -40 C went from 496.8 to 494.0 ps (``signoff sim signoff/sense.toml sense_block --corner ss``, extracted, before and after).
    The extraction now lists the SA's devices in another order, and the mismatch draws follow that order, so the 40 fixed seeds of sense_offset fall on other devices. The row went from 9.26 to 11.57 mV against 10 mV (clean-clone run), while two further draws of 40 (``signoff sim signoff/sense.toml sense_offset --seed 2``, and ``--seed 3``) gave 9.87 and 9.91 mV before the tie and 8.88 and 9.68 mV after it. The SA therefore sits at its 10 mV row, and the row stands missed in signoff/pending. No resize has been tried.
 
 2. Attempts on the kickback

@@ -24,6 +24,8 @@ def far_parts(layout, cell, reach=LU_B):
     psd = region(PSD)
     n_activ = pwell_activ - psd
     ties = (pwell_activ & psd) - region(GATPOLY)
-    # octagon sizing stays inside the true circle, so it errs toward flagging
-    far = n_activ - ties.sized(reach, reach, 2)
+    # Mode 1 cuts the 90 degree corners, so the grown ties stay inside the
+    # true distance and the check errs toward flagging; the default mode 2
+    # keeps square corners that reach 1.41 times as far on the diagonal.
+    far = n_activ - ties.sized(reach, reach, 1)
     return [part.bbox() for part in far.each()]

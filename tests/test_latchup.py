@@ -1,5 +1,5 @@
 # =============================================================================
-# test_latchup.py  Part-wise LU.b check of the drawn blocks
+# test_latchup.py  Part-wise LU.b check of layout/latchup.py
 # =============================================================================
 
 import os
@@ -48,3 +48,10 @@ def test_n_activ_inside_nwell_is_not_judged():
     layout, cell = drawing([(0, 30000, 1000, 31000)], [TIE], wells=[(-500, 29000, 1500, 32000)])
     assert far_parts(layout, cell) == []
 
+
+def test_distance_is_judged_on_the_diagonal_too():
+    # 17 um across and 17 um up from the tie's corner is 24 um away
+    layout, cell = drawing([(18000, 17300, 19000, 18300)], [TIE])
+    assert len(far_parts(layout, cell)) == 1
+    layout, cell = drawing([(13000, 12300, 14000, 13300)], [TIE])
+    assert far_parts(layout, cell) == []
