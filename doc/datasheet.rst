@@ -498,7 +498,7 @@ The remaining margin at the trimmed code, including each sense amplifier's offse
 
 These figures are from the clean-clone run with the drawn SA extracted in every run and its parallel fingers merged (section 5), every die trimmed to code 4, and each die trimmed once for its two runs. All 80 runs gave figures. SA 7 of seed 39 at 105 C took a trip band of 23.1 mV, because no word-line-off time on the grid lies inside it. The draws follow the order in which the extraction lists its devices, which changed with the substrate tie above the latch PMOS well (section 10), so these seeds are other dies than those of the run before (least margins 227.7 and 67.5 mV there). With the same SAs trimmed to code 3, the run before the procedure's rounding changed left 27.3 mV on the 0 side of seed 16 at -40 C (design notes, section 1, Trimmed 0-margin with the drawn SA).
 
-The procedure reports how many window edges its reads showed. Today it sees none on any die, because every code passes at both supplies at 27 C, so every die takes code 4, the upper middle of the range, and not the centre of its own window. A margin-read test mode that shows the edges is designed but not built (Margin-read test mode, the design document). No margin read was wrong (trim_read_errors). The bench took a median of 175.2 CPU-s a sample (102.1 to 256.1 s; 218.2 s median at -40 C, where each die was trimmed, and 130.6 s at 105 C, which took the code) against a goal of 90 s that stays open in signoff/pending.
+The procedure reports how many window edges its reads showed. Today it sees none on any die, because every code passes at both supplies at 27 C, so every die takes code 4, the upper middle of the range, and not the centre of its own window. A margin-read test mode that shows the edges is designed but not built (Margin-read test mode, the design document). No margin read was wrong (trim_read_errors). The bench took a median of 159.1 CPU-s a sample in the last clean-clone run (98.2 to 241.3 s; 203.3 s median at -40 C, where each die was trimmed, and 116.2 s at 105 C, which took the code) against a goal of 90 s that stays open in signoff/pending.
 
 8. Supply power
 ---------------

@@ -355,7 +355,7 @@ CI figures
 
    The clean-clone run with the extracted fingers merged (``HOME=$(mktemp -d) CI=true /usr/bin/time bash .ci/run``, otherwise idle machine) took 58.5 minutes and 344 CPU-minutes (user 20,442 s, system 188 s) against 92.4 minutes and 554 CPU-minutes for the run before it with the fingers apart. Its spec check took 2,902 s and its fault runs 522 s. The trim bench's 80 runs gave the same margins as the runs by hand of attempt 5 (227.7 and 67.5 mV least) and took 195 CPU-minutes, a median of 142.4 CPU-s a sample. The rest of CI took about 149 CPU-minutes, so CI stays above its 200 CPU-minutes even with the trim bench at its goal of 90 s a sample.
 
-   The clean-clone run with the latch tie of rom_sense (``HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run`` on commit 830c0ef, otherwise idle machine) took 67.1 minutes and 412 CPU-minutes (user 24,489 s, system 205 s). Its spec check took 3,291 s. The trim bench took a median of 175.2 CPU-s a sample against 142.4 s in the run before, with the same transistor count and the same figures but for the mismatch draws (section 1, Latch NMOS beyond LU.b). A first run of the same drawing, stopped at the sense_offset row before that row was listed, took 402 CPU-minutes with a median of 166.7 s a sample, and its figures were the same.
+   The clean-clone run with the latch tie of rom_sense (``HOME=$(mktemp -d) CI=true /usr/bin/time -v bash .ci/run`` on commit 830c0ef, otherwise idle machine) took 67.1 minutes and 412 CPU-minutes (user 24,489 s, system 205 s). Its spec check took 3,291 s. The trim bench took a median of 175.2 CPU-s a sample against 142.4 s in the run before, with the same transistor count and the same figures but for the mismatch draws (section 1, Latch NMOS beyond LU.b). A first run of the same drawing, stopped at the sense_offset row before that row was listed, took 402 CPU-minutes with a median of 166.7 s a sample, and its figures were the same. The run on commit 6c4469a, in a clone beside ../shared so that the lock check ran, gave the same figures again in 66.0 minutes and 395 CPU-minutes (user 23,489 s, system 192 s), with a trim median of 159.1 s a sample.
 
 Tolerances of the other benches
    The read, whole, power and model benches were each paired at one corner with a tight run of the same deck (gear, reltol 1e-4, trtol 1), ``signoff sim signoff/rom.toml BENCH --corner C`` with the options line set in the deck. The present setting (gear, reltol 1e-3, ngspice's default trtol of 7) holds Q at the pins: the whole bench's clock to data within 2 ps of the tight run at tt (480 against 1,901 CPU-s, 0 errors in both), and supply power within 0.09% (414 against 1,476 CPU-s). It misses where a bench reads levels at SE or control edges. At ss, -40 C the read bench's DL kick came out 9.4 mV small, dv0_min 3.6 mV small and the margin 4.4 mV small, because the step control takes about 20 ps steps through a dip 40 ps wide. The model bench's control edges came out 20 to 76 ps late and v_kick 9.2 mV small. Trapezoidal integration at reltol 1e-3 missed on all four (clock to data +6 ps, power +0.9%, kick -15 mV). The read bench's main run therefore takes trtol 0.5 (541 CPU-s with its two edge-code runs, which judge Q alone and keep the present setting; every figure within 1.4 mV and 1.1 ps, the kick 1.42 mV small), and the model bench's pattern run trtol 0.25 (edges within 4 ps, v_kick 0.56 mV small, droop within 0.02 mV). Every other run keeps the present setting. The other corners of the read and model benches were not paired.

@@ -39,7 +39,7 @@ A, CEN and TEST are captured by rising-edge flip-flops with 0.5 ns setup and 0.3
 
 ## 3. Results
 
-The table lists each row with its worst figure from `make check` in a clean clone (`signoff run signoff/rom.toml`, every corner of the limits file). Every macro bench simulates the drawn rom_sense extracted, and the read, model and wires benches the drawn tile rom_tile16x8. The other blocks come from their schematics (xschem leaves, the yosys netlist of rom_ctrl, the rom_gen array), which signoff's own column calls schematic. The trim and trim_full benches read a reduced macro at its pins (rom_ctrl cut to the cone of the rows read). The whole bench reads a test-row setting read and three array words (rows 63, 21 and 42 at selects 3, 1 and 2), each after an all-1 and an all-0 test-row read, so it reads 3 of the 64 array word lines on transistors. Every address is decoded at gate level by the logic bench, and `make read-record` reads every word on transistors outside CI. The datasheet, doc/datasheet.rst, gives every corner. The table is from the clean-clone run of .ci/run with every die trimmed to code 4, each die's trim shared by its two temperature runs, and the parallel fingers of each extraction simulated as one device (datasheet, section 5), in which rom.toml ended SIGNOFF OPEN with wire_loads the one row missed, its five planted faults each caught, sense.toml ended SIGNOFF OPEN with sense_offset the one row missed (both in signoff/pending), and tile.toml ended SIGNOFF PASS. It took 67.1 minutes and 412 CPU-minutes on 8 cores (user 24,489 s + system 205 s), against the 40 minutes and 200 CPU-minutes that CI is to keep (ci_load in signoff/pending).
+The table lists each row with its worst figure from `make check` in a clean clone (`signoff run signoff/rom.toml`, every corner of the limits file). Every macro bench simulates the drawn rom_sense extracted, and the read, model and wires benches the drawn tile rom_tile16x8. The other blocks come from their schematics (xschem leaves, the yosys netlist of rom_ctrl, the rom_gen array), which signoff's own column calls schematic. The trim and trim_full benches read a reduced macro at its pins (rom_ctrl cut to the cone of the rows read). The whole bench reads a test-row setting read and three array words (rows 63, 21 and 42 at selects 3, 1 and 2), each after an all-1 and an all-0 test-row read, so it reads 3 of the 64 array word lines on transistors. Every address is decoded at gate level by the logic bench, and `make read-record` reads every word on transistors outside CI. The datasheet, doc/datasheet.rst, gives every corner. The table is from the clean-clone run of .ci/run with every die trimmed to code 4, each die's trim shared by its two temperature runs, and the parallel fingers of each extraction simulated as one device (datasheet, section 5), in which rom.toml ended SIGNOFF OPEN with wire_loads the one row missed, its five planted faults each caught, sense.toml ended SIGNOFF OPEN with sense_offset the one row missed (both in signoff/pending), and tile.toml ended SIGNOFF PASS. The last such run (commit 6c4469a, in a clone beside ../shared, so that the lock check ran and passed) took 66.0 minutes and 395 CPU-minutes on 8 cores (user 23,489 s + system 192 s), with the same figures as the run before it, against the 40 minutes and 200 CPU-minutes that CI is to keep (ci_load in signoff/pending).
 
 | Row | Limit | Worst figure | Where | Netlist |
 |-----|-------|--------------|-------|---------|
